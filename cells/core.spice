@@ -11,7 +11,7 @@
 xbias vbn vbp rdy rdyb pd vdd vss bias
 * X is forced and sensed at R's terminal (Kelvin): x and xs meet here, at the resistor.
 xdvcc y1 y2 vcm x x zp zm vbn vbp pd vdd vss dvcc
-xta   vcm zp to vbn vdd vss ta
+xta   vcm zp to vbp vdd vss ta
 * R = 15.9 kohm: four rppd units w = 1u, l = 15.1u (3.975 kohm each at tt), the unit that the bias
 * cell's R_B is made of, so that gm R is a ratio of like resistors (architecture section 1).
 xr1 x  r1 vss rppd w=1u l=15.1u b=0 m=1

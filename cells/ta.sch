@@ -4,58 +4,59 @@ K {}
 V {}
 S {}
 E {}
-T {ta: the DVCCTA's transconductor. One NMOS pair on a PMOS mirror; out SOURCES gm (v(inp) - v(inn)):
-the mirror diode sits on the inp side, so a rise of inp pushes the mirrored current out of out.
+T {ta: the DVCCTA's transconductor. One PMOS pair on an NMOS mirror; out SOURCES gm (v(inp) - v(inn)):
+the mirror diode sits on the inp side, so a rise of inp lowers the mirrored sink and raises M2's current.
 The core wires inp = vcm, inn = n2 (design review R1): it then sinks gm (v(n2) - v(vcm)) from n1.
-gm tracks 1/R: each pair device is the bias cell's M1 unit (nmos 8u/2u) at the same current I_U,
-so gm(pair) = gm(M1) = 1/R_B, with R_B of the filter resistor's rppd unit.} -120 -520 0 0 0.3 0.3 {}
-T {pair: exactly the bias M1 unit, 8u/2u, at I_U each; gm = 1/R (62.8 uS at tt).
-Separate instances so that mismatch draws apart.} 140 -280 0 0 0.2 0.2 {}
-T {tail: two nmos units at vbn give 2 I_U; l = 2u for output resistance.} 140 -40 0 0 0.2 0.2 {}
-T {load: pmos units 24u/2u, each at I_U like the bias mirror; l = 2u keeps r_out >= 2 Mohm.} 140 -400 0 0 0.2 0.2 {}
+gm tracks 1/R: each pair device is the bias cell's gm reference unit (pmos 24u/2u, its n-well on its
+source) at the same current I_U and the same V_sb = 0, so gm(pair) = gm(ref), set by R_B of the filter
+resistor's rppd unit; the slope factor no longer moves with vcm (second review, D3).} -120 -560 0 0 0.3 0.3 {}
+T {pair: exactly the bias reference unit, pmos 24u/2u, at I_U each; n-well tied to the tail (V_sb = 0),
+as the reference's well is tied to its source.  Separate instances so that mismatch draws apart.} 140 -220 0 0 0.2 0.2 {}
+T {tail: two pmos reference units at vbp give 2 I_U.} 140 -100 0 0 0.2 0.2 {}
+T {load: nmos units 8u/2u at I_U; l = 2u keeps r_out >= 2 Mohm.} 140 -400 0 0 0.2 0.2 {}
 T {wire loads: out (to n1 and the core wiring), the mirror gate and the tail} 560 -400 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -100 -420 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -100 -400 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -100 -380 0 0 {name=p3 lab=out}
-C {devices/ipin.sym} -100 -360 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -100 -360 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -100 -340 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -100 -320 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=M3 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=mir}
-C {devices/lab_pin.sym} 20 -310 0 0 {name=l3 lab=mir}
-C {devices/lab_pin.sym} 20 -340 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -340 0 0 {name=M4 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -370 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 80 -340 0 0 {name=l6 lab=mir}
-C {devices/lab_pin.sym} 120 -310 0 0 {name=l7 lab=out}
-C {devices/lab_pin.sym} 120 -340 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -220 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -250 0 0 {name=l9 lab=mir}
-C {devices/lab_pin.sym} -20 -220 0 0 {name=l10 lab=inp}
-C {devices/lab_pin.sym} 20 -190 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 20 -220 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -220 0 0 {name=M2 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -250 0 0 {name=l13 lab=out}
-C {devices/lab_pin.sym} 80 -220 0 0 {name=l14 lab=inn}
-C {devices/lab_pin.sym} 120 -190 0 0 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 120 -220 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M5 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l17 lab=tail}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 lab=vbn}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=M6 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -130 0 0 {name=l21 lab=tail}
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l22 lab=vbn}
-C {devices/lab_pin.sym} 120 -70 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 120 -100 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M5 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l2 lab=tail}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 lab=vbp}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M6 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l6 lab=tail}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l7 lab=vbp}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -220 0 0 {name=M1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l9 lab=tail}
+C {devices/lab_pin.sym} 20 -190 0 0 {name=l10 lab=mir}
+C {devices/lab_pin.sym} -20 -220 0 0 {name=l11 lab=inp}
+C {devices/lab_pin.sym} 20 -220 0 0 {name=l12 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -220 0 0 {name=M2 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -250 0 0 {name=l13 lab=tail}
+C {devices/lab_pin.sym} 120 -190 0 0 {name=l14 lab=out}
+C {devices/lab_pin.sym} 80 -220 0 0 {name=l15 lab=inn}
+C {devices/lab_pin.sym} 120 -220 0 0 {name=l16 lab=tail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l17 lab=mir}
+C {devices/lab_pin.sym} 20 -310 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l19 lab=mir}
+C {devices/lab_pin.sym} 20 -340 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -340 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -370 0 0 {name=l21 lab=out}
+C {devices/lab_pin.sym} 120 -310 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 80 -340 0 0 {name=l23 lab=mir}
+C {devices/lab_pin.sym} 120 -340 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 -340 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l25 lab=out}
 C {devices/lab_pin.sym} 600 -310 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 680 -340 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 680 -370 0 0 {name=l27 lab=mir}
 C {devices/lab_pin.sym} 680 -310 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 -340 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 -340 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 760 -370 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 760 -310 0 0 {name=l30 lab=vss}

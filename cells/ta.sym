@@ -13,7 +13,7 @@ L 4 -40 40 40 0 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=inp dir=in}
 B 5 -62.5 17.5 -57.5 22.5 {name=inn dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
-B 5 -22.5 -52.5 -17.5 -47.5 {name=vbn dir=in}
+B 5 -22.5 -52.5 -17.5 -47.5 {name=vbp dir=in}
 B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
 B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
 L 4 -60 -20 -40 -20 {}
