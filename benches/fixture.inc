@@ -1,10 +1,10 @@
 * fixture: the macro as the MCU's front end sees it, for the whole-macro benches.
 *   vcm = vdd/2 behind 100 ohm; vin from vsig behind 50 ohm; mode and trim pins at CMOS levels
 *   through 1 kohm; pd from the deck's pdsrc (a source with 2 ns edges) through 1 kohm;
-*   vout into the ADC's 5 pF sampling capacitor.
+*   vout into the ADC's 5 pF sampling capacitor (cl; the sampling-load bench switches its own).
 * Parameters: the mode pins (1 = vin, 0 = vcm; selo = 1 buffers n2) and the trim code 0..15.
 .include ../cells/biquad.spice
-.subckt fixture vsig pdsrc vout vcm vdd vss sel1=0 sel2=1 sel3=0 selo=1 code=6
+.subckt fixture vsig pdsrc vout vcm vdd vss sel1=0 sel2=1 sel3=0 selo=1 code=6 cl=5p
 vcm  cms  vss {vdd/2}
 rcm  cms  vcm 100
 rin  vsig vin 50
@@ -26,5 +26,5 @@ rt2  t2s trim2 1k
 rt3  t3s trim3 1k
 rpd  pdsrc pd 1k
 xdut vin vout vcm sel1 sel2 sel3 selo trim0 trim1 trim2 trim3 pd vdd vss biquad
-cload vout vss 5p
+cload vout vss {cl}
 .ends fixture
