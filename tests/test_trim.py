@@ -1,0 +1,72 @@
+"""The trim code choice and the checks that each search run is an analysis of its own (review D7)."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from biquad.trim import TrimRunError, choose_code, ngspice_errors, search_fits, write_code
+from biquad import read_raw
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_search(folder, stale_code=-1):
+    """tests/cases/trim_search.sp in folder, with the run of stale_code left without its analysis."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the trim-search tests can't run")
+    text = (CASES / "trim_search.sp").read_text().replace("set stale_code = -1", f"set stale_code = {stale_code}")
+    (folder / "trim_search.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))  # plain elements: no kit start-up file
+    done = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=folder, capture_output=True, text=True, env=env, timeout=120)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice failed on trim_search.sp:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    return done
+
+
+def test_search_chooses_the_code_nearest_1mhz(tmp_path):
+    run_search(tmp_path)
+    fits = search_fits(tmp_path)
+    assert sorted(fits) == list(range(16))
+    assert choose_code(fits) == 5
+    assert fits[5].f0 == pytest.approx(1.0e6, rel=0.005)
+
+
+def test_a_stale_raw_file_fails(tmp_path):
+    """The run of code 4 did no analysis: ngspice wrote code 3's response under code 4's name."""
+    done = run_search(tmp_path, stale_code=4)
+    assert "Doing analysis" in done.stdout or "No. of Data Rows" in done.stdout
+    with pytest.raises(TrimRunError, match="same response"):
+        search_fits(tmp_path)
+
+
+def test_a_duplicated_raw_file_fails(tmp_path):
+    run_search(tmp_path)
+    shutil.copy(tmp_path / "code_7.raw", tmp_path / "code_8.raw")
+    with pytest.raises(TrimRunError, match="carries code"):
+        search_fits(tmp_path)
+
+
+def test_a_missing_raw_file_fails(tmp_path):
+    run_search(tmp_path)
+    (tmp_path / "code_15.raw").unlink()
+    with pytest.raises(TrimRunError, match="missing"):
+        search_fits(tmp_path)
+
+
+def test_an_error_on_stderr_alone_is_found():
+    stdout, _, stderr = (CASES / "trim_stderr.log").read_text().partition("--- stderr ---\n")
+    assert ngspice_errors(stdout, "") == []
+    found = ngspice_errors(stdout, stderr)
+    assert len(found) == 1 and found[0].startswith("stderr: Error: no convergence")
+
+
+def test_warnings_are_not_errors():
+    assert ngspice_errors("Warning: singular matrix:  check node x\n", "Warning: gmin stepping failed\n") == []
+
+
+def test_code_file_reads_back(tmp_path):
+    write_code(tmp_path / "code.raw", 11)
+    (plot,) = read_raw(tmp_path / "code.raw")
+    assert plot["trim_code"].tolist() == [11.0]
