@@ -1,4 +1,5 @@
-* iq: the whole macro in band-pass mode with vin = vcm; supply current from a transient.
+* iq: the whole macro in band-pass mode with vin = vcm, at its trim code (code.inc, review D4);
+* supply current from a transient, with the bias proven running while active (bias_guard.inc, D5).
 * pd = 1 from the start (settled asleep), released at 10 us, active to 40 us, raised again at
 * 40 us: sleep entered from active (review case: the DVCC's outputs must turn off, not decay).
 *   idd_ua        mean supply current, 30..40 us (active, settled)
@@ -10,15 +11,26 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
-.param vdd=3.3
-.param code=6
+.param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=1
 vdd vdd 0 {vdd}
-vpd pds 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 40u 0 40.002u {vdd})
-vsig sig 0 dc {vdd/2}
-xbp sig pds out cm vdd 0 fixture sel1=0 sel2=1 sel3=0 selo=1 code={code}
+vpd pds 0 pwl(0 {vdd*pd0} 10u {vdd*pd0} 10.002u 0 40u 0 40.002u {vdd*pd0})
+vsig sig 0 dc {vdd/2} ac 1
+xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+* the reference bias of bias_guard.inc, on a supply of its own so that i(vdd) is the macro's
+vddr vddr 0 {vdd}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vddr 0 bias
+.include code.inc
 .control
-save i(vdd) out
+alterparam pd0=1
+reset
+save i(vdd) out xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
+set biased = ( xm )
+set guard_from = 35u
+set guard_to = 40u
 tran 10n 70u 0 20n
+.endc
+.include bias_guard.inc
+.control
 meas tran i_active avg i(vdd) from=30u to=40u
 meas tran i_sleep1 avg i(vdd) from=5u to=10u
 meas tran i_sleep2 avg i(vdd) from=45u to=70u

@@ -1,10 +1,12 @@
-* modes: the whole macro at the nominal trim code, .ac in the four modes (architecture section 5)
+* modes: the whole macro at its trim code, .ac in the four modes (architecture section 5)
 * Counts the modes whose response has its shape through the buffer (modes_ok, 0..4):
 *   low-pass  0 +/- 1 dB at 10 kHz, <= -30 dB at 10 MHz
 *   band-pass peak 0 +/- 2 dB between 0.75 and 1.3 MHz, <= -15 dB a decade either side of the peak
 *   high-pass <= -30 dB at 10 kHz, 0 +/- 2 dB at 5 MHz
 *   notch     0 +/- 1 dB at 10 kHz, <= -20 dB at the band-pass peak frequency
-* Gain is v(vout) over v(vin) at the macro's pins.  One fixture for each mode.
+* Gain is v(vout) over v(vin) at the macro's pins.  One fixture for each mode, each at the code the
+* trim picks on this corner and sample (code.inc, on the band-pass fixture xm; review D4), and
+* each with its bias proven running (bias_guard.inc; review D5).
 * Also the operating point (design review R1): node_dev_mv, the largest |n1 - vcm| and |n2 - vcm|
 * of the four fixtures with vin = vcm; a TA wired with the wrong sign latches them to a rail.
 .include ../build/netlist/leaves.spice
@@ -12,26 +14,33 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
-.param vdd=3.3
-.param code=6
+.param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=0
 vdd vdd 0 {vdd}
-vpd pds 0 0
+vpd pds 0 {vdd*pd0}
 vlp slp 0 dc {vdd/2} ac 1
 vbp sbp 0 dc {vdd/2} ac 1
 vhp shp 0 dc {vdd/2} ac 1
 vnt snt 0 dc {vdd/2} ac 1
 xlp slp pds olp clp vdd 0 fixture sel1=1 sel2=0 sel3=1 selo=0 code={code}
-xbp sbp pds obp cbp vdd 0 fixture sel1=0 sel2=1 sel3=0 selo=1 code={code}
+xm  sbp pds out cbp vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
 xhp shp pds ohp chp vdd 0 fixture sel1=0 sel2=1 sel3=0 selo=0 code={code}
 xnt snt pds ont cnt vdd 0 fixture sel1=1 sel2=1 sel3=1 selo=0 code={code}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include code.inc
 .control
-save olp obp ohp ont xlp.vin xbp.vin xhp.vin xnt.vin xlp.xdut.n1 xlp.xdut.n2 xbp.xdut.n1 xbp.xdut.n2 xhp.xdut.n1 xhp.xdut.n2 xnt.xdut.n1 xnt.xdut.n2 clp cbp chp cnt
+reset
+save olp out ohp ont xlp.vin xm.vin xhp.vin xnt.vin xlp.xdut.n1 xlp.xdut.n2 xm.xdut.n1 xm.xdut.n2 xhp.xdut.n1 xhp.xdut.n2 xnt.xdut.n1 xnt.xdut.n2 clp cbp chp cnt
+save xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl xlp.xdut.xcore.xbias.rbh xlp.xdut.xcore.xbias.rbl xhp.xdut.xcore.xbias.rbh xhp.xdut.xcore.xbias.rbl xnt.xdut.xcore.xbias.rbh xnt.xdut.xcore.xbias.rbl
+set biased = ( xm xlp xhp xnt )
 op
+.endc
+.include bias_guard.inc
+.control
 let dev = vector(8)
 let dev[0] = abs(v(xlp.xdut.n1) - v(clp))
 let dev[1] = abs(v(xlp.xdut.n2) - v(clp))
-let dev[2] = abs(v(xbp.xdut.n1) - v(cbp))
-let dev[3] = abs(v(xbp.xdut.n2) - v(cbp))
+let dev[2] = abs(v(xm.xdut.n1) - v(cbp))
+let dev[3] = abs(v(xm.xdut.n2) - v(cbp))
 let dev[4] = abs(v(xhp.xdut.n1) - v(chp))
 let dev[5] = abs(v(xhp.xdut.n2) - v(chp))
 let dev[6] = abs(v(xnt.xdut.n1) - v(cnt))
@@ -40,7 +49,7 @@ let node_dev_mv = vecmax(dev) * 1e3
 print node_dev_mv
 ac dec 40 1k 100meg
 let glp = db(v(olp)/v(xlp.vin))
-let gbp = db(v(obp)/v(xbp.vin))
+let gbp = db(v(out)/v(xm.vin))
 let ghp = db(v(ohp)/v(xhp.vin))
 let gnt = db(v(ont)/v(xnt.vin))
 meas ac lp_10k_db find glp at=10e3

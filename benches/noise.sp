@@ -1,33 +1,45 @@
-* noise: the whole macro in low-pass mode, output noise integrated over 10 kHz..10 MHz from .noise
-* (an estimate: ngspice's devices are silent in transient).  Also the buffer's share: the same
-* buffer cell as a follower on its own, its input at vcm through the output mux's 1 kohm class
-* of resistance, biased by its own bias cell.
+* noise: the whole macro in low-pass mode at its trim code (code.inc, review D4), output noise
+* integrated over 10 kHz..10 MHz from .noise (an estimate: ngspice's devices are silent in
+* transient), and each block's share of it (design review D1; benches/noise_post.py reads the
+* integrated noise of every device from noise.raw).  Also the buffer's own noise: the same buffer
+* cell as a follower on its own, its input at vcm through the output mux's class of switch,
+* biased by its own bias cell xref (which also serves bias_guard.inc, review D5).
 *   vn_uvrms      macro output noise, uVrms
-*   vn_buf_uvrms  the buffer's own output noise over the same band, uVrms
+*   vn_buf_uvrms  the lone buffer's output noise over the same band, uVrms
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
-.param vdd=3.3
-.param code=6
+.param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=0
 vdd vdd 0 {vdd}
-vpd pds 0 0
+vpd pds 0 {vdd*pd0}
 vsig sig 0 dc {vdd/2} ac 1
-xlp sig pds out cm vdd 0 fixture sel1=1 sel2=0 sel3=1 selo=0 code={code}
-* the buffer alone
+xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+* the buffer alone, on the reference bias cell
 vbcm bcms 0 dc {vdd/2} ac 1
 rbcm bcms bcm 100
 xbin bcm bin vdd u2 vdd 0 tgate m=4
-xbb vbn2 vbp2 rdy2 rdyb2 pdb vdd 0 bias
-xbuf bin bout bout vbn2 pdb vdd 0 buffer
-vpdb pdb 0 0
+xref vbn2 vbp2 rdy2 rdyb2 0 vdd 0 bias
+xbuf bin bout bout vbn2 0 vdd 0 buffer
 cbl bout 0 5p
+.include code.inc
 .control
-* each noise run leaves its integrated plot current
-noise v(out) vsig dec 20 10k 10meg
+alterparam m1=1
+alterparam m2=0
+alterparam m3=1
+alterparam mo=0
+reset
+set biased = ( xm )
+op
+.endc
+.include bias_guard.inc
+.control
+* a summary point count makes ngspice keep each device's integrated noise (noise.raw)
+noise v(out) vsig dec 20 10k 10meg 1
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
+write noise.raw
 noise v(bout) vbcm dec 20 10k 10meg
 let vn_buf_uvrms = onoise_total * 1e6
 print vn_buf_uvrms

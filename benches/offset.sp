@@ -1,24 +1,40 @@
-* offset: the whole macro in low-pass mode with vin = vcm, untrimmed output offset of one
-* mismatch sample (sign-off draws the samples with fixed seeds).  vout - vcm averaged over the
-* last 5 us of a 30 us transient from power-up, so the bias has started and the filter settled.
-*   vos_mv  mean of v(vout) - v(vcm), mV
+* offset: untrimmed output offset of one mismatch sample (sign-off draws the samples with fixed
+* seeds), vin = vcm, at the sample's trim code (code.inc, review D4), from the operating point with
+* the bias proven running (bias_guard.inc, review D5).
+*   vos_mv     band-pass output, v(vout) - v(vcm): the specification's mode where a row states
+*              none (design review D2); here zm's and zp's error currents show, over gm
+*   vos_lp_mv  low-pass output, beside it: the DVCC's input offsets and zp's error over R
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
-.param vdd=3.3
-.param code=6
+.param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=0
 vdd vdd 0 {vdd}
-vpd pds 0 0
-vsig sig 0 dc {vdd/2}
-xlp sig pds out cm vdd 0 fixture sel1=1 sel2=0 sel3=1 selo=0 code={code}
+vpd pds 0 {vdd*pd0}
+vsig sig 0 dc {vdd/2} ac 1
+xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include code.inc
 .control
-save out cm
-tran 20n 30u 0 50n
-let vos = v(out) - v(cm)
-meas tran vos_v avg vos from=25u to=30u
-let vos_mv = vos_v * 1e3
+reset
+set biased = ( xm )
+op
+.endc
+.include bias_guard.inc
+.control
+let vos_mv = (v(out) - v(cm)) * 1e3
 print vos_mv
+alterparam m1=1
+alterparam m2=0
+alterparam m3=1
+alterparam mo=0
+reset
+op
+.endc
+.include bias_guard.inc
+.control
+let vos_lp_mv = (v(out) - v(cm)) * 1e3
+print vos_lp_mv
 .endc
 .end

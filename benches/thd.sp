@@ -1,20 +1,33 @@
-* thd: the whole macro in low-pass mode, 200 mVpp single-ended about vcm at 100 kHz, nominal code.
-* Three periods to settle, then four whole periods written to thd.raw; benches/thd_post.py takes
-* their coherent FFT (biquad.thd_db) and prints thd_db.
+* thd: the whole macro in low-pass mode at its trim code (code.inc, review D4), 200 mVpp
+* single-ended about vcm at 100 kHz.  Three periods to settle, then four whole periods written to
+* thd.raw; benches/thd_post.py takes their coherent FFT (biquad.thd_db) and prints thd_db.  The
+* bias is proven running over the last period (bias_guard.inc, review D5).
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
-.param vdd=3.3
-.param code=6
+.param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=0
 vdd vdd 0 {vdd}
-vpd pds 0 0
-vsig sig 0 dc {vdd/2} sin({vdd/2} 0.1 100k)
-xlp sig pds out cm vdd 0 fixture sel1=1 sel2=0 sel3=1 selo=0 code={code}
+vpd pds 0 {vdd*pd0}
+vsig sig 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 100k)
+xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include code.inc
 .control
-save out cm
+alterparam m1=1
+alterparam m2=0
+alterparam m3=1
+alterparam mo=0
+reset
+save out cm xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
+set biased = ( xm )
+set guard_from = 60u
+set guard_to = 70u
 tran 5n 70u 0 5n
+.endc
+.include bias_guard.inc
+.control
 write thd.raw out cm
 .endc
 .end

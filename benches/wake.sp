@@ -3,21 +3,35 @@
 *   t_wake_us  release to the last time vout leaves final +/- 1% of (final - vcm)
 *   kick_mv    peak |n1 - vcm| and |n2 - vcm| over the first 1.5 us after release
 * and fails (no figure) unless rdy is high at the end and the final vout is within 30 mV of
-* vcm + 100 mV: a macro that never wakes must not pass on a clamped, settled output.
+* vcm + 100 mV: a macro that never wakes must not pass on a clamped, settled output.  At its
+* trim code (code.inc, review D4); the bias proven running at the end (bias_guard.inc, D5).
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
-.param vdd=3.3
-.param code=6
+.param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=1
 vdd vdd 0 {vdd}
-vpd pds 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-vsig sig 0 dc {vdd/2+0.1}
-xlp sig pds out cm vdd 0 fixture sel1=1 sel2=0 sel3=1 selo=0 code={code}
+vpd pds 0 pwl(0 {vdd*pd0} 2u {vdd*pd0} 2.002u 0)
+vsig sig 0 dc {vdd/2+0.1} ac 1
+xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include code.inc
 .control
-save out cm xlp.xdut.n1 xlp.xdut.n2 xlp.xdut.rdy
+alterparam m1=1
+alterparam m2=0
+alterparam m3=1
+alterparam mo=0
+alterparam pd0=1
+reset
+save out cm xm.xdut.n1 xm.xdut.n2 xm.xdut.rdy xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
+set biased = ( xm )
+set guard_from = 11u
+set guard_to = 12u
 tran 2n 12u 0 5n
-write wake.raw out cm xlp.xdut.n1 xlp.xdut.n2 xlp.xdut.rdy
+.endc
+.include bias_guard.inc
+.control
+write wake.raw out cm xm.xdut.n1 xm.xdut.n2 xm.xdut.rdy
 .endc
 .end

@@ -12,7 +12,7 @@ T_RELEASE, KICK_WINDOW, STEP, FINAL_TOL, VDD = 2e-6, 1.5e-6, 0.1, 0.030, float(o
 
 (plot,) = read_raw(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.raw")
 t, out, cm = plot["time"], plot["v(out)"], plot["v(cm)"]
-rdy = plot["v(xlp.xdut.rdy)"]
+rdy = plot["v(xm.xdut.rdy)"]
 final, vcm = out[-1], cm[-1]
 errors = []
 if rdy[-1] < 0.9 * VDD:
@@ -22,7 +22,7 @@ if abs(final - (vcm + STEP)) > FINAL_TOL:
 if errors:
     sys.exit("wake: " + "; ".join(errors))
 window = (t >= T_RELEASE) & (t <= T_RELEASE + KICK_WINDOW)
-kick = max(np.max(np.abs(plot["v(xlp.xdut.n1)"][window] - cm[window])), np.max(np.abs(plot["v(xlp.xdut.n2)"][window] - cm[window])))
+kick = max(np.max(np.abs(plot["v(xm.xdut.n1)"][window] - cm[window])), np.max(np.abs(plot["v(xm.xdut.n2)"][window] - cm[window])))
 print(f"t_wake_us = {1e6 * settling_time(t, out, T_RELEASE, reference=vcm, tolerance=0.01, final=final):.4f}")
 print(f"kick_mv = {1e3 * kick:.2f}")
 print(f"final_mv = {1e3 * (final - vcm):.2f}")
