@@ -8,7 +8,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist spiceinit typ test pytest signoff clean
+.PHONY: netlist spiceinit typ corners test pytest signoff clean
 
 netlist: $(NETLISTS) build/netlist/leaves.spice spiceinit
 
@@ -37,6 +37,11 @@ build/spice/.spiceinit:
 typ: netlist
 	signoff sim signoff/biquad.toml trim --corner tt --samples 0 --at temp=27 --at vdd=3.3
 	signoff sim signoff/biquad.toml wake --corner tt
+
+# Every process with every resistor and capacitor corner, at -40/27/125 C and 2.7/3.3/3.6 V: the
+# trim bench, recorded in docs/corners.md by its generator (about 405 runs; not part of CI).
+corners: netlist
+	$(PYTHON) docs/corners.py -j $(shell nproc)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
