@@ -3,7 +3,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= $(error PDK_ROOT is not set: it names the folder that holds ihp-sg13g2)
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES     := dvcc ta bias buffer tgate
+LEAVES     := dvcc ta bias buffer tgate core
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,11 +13,15 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 netlist: $(NETLISTS) build/netlist/leaves.spice spiceinit
 
 # xschem writes each leaf as a .subckt; HOME may be empty in CI, so make ~/.xschem first.
-build/netlist/%.spice: cells/%.sch cells/%.sym
+# (every symbol: core's children are leaves of their own)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]/cells' \
 	  -o build/netlist $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a child of $* (see $@)"; exit 1; }
+	@# a parent (core) keeps its own .subckt only: its children are cells with netlists of their own
+	@awk -v top=$* '/^\.subckt /{keep = ($$2 == top)} keep || !/^\.|^[xX*+]/ {if (keep) print} /^\.ends/{keep = 0}' $@ > $@.tmp && mv $@.tmp $@
 
 # All leaves in one file, for benches run by hand (signoff supplies its own copy).
 build/netlist/leaves.spice: $(NETLISTS)

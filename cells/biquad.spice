@@ -1,15 +1,15 @@
 * biquad: the tupelo-biquad macro with its pins.  Hand-written; decks .include it (with the
-* leaf cells, which sign-off supplies).  Voltage-mode filter of "VM and CM Universal Filters
+* leaf cells and the core, which sign-off supplies).  Voltage-mode filter of "VM and CM Universal Filters
 * Based on Single DVCCTA" (Pandey and Paul, 2011), section 2.2, equations (2) to (5), with
 * every signal referred to vcm:
 *   n1 = y1 = zm = TA out;  n2 = zp = TA inn;  C1 from n1 to in2;  C2 from n2 to in3;  y2 = in1.
 *   w0 = sqrt(gm / (R C1 C2)),  Q = sqrt(gm R C1 / C2);  here C1 = C2, gm R = 1.
 * Pins: sel1 sel2 sel3 route vin (1) or vcm (0) to in1 in2 in3; selo = 1 buffers n2, else n1;
 * trim3..trim0 scale C1 and C2 together; pd = 1 powers down.
-.include core.spice
 .include capbank.spice
 .subckt biquad vin vout vcm sel1 sel2 sel3 selo trim0 trim1 trim2 trim3 pd vdd vss
-xcore n1 in1 vcm n2 n1 n1 vbn rdy rdyb pd vdd vss core
+* the core (cells/core.sch, the drawn block): x and xs join here, at R's terminal (a Kelvin sense)
+xcore n1 in1 vcm xj pd xj n2 n1 n1 vbn rdy rdyb vdd vss core
 * C1 and C2, each with its 4-bit trim (the same code)
 xc1 n1 in2 trim0 trim1 trim2 trim3 vdd vss capbank
 xc2 n2 in3 trim0 trim1 trim2 trim3 vdd vss capbank

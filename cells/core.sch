@@ -1,0 +1,73 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {core: the DVCCTA with its bias and the filter resistor R -- the block that is drawn (layout/core.tcl).
+DVCC: v(x) - v(vcm) = v(y1) - v(y2); zp sources +i_x, zm -i_x, i_x = (v(x) - v(vcm))/R.
+TA: out (to) sources gm (v(vcm) - v(zp)): inp = vcm, inn = zp = n2 (design review R1).
+x and xs are ports of their own, joined at the level above (at R's terminal: a Kelvin sense),
+so that the X loop can be broken there on the drawn core (benches/x_loop.sp).
+The bias cell's R_B is made of R's own rppd unit: gm R is a ratio of like resistors.
+The x net's wire load is an estimate until the drawn core's extraction replaces it.} -400 -620 0 0 0.3 0.3 {}
+T {R = 15.9 kohm: four rppd units w = 1u, l = 15.1u (3.975 kohm each at tt),
+the unit of the bias cell's R_B; interleaved with R_B in the layout} 700 120 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -360 -400 0 0 {name=p1 lab=y1}
+C {devices/ipin.sym} -360 -380 0 0 {name=p2 lab=y2}
+C {devices/ipin.sym} -360 -360 0 0 {name=p3 lab=vcm}
+C {devices/opin.sym} -360 -340 0 0 {name=p4 lab=x}
+C {devices/ipin.sym} -360 -320 0 0 {name=p5 lab=xs}
+C {devices/opin.sym} -360 -300 0 0 {name=p6 lab=zp}
+C {devices/opin.sym} -360 -280 0 0 {name=p7 lab=zm}
+C {devices/opin.sym} -360 -260 0 0 {name=p8 lab=to}
+C {devices/opin.sym} -360 -240 0 0 {name=p9 lab=vbn}
+C {devices/opin.sym} -360 -220 0 0 {name=p10 lab=rdy}
+C {devices/opin.sym} -360 -200 0 0 {name=p11 lab=rdyb}
+C {devices/ipin.sym} -360 -180 0 0 {name=p12 lab=pd}
+C {devices/iopin.sym} -360 -160 0 0 {name=p13 lab=vdd}
+C {devices/iopin.sym} -360 -140 0 0 {name=p14 lab=vss}
+C {bias.sym} 0 0 0 0 {name=xbias}
+C {devices/lab_pin.sym} 80 -30 0 0 {name=l1 lab=vbn}
+C {devices/lab_pin.sym} 80 -10 0 0 {name=l2 lab=vbp}
+C {devices/lab_pin.sym} 80 10 0 0 {name=l3 lab=rdy}
+C {devices/lab_pin.sym} 80 30 0 0 {name=l4 lab=rdyb}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l5 lab=pd}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l7 lab=vss}
+C {dvcc.sym} 400 0 0 0 {name=xdvcc}
+C {devices/lab_pin.sym} 320 -60 0 0 {name=l8 lab=y1}
+C {devices/lab_pin.sym} 320 -40 0 0 {name=l9 lab=y2}
+C {devices/lab_pin.sym} 320 -20 0 0 {name=l10 lab=vcm}
+C {devices/lab_pin.sym} 480 -60 0 0 {name=l11 lab=x}
+C {devices/lab_pin.sym} 480 -40 0 0 {name=l12 lab=xs}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=zp}
+C {devices/lab_pin.sym} 480 20 0 0 {name=l14 lab=zm}
+C {devices/lab_pin.sym} 320 20 0 0 {name=l15 lab=vbn}
+C {devices/lab_pin.sym} 320 40 0 0 {name=l16 lab=vbp}
+C {devices/lab_pin.sym} 320 60 0 0 {name=l17 lab=pd}
+C {devices/lab_pin.sym} 400 -100 0 0 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 400 100 0 0 {name=l19 lab=vss}
+C {ta.sym} 400 300 0 0 {name=xta}
+C {devices/lab_pin.sym} 340 280 0 0 {name=l20 lab=vcm}
+C {devices/lab_pin.sym} 340 320 0 0 {name=l21 lab=zp}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l22 lab=to}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l23 lab=vbp}
+C {devices/lab_pin.sym} 400 250 0 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 400 350 0 0 {name=l25 lab=vss}
+C {sg13g2_pr/rppd.sym} 700 240 0 0 {name=R1 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 210 0 0 {name=l26 lab=x}
+C {devices/lab_pin.sym} 700 270 0 0 {name=l27 lab=r1}
+C {sg13g2_pr/rppd.sym} 820 240 0 0 {name=R2 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 820 210 0 0 {name=l28 lab=r1}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l29 lab=r2}
+C {sg13g2_pr/rppd.sym} 940 240 0 0 {name=R3 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 940 210 0 0 {name=l30 lab=r2}
+C {devices/lab_pin.sym} 940 270 0 0 {name=l31 lab=r3}
+C {sg13g2_pr/rppd.sym} 1060 240 0 0 {name=R4 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1060 210 0 0 {name=l32 lab=r3}
+C {devices/lab_pin.sym} 1060 270 0 0 {name=l33 lab=vcm}
+C {sg13g2_pr/cap_cpara.sym} 1200 240 0 0 {name=Cx model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 210 0 0 {name=l34 lab=x}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l35 lab=vss}
+T {wire load of the x net (DVCC output to R, xs sense): estimate 15 fF, until the core's extraction gives it} 1150 300 0 0 0.15 0.15 {}
