@@ -1,5 +1,9 @@
-* dvcc_dc: DC figures of the dvcc: y-to-x gain, rx, zp/zm copy error and offset,
-* z output resistance, supply current, headroom of tails and mirrors; z phase at 1 MHz
+* dvcc_dc: DC and small-signal figures of the dvcc as a block: supply current, x offset,
+* the zp and zm DC error currents, headroom of every tail, sink, mirror and cascode,
+* y-to-x gain, rx, z copy errors and output resistance, capacitance at zp, zm and y1,
+* z copy lag at 1 MHz, and power-down leakage.  A sign-off bench: every figure comes from an
+* analysis that ran; if an operating point or sweep fails it prints an error and no figure
+* and exits 1.
 .include ../build/netlist/dvcc.spice
 .include ../build/netlist/bias.spice
 .lib cornerMOShv.lib mos_tt
@@ -11,7 +15,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcms vcms 0 {vdd/2}
 rcm vcms vcm 100
-vy1 y1s 0 {vdd/2} ac 1
+vy1 y1s 0 {vdd/2} ac 0
 ry1 y1s y1 50
 vy2 y2s 0 {vdd/2}
 ry2 y2s y2 50
@@ -31,16 +35,17 @@ xr1 xr r1 vss rppd w=1u l=15.1u b=0 m=1
 xr2 r1 r2 vss rppd w=1u l=15.1u b=0 m=1
 xr3 r2 r3 vss rppd w=1u l=15.1u b=0 m=1
 xr4 r3 vcm vss rppd w=1u l=15.1u b=0 m=1
-* zp, zm held at vcm level by ammeters (the filter's loop holds n1, n2 near vcm)
+* zp, zm held by ammeters (the filter's loop holds n1, n2 near vcm); vzp, vzm also carry the
+* .ac test voltage of the node-capacitance runs
 vhold hold 0 {vdd/2}
-vzp zp hold 0
-vzm zm hold 0
+vzp zp hold 0 ac 0
+vzm zm hold 0 ac 0
 
 .control
-* every figure comes from an analysis that ran (plot check) and a measure that succeeded
-* (sentinel check); otherwise an error is printed and the deck exits 1
+* the zp and zm DC error currents are the copy errors, i(zp) - i_x and i(zm) + i_x (zp sources
+* +i_x, zm sources -i_x): in band-pass n2 sits (e_zp + e_zm)/gm from vcm, while the x offset
+* voltage (printed apart) moves n1 only.
 set fail = 0
-save v(x) v(y1) v(y2) v(vcm) v(vcms) i(vzp) i(vzm) i(vmr) i(vdd)
 set prev = $curplot
 op
 strcmp cres $curplot $prev
@@ -50,35 +55,77 @@ if $cres = 0
 end
 let vc = v(vcms)
 set vcs = "$&vc"
+let vdv = v(vdd)
+set vdds = "$&vdv"
 let idd = -i(vdd)*1e6
-let zpos = i(vzp)*1e6
-let zmos = i(vzm)*1e6
+let ezp = (i(vzp) - i(vmr))*1e6
+let ezm = (i(vzm) + i(vmr))*1e6
 let vxos = (v(x)-v(vcm))*1e3
-echo "idd_ua = $&idd"
-echo "vx_offset_mv = $&vxos"
-echo "zp_offset_ua = $&zpos"
-echo "zm_offset_ua = $&zmos"
-* headroom: V_ds - V_dsat of every tail, sink, mirror and cascode device
-let hmin = 1e3
-foreach d xm5 xm6 xm12 xm16 xm11 xm15 xm19 xm20 xm21 xm22 xm1 xm4
-  set vds = @n.xdut.{$d}.nsg13_hv_nmos[vds]
-  set vdss = @n.xdut.{$d}.nsg13_hv_nmos[vdss]
-  let h = ($vds - $vdss)*1e3
-  echo "  headroom $d: $&h mV"
-  if h < hmin
-    let hmin = h
+let isx = @n.xdut.xm14.nsg13_hv_nmos[ids]*1e6
+set f_idd = "$&idd"
+set f_ezp = "$&ezp"
+set f_ezm = "$&ezm"
+set f_vxos = "$&vxos"
+set f_isx = "$&isx"
+* headroom (design review R4): V_ds - V_dsat of every tail, sink, mirror, cascode and copy,
+* (a) at the operating point above (every input at vcm, zp and zm held at vcm), and (b) for the
+* input pairs' tails with the input common mode moved: y1 = y2 = vcm pin, with x and xs following
+* it through the loop, zp and zm held there too, at vcm - 150 mV and vcm + 150 mV.  The signal
+* swing of x is judged by the THD row, not here.  Each device's figure is printed as a note.
+set ndevs = ( xm5 xm6 xm10 xm13 xm14 xm17 xm18 xm21 xm22 xm23 xm24 xm25 xm26 xm43 xm44 xm45 xm46 xm47 xm33 xm49 )
+set pdevs = ( xm7 xm8 xm11 xm12 xm15 xm16 xm19 xm20 xm27 xm28 xm29 xm30 xm41 xm42 xm48 xm9 xm31 )
+set tdevs = ( xm5 xm6 )
+set hmin = 1000
+set hdev = "none"
+foreach d $ndevs
+  let h = (@n.xdut.{$d}.nsg13_hv_nmos[vds] - @n.xdut.{$d}.nsg13_hv_nmos[vdss])*1e3
+  echo "note: headroom $d vcm $&h mV"
+  if h < $hmin
+    set hmin = "$&h"
+    set hdev = "$d at vcm"
   end
 end
-foreach d xm8 xm9 xm10 xm13 xm14 xm17 xm18 xm23
-  set vds = @n.xdut.{$d}.nsg13_hv_pmos[vds]
-  set vdss = @n.xdut.{$d}.nsg13_hv_pmos[vdss]
-  let h = ($vds - $vdss)*1e3
-  echo "  headroom $d: $&h mV"
-  if h < hmin
-    let hmin = h
+foreach d $pdevs
+  let h = (@n.xdut.{$d}.nsg13_hv_pmos[vds] - @n.xdut.{$d}.nsg13_hv_pmos[vdss])*1e3
+  echo "note: headroom $d vcm $&h mV"
+  if h < $hmin
+    set hmin = "$&h"
+    set hdev = "$d at vcm"
   end
 end
-echo "headroom_min_mv = $&hmin"
+foreach lev -0.15 0.15
+  let vl = $vcs + $lev
+  alter vcms dc = $&vl
+  alter vy1 dc = $&vl
+  alter vy2 dc = $&vl
+  alter vhold dc = $&vl
+  set prev = $curplot
+  op
+  strcmp cres $curplot $prev
+  if $cres = 0
+    echo "error: headroom operating point failed"
+    quit 1
+  end
+  let dxv = (v(x) - v(vcm))*1e3
+  echo "note: common mode $lev V, x - vcm $&dxv mV"
+  foreach d $tdevs
+    let h = (@n.xdut.{$d}.nsg13_hv_nmos[vds] - @n.xdut.{$d}.nsg13_hv_nmos[vdss])*1e3
+    echo "note: headroom $d cm$lev $&h mV"
+    if h < $hmin
+      set hmin = "$&h"
+      set hdev = "$d at cm$lev"
+    end
+  end
+  foreach d xm1 xm2 xm3 xm4
+    let h = (@n.xdut.{$d}.nsg13_hv_nmos[vds] - @n.xdut.{$d}.nsg13_hv_nmos[vdss])*1e3
+    echo "note: pair device $d cm$lev $&h mV (not counted)"
+  end
+end
+alter vcms dc = $vcs
+alter vy1 dc = $vcs
+alter vy2 dc = $vcs
+alter vhold dc = $vcs
+echo "note: least headroom in $hdev"
 
 * y-to-x gain and z copies: y1 swept +/- 300 mV about vcm
 let lo = $vcs - 0.3
@@ -108,33 +155,30 @@ meas dc km0 find km when vd=0
 if g0 > 1e98
   echo "error: gain_yx measure failed"
   set fail = 1
-else
-  echo "gain_yx = $&g0"
-  echo "gain_yx_300 = $&gl"
 end
 if kp0 > 1e98
   echo "error: zp copy measure failed"
   set fail = 1
-else
-  let e = (kp0 - 1)*100
-  let el = (kpl - 1)*100
-  echo "zp_err_pct = $&e"
-  echo "zp_err_300_pct = $&el"
 end
 if km0 > 1e98
   echo "error: zm copy measure failed"
   set fail = 1
-else
-  let e = (km0 - 1)*100
-  let el = (kml - 1)*100
-  echo "zm_err_pct = $&e"
-  echo "zm_err_300_pct = $&el"
 end
+let zpe = (kp0 - 1)*100
+let zpel = (kpl - 1)*100
+let zme = (km0 - 1)*100
+let zmel = (kml - 1)*100
 let ixp = i(vmr)*1e6
 let ixa = ixp[0]
 let ixb = ixp[n-1]
-echo "ix_at_minus300_ua = $&ixa"
-echo "ix_at_plus300_ua = $&ixb"
+set f_g0 = "$&g0"
+set f_gl = "$&gl"
+set f_zpe = "$&zpe"
+set f_zpel = "$&zpel"
+set f_zme = "$&zme"
+set f_zmel = "$&zmel"
+set f_ixa = "$&ixa"
+set f_ixb = "$&ixb"
 
 * rx: closed-loop x resistance, from a +/- 2 uA test current into x
 set prev = $curplot
@@ -150,9 +194,8 @@ meas dc rx find r at=0
 if rx > 1e98
   echo "error: rx measure failed"
   set fail = 1
-else
-  echo "rx_ohm = $&rx"
 end
+set f_rx = "$&rx"
 
 * z output resistance: zp, zm moved together +/- 100 mV about vcm
 let lo = $vcs - 0.1
@@ -173,19 +216,18 @@ meas dc gm0 find gm at=$vcs
 if gp0 > 1e98
   echo "error: zp resistance measure failed"
   set fail = 1
-else
-  let r = 1e-6/gp0
-  echo "rzp_mohm = $&r"
 end
 if gm0 > 1e98
   echo "error: zm resistance measure failed"
   set fail = 1
-else
-  let r = 1e-6/gm0
-  echo "rzm_mohm = $&r"
 end
+let rzp = 1e-6/gp0
+let rzm = 1e-6/gm0
+set f_rzp = "$&rzp"
+set f_rzm = "$&rzm"
 
-* z copies at 1 MHz: phase lag of zp and -zm against i_x
+* z copies at 1 MHz: phase lag of zp and -zm against i_x, y1 driven
+alter vy1 acmag = 1
 set prev = $curplot
 ac dec 20 10k 10meg
 strcmp cres $curplot $prev
@@ -195,26 +237,109 @@ if $cres = 0
 end
 let php = 180/pi*cph(i(vzp)/i(vmr))
 let phm = 180/pi*cph(-i(vzm)/i(vmr))
+* y1's input capacitance (y1 is n1 in the filter): current into y1 over v(y1), at 1 MHz
+let cy = imag(-i(vy1)/v(y1))/(2*pi*frequency)*1e15
 let pp = 999
 let pmm = 999
+let cy1 = 1e99
 meas ac pp find php at=1e6
 meas ac pmm find phm at=1e6
+meas ac cy1 find cy at=1e6
 if pp > 360
   echo "error: zp phase measure failed"
   set fail = 1
-else
-  let l = -pp
-  echo "zp_lag_deg = $&l"
 end
 if pmm > 360
   echo "error: zm phase measure failed"
   set fail = 1
-else
-  let l = -pmm
-  echo "zm_lag_deg = $&l"
 end
-if $fail = 1
+let zpl = -pp
+let zml = -pmm
+set f_zpl = "$&zpl"
+set f_zml = "$&zml"
+set f_cy1 = "$&cy1"
+
+* capacitance at zp and at zm (the filter nodes n2, n1): the node admittance at 1 MHz from a
+* test voltage on the holding ammeter, y1 quiet
+alter vy1 acmag = 0
+alter vzp acmag = 1
+set prev = $curplot
+ac dec 20 100k 10meg
+strcmp cres $curplot $prev
+if $cres = 0
+  echo "error: zp admittance ac run failed"
   quit 1
 end
+let c = imag(-i(vzp))/(2*pi*frequency)*1e15
+let czp = 1e99
+meas ac czp find c at=1e6
+if czp > 1e98
+  set fail = 1
+end
+set f_czp = "$&czp"
+alter vzp acmag = 0
+alter vzm acmag = 1
+set prev = $curplot
+ac dec 20 100k 10meg
+strcmp cres $curplot $prev
+if $cres = 0
+  echo "error: zm admittance ac run failed"
+  quit 1
+end
+let c = imag(-i(vzm))/(2*pi*frequency)*1e15
+let czm = 1e99
+meas ac czm find c at=1e6
+if czm > 1e98
+  set fail = 1
+end
+set f_czm = "$&czm"
+alter vzm acmag = 0
+
+* power-down: pd = 1 at the DVCC and the bias (vbn to vss, vbp to vdd); zp, zm still at vcm
+alter vpd dc = $vdds
+alter vbpd dc = $vdds
+set prev = $curplot
+op
+strcmp cres $curplot $prev
+if $cres = 0
+  echo "error: power-down operating point failed"
+  quit 1
+end
+let lzp = abs(i(vzp))*1e6
+let lzm = abs(i(vzm))*1e6
+let ipd = -i(vdd)*1e6
+set f_lzp = "$&lzp"
+set f_lzm = "$&lzm"
+set f_ipd = "$&ipd"
+
+if $fail = 1
+  echo "error: a measure failed"
+  quit 1
+end
+echo "idd_ua = $f_idd"
+echo "vx_offset_mv = $f_vxos"
+echo "is_ua = $f_isx"
+echo "zp_offset_ua = $f_ezp"
+echo "zm_offset_ua = $f_ezm"
+echo "headroom_min_mv = $hmin"
+echo "gain_yx = $f_g0"
+echo "gain_yx_300 = $f_gl"
+echo "zp_err_pct = $f_zpe"
+echo "zp_err_300_pct = $f_zpel"
+echo "zm_err_pct = $f_zme"
+echo "zm_err_300_pct = $f_zmel"
+echo "ix_at_minus300_ua = $f_ixa"
+echo "ix_at_plus300_ua = $f_ixb"
+echo "rx_ohm = $f_rx"
+echo "rzp_mohm = $f_rzp"
+echo "rzm_mohm = $f_rzm"
+echo "zp_lag_deg = $f_zpl"
+echo "zm_lag_deg = $f_zml"
+echo "czp_ff = $f_czp"
+echo "czm_ff = $f_czm"
+echo "cy1_ff = $f_cy1"
+echo "ipd_zp_ua = $f_lzp"
+echo "ipd_zm_ua = $f_lzm"
+echo "ipd_ua = $f_ipd"
 .endc
 .end

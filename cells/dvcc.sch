@@ -4,14 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {dvcc: differential voltage current conveyor, class A.  v(x) - v(vcm) = v(y1) - v(y2); zp sources +i_x, zm sinks i_x,
+T {dvcc: differential voltage current conveyor, class A.  v(x) - v(vcm) = v(y1) - v(y2); zp sources +i_x, zm sources -i_x,
 with i_x the current leaving x into R (15.9 kohm to vcm).  xs senses x at R's terminal (Kelvin; joined above) and drives gates only.
-Two nmos pairs share one pmos mirror: y1 and vcm drain into g, y2 and xs into the diode side a.  xs up -> g up -> x down: the loop
-is negative through xs.  g drives three pmos copies: x (output), zp, and a half copy into a cascoded 1:2 nmos mirror for zm.
-Sinks and the zm source are vbn/vbp unit stacks of I_S = 4 I_U (28 uA > 19 uA peak |i_x| at +/-300 mV).  Every output branch is
-cascoded (vcp, vcn made here from one unit each) so that the copies see equal V_ds and zp, zm exceed 2 Mohm.
-pd = 1: g pulled to vdd and the zm mirror gate to vss, so x, zp, zm carry nothing; the bias pulls vbn to vss, vbp to vdd.
-Current at tt (I_U = 7 uA): tails 2 x 14, x 28, zp 28, zm 14 + 28, vcn 7, vcp 7 = 140 uA (138 simulated).} -300 -1000 0 0 0.3 0.3 {}
+Input: two nmos pairs (y1/y2, xs/vcm) folded into degenerated pmos sources and cascodes onto a degenerated nmos mirror; the folded
+stage gives the X loop its gain.  y2 and xs drain into fa (the mirror's diode side a), y1 and vcm into fg (the output g): xs up -> g up
+-> x down.  g drives three degenerated pmos copies: x, zp, and a 1:1 copy into an nmos mirror that makes zm sink I_S + i_x.
+Standing currents: one vbp unit feeds a local degenerated nmos line nb; the x and zp sinks and zm's standing source (nb units into
+a pmos diode mirrored onto zm) all copy nb, so the bias cell's noise and V_ds error cancel at zp and zm (review D1, D2).  Every
+output branch is cascoded (vcn, vcp made here from one unit each; vcf for the fold cascodes).
+pd = 1: g to vdd, the zm mirror gate and nb to vss, the zm standing source's gate to vdd; the bias pulls vbn to vss, vbp to vdd.
+Current at tt (I_U = 6.6 uA): tails 2 x 6.6, fold 2 x 13.2, x, zp, zm copy, zm out, zm reference 5 x 13.2, nb, pf, vcn, vcp, vcf 5 x 6.6 = 129 uA.} -300 -1400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -680 0 0 {name=p1 lab=y1}
 C {devices/ipin.sym} -300 -660 0 0 {name=p2 lab=y2}
 C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=vcm}
@@ -24,220 +26,409 @@ C {devices/ipin.sym} -300 -520 0 0 {name=p9 lab=vbp}
 C {devices/ipin.sym} -300 -500 0 0 {name=p10 lab=pd}
 C {devices/iopin.sym} -300 -480 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -300 -460 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l_M1a lab=g}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.7u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l_M1a lab=fg}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_M1g lab=y1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l_M1b lab=t1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l_M1k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l_M2a lab=a}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l_M2g lab=y2}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l_M2b lab=t1}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l_M2k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l_M3a lab=a}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l_M3g lab=xs}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l_M3b lab=t2}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l_M3k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M4 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l_M4a lab=g}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l_M4g lab=vcm}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l_M4b lab=t2}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l_M4k lab=vss}
-T {pairs: w/l = 3u/2u at 7 uA, V_ov about 0.3 V so neither pair steers fully at +/-300 mV
-(both see the same difference, so their curves cancel); l = 2u for r_o at g.
-Separate instances so that mismatch draws apart.} -20 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 160 0 0 {name=M5 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 130 0 0 {name=l_M5a lab=t1}
-C {devices/lab_pin.sym} 80 160 0 0 {name=l_M5g lab=vbn}
-C {devices/lab_pin.sym} 120 190 0 0 {name=l_M5b lab=vss}
-C {devices/lab_pin.sym} 120 160 0 0 {name=l_M5k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 160 0 0 {name=M6 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l_M6a lab=t2}
-C {devices/lab_pin.sym} 480 160 0 0 {name=l_M6g lab=vbn}
-C {devices/lab_pin.sym} 520 190 0 0 {name=l_M6b lab=vss}
-C {devices/lab_pin.sym} 520 160 0 0 {name=l_M6k lab=vss}
-T {tails: two nmos units each (14 uA), equal so the two pairs' gm match} 140 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -180 0 0 {name=M7 l=0.7u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -210 0 0 {name=l_M7a lab=vdd}
-C {devices/lab_pin.sym} 80 -180 0 0 {name=l_M7g lab=a}
-C {devices/lab_pin.sym} 120 -150 0 0 {name=l_M7b lab=a}
-C {devices/lab_pin.sym} 120 -180 0 0 {name=l_M7k lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -180 0 0 {name=M8 l=0.7u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -210 0 0 {name=l_M8a lab=vdd}
-C {devices/lab_pin.sym} 480 -180 0 0 {name=l_M8g lab=a}
-C {devices/lab_pin.sym} 520 -150 0 0 {name=l_M8b lab=g}
-C {devices/lab_pin.sym} 520 -180 0 0 {name=l_M8k lab=vdd}
-T {load mirror 8u/0.7u at 14 uA: pole near 300 MHz (half of the xs signal passes it);
-l = 1u cost about 5 deg of margin, l = 0.5u halved the loop gain (r_o at g)} 140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -180 0 0 {name=Cc model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -210 0 0 {name=l_Cca lab=g}
-C {devices/lab_pin.sym} 700 -150 0 0 {name=l_Ccb lab=vdd}
-T {C_c = 9u x 9u (about 125 fF) from g to vdd: the dominant pole.
-Sets the X loop to about 54 MHz, 60 deg (76 MHz, 50 deg with no C_c and a 1u load).
-Top plate on g, bottom plate on the quiet vdd.} 720 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=M9 l=1u w=12u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 0 {name=l_M9a lab=vdd}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l_M9g lab=g}
-C {devices/lab_pin.sym} 920 -270 0 0 {name=l_M9b lab=dx}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l_M9k lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -180 0 0 {name=M10 l=0.5u w=12u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -210 0 0 {name=l_M10a lab=dx}
-C {devices/lab_pin.sym} 880 -180 0 0 {name=l_M10g lab=vcp}
-C {devices/lab_pin.sym} 920 -150 0 0 {name=l_M10b lab=x}
-C {devices/lab_pin.sym} 920 -180 0 0 {name=l_M10k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M11 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l_M11a lab=x}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l_M11g lab=vcn}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l_M11b lab=sx}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l_M11k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 140 0 0 {name=M12 l=2u w=8u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 110 0 0 {name=l_M12a lab=sx}
-C {devices/lab_pin.sym} 880 140 0 0 {name=l_M12g lab=vbn}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l_M12b lab=vss}
-C {devices/lab_pin.sym} 920 140 0 0 {name=l_M12k lab=vss}
-T {x output: 2 x 12u/1u at 28 uA (gm about 190 uS); l = 1u trades gate load on g for r_o;
-the zp and zm copies are made of the same 12u/1u unit} 940 -340 0 0 0.2 0.2 {}
-T {pmos cascodes 12u/0.5u at vcp: x, zp and zm copies all see V_sd of about 0.5 V,
-whatever v(x), v(zp), v(zm); short l keeps their pole above 400 MHz} 940 -200 0 0 0.2 0.2 {}
-T {nmos cascode 8u/1u at vcn: sink V_ds about 0.4 V, r_out x 50} 940 -20 0 0 0.2 0.2 {}
-T {sink: four nmos units, I_S = 28 uA; class A above the 19 uA peak |i_x|} 940 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=M13 l=1u w=12u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -330 0 0 {name=l_M13a lab=vdd}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l_M13g lab=g}
-C {devices/lab_pin.sym} 1320 -270 0 0 {name=l_M13b lab=dzp}
-C {devices/lab_pin.sym} 1320 -300 0 0 {name=l_M13k lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -180 0 0 {name=M14 l=0.5u w=12u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -210 0 0 {name=l_M14a lab=dzp}
-C {devices/lab_pin.sym} 1280 -180 0 0 {name=l_M14g lab=vcp}
-C {devices/lab_pin.sym} 1320 -150 0 0 {name=l_M14b lab=zp}
-C {devices/lab_pin.sym} 1320 -180 0 0 {name=l_M14k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M15 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l_M15a lab=zp}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l_M15g lab=vcn}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l_M15b lab=sp}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l_M15k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 140 0 0 {name=M16 l=2u w=8u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 110 0 0 {name=l_M16a lab=sp}
-C {devices/lab_pin.sym} 1280 140 0 0 {name=l_M16g lab=vbn}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=l_M16b lab=vss}
-C {devices/lab_pin.sym} 1320 140 0 0 {name=l_M16k lab=vss}
-T {zp: exact copy of the x branch; sources (I_S + i_x) - I_S = +i_x} 1340 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=M17 l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -330 0 0 {name=l_M17a lab=vdd}
-C {devices/lab_pin.sym} 1680 -300 0 0 {name=l_M17g lab=g}
-C {devices/lab_pin.sym} 1720 -270 0 0 {name=l_M17b lab=dzm}
-C {devices/lab_pin.sym} 1720 -300 0 0 {name=l_M17k lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -180 0 0 {name=M18 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -210 0 0 {name=l_M18a lab=dzm}
-C {devices/lab_pin.sym} 1680 -180 0 0 {name=l_M18g lab=vcp}
-C {devices/lab_pin.sym} 1720 -150 0 0 {name=l_M18b lab=zmd}
-C {devices/lab_pin.sym} 1720 -180 0 0 {name=l_M18k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l_M19a lab=zmd}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l_M19g lab=vcn}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l_M19b lab=zms}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l_M19k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 140 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 110 0 0 {name=l_M20a lab=zms}
-C {devices/lab_pin.sym} 1680 140 0 0 {name=l_M20g lab=zmd}
-C {devices/lab_pin.sym} 1720 170 0 0 {name=l_M20b lab=vss}
-C {devices/lab_pin.sym} 1720 140 0 0 {name=l_M20k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 140 0 0 {name=M21 l=1u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 110 0 0 {name=l_M21a lab=zmo}
-C {devices/lab_pin.sym} 1980 140 0 0 {name=l_M21g lab=zmd}
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l_M21b lab=vss}
-C {devices/lab_pin.sym} 2020 140 0 0 {name=l_M21k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M22 l=1u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l_M22a lab=zm}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l_M22g lab=vcn}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l_M22b lab=zmo}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l_M22k lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -180 0 0 {name=M23 l=2u w=24u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -210 0 0 {name=l_M23a lab=vdd}
-C {devices/lab_pin.sym} 1980 -180 0 0 {name=l_M23g lab=vbp}
-C {devices/lab_pin.sym} 2020 -150 0 0 {name=l_M23b lab=zm}
-C {devices/lab_pin.sym} 2020 -180 0 0 {name=l_M23k lab=vdd}
-T {zm: one 12u/1u unit of the x output (half current, saves 14 uA) into a 1:2 nmos mirror;
-zm sinks I_S + i_x and M23 (four pmos units) sources I_S: zm = -i_x} 1740 -340 0 0 0.2 0.2 {}
-T {mirror 4u/1u: wide-swing cascode (input gate at zmd), V_ds matched by the vcn cascodes;
-l = 1u puts its pole near 300 MHz (0.2 deg at 1 MHz)} 1740 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -180 0 0 {name=M24 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -210 0 0 {name=l_M24a lab=vdd}
-C {devices/lab_pin.sym} 2280 -180 0 0 {name=l_M24g lab=vbp}
-C {devices/lab_pin.sym} 2320 -150 0 0 {name=l_M24b lab=vcn}
-C {devices/lab_pin.sym} 2320 -180 0 0 {name=l_M24k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -30 0 0 {name=l_M25a lab=vcn}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l_M25g lab=vcn}
-C {devices/lab_pin.sym} 2320 30 0 0 {name=l_M25b lab=vss}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l_M25k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=M26 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -30 0 0 {name=l_M26a lab=vcp}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l_M26g lab=vbn}
-C {devices/lab_pin.sym} 2620 30 0 0 {name=l_M26b lab=vss}
-C {devices/lab_pin.sym} 2620 0 0 0 {name=l_M26k lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -180 0 0 {name=M27 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -210 0 0 {name=l_M27a lab=vdd}
-C {devices/lab_pin.sym} 2580 -180 0 0 {name=l_M27g lab=vcp}
-C {devices/lab_pin.sym} 2620 -150 0 0 {name=l_M27b lab=vcp}
-C {devices/lab_pin.sym} 2620 -180 0 0 {name=l_M27k lab=vdd}
-T {vcn: one pmos unit into a 1u/4u diode: V_gs about 1.37 V = cascode V_gs + 0.4 V} 2340 40 0 0 0.2 0.2 {}
-T {vcp: one nmos unit into a 1.5u/2u diode, vdd - 1.47 V: pmos outputs get V_sd about 0.5 V} 2640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -180 0 0 {name=M28 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -210 0 0 {name=l_M28a lab=vdd}
-C {devices/lab_pin.sym} 2880 -180 0 0 {name=l_M28g lab=pdb}
-C {devices/lab_pin.sym} 2920 -150 0 0 {name=l_M28b lab=g}
-C {devices/lab_pin.sym} 2920 -180 0 0 {name=l_M28k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 0 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -30 0 0 {name=l_M29a lab=zmd}
-C {devices/lab_pin.sym} 2880 0 0 0 {name=l_M29g lab=pd}
-C {devices/lab_pin.sym} 2920 30 0 0 {name=l_M29b lab=vss}
-C {devices/lab_pin.sym} 2920 0 0 0 {name=l_M29k lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -180 0 0 {name=M30 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3220 -210 0 0 {name=l_M30a lab=vdd}
-C {devices/lab_pin.sym} 3180 -180 0 0 {name=l_M30g lab=pd}
-C {devices/lab_pin.sym} 3220 -150 0 0 {name=l_M30b lab=pdb}
-C {devices/lab_pin.sym} 3220 -180 0 0 {name=l_M30k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 0 0 0 {name=M31 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3220 -30 0 0 {name=l_M31a lab=pdb}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l_M31g lab=pd}
-C {devices/lab_pin.sym} 3220 30 0 0 {name=l_M31b lab=vss}
-C {devices/lab_pin.sym} 3220 0 0 0 {name=l_M31k lab=vss}
-T {pd switches: the least hv sizes; g to vdd turns off x, zp and the zm copy,
-zmd to vss the zm mirror.  Inverter makes pdb for the pmos switch.} 2940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3500 0 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 3500 -30 0 0 {name=l_C1a lab=x}
-C {devices/lab_pin.sym} 3500 30 0 0 {name=l_C1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3580 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3580 -30 0 0 {name=l_C2a lab=xs}
-C {devices/lab_pin.sym} 3580 30 0 0 {name=l_C2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3660 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 3660 -30 0 0 {name=l_C3a lab=zp}
-C {devices/lab_pin.sym} 3660 30 0 0 {name=l_C3b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3740 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 3740 -30 0 0 {name=l_C4a lab=zm}
-C {devices/lab_pin.sym} 3740 30 0 0 {name=l_C4b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3820 0 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3820 -30 0 0 {name=l_C5a lab=g}
-C {devices/lab_pin.sym} 3820 30 0 0 {name=l_C5b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3900 0 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3900 -30 0 0 {name=l_C6a lab=a}
-C {devices/lab_pin.sym} 3900 30 0 0 {name=l_C6b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3980 0 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 3980 -30 0 0 {name=l_C7a lab=zmd}
-C {devices/lab_pin.sym} 3980 30 0 0 {name=l_C7b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4060 0 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4060 -30 0 0 {name=l_C8a lab=t1}
-C {devices/lab_pin.sym} 4060 30 0 0 {name=l_C8b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4140 0 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4140 -30 0 0 {name=l_C9a lab=t2}
-C {devices/lab_pin.sym} 4140 30 0 0 {name=l_C9b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4220 0 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4220 -30 0 0 {name=l_C10a lab=vcn}
-C {devices/lab_pin.sym} 4220 30 0 0 {name=l_C10b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4300 0 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4300 -30 0 0 {name=l_C11a lab=vcp}
-C {devices/lab_pin.sym} 4300 30 0 0 {name=l_C11b lab=vss}
-T {wire loads: x 15f (to R and the pin), xs 5f (Kelvin trace), zp and zm 10f (to n2, n1),
-high-impedance internal nodes 2..5f} 3480 60 0 0 0.2 0.2 {}
+T {pairs 7u/0.7u at I_U/2 each: weak inversion, gm about 45 uS (input noise, X-loop speed); drains on the low-impedance fold nodes, so y1 sees no Miller capacitance. 20u/2u put the x pole (xs gate on 15.9 kohm) near 100 MHz. Separate instances for mismatch} 40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2 l=0.7u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l_M2a lab=fa}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l_M2g lab=y2}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l_M2b lab=t1}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l_M2k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M3 l=0.7u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l_M3a lab=fa}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l_M3g lab=xs}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l_M3b lab=t2}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l_M3k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M4 l=0.7u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l_M4a lab=fg}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M4g lab=vcm}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l_M4b lab=t2}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l_M4k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M5 l=16u w=52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l_M5a lab=t1}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l_M5g lab=vbn}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l_M5b lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l_M5k lab=vss}
+T {tail: one vbn unit (I_U), 52u/16u (832 um2, the unit density): the y-to-x gain is the ratio of the two tails currents (pairs in weak inversion), so their area sets its spread (0.3% at tt, 10 samples; 8u/2u gave 1.6%)} 1640 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M6 l=16u w=52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l_M6a lab=t2}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l_M6g lab=vbn}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l_M6b lab=vss}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l_M6k lab=vss}
+T {tail: as M5} 2040 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M7 l=2u w=16u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l_M7a lab=sfa}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l_M7g lab=pf}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l_M7b lab=fa}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l_M7k lab=vdd}
+T {fold sources: two pf units (2 I_U) each, 16u/2u for low V_dsat, 19 kohm rppd (0.25 V) so their noise referred to the input is below a pair device} 2440 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R7 w=1u l=55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 -30 0 0 {name=l_R7a lab=vdd}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l_R7b lab=sfa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=M8 l=2u w=16u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l_M8a lab=sfg}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l_M8g lab=pf}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l_M8b lab=fg}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l_M8k lab=vdd}
+C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=R8 w=1u l=55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l_R8a lab=vdd}
+C {devices/lab_pin.sym} 400 350 0 0 {name=l_R8b lab=sfg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=M41 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 290 0 0 {name=l_M41a lab=fa}
+C {devices/lab_pin.sym} 780 320 0 0 {name=l_M41g lab=vcf}
+C {devices/lab_pin.sym} 820 350 0 0 {name=l_M41b lab=a}
+C {devices/lab_pin.sym} 820 320 0 0 {name=l_M41k lab=vdd}
+T {fold cascodes 8u/0.5u at vcf: the folded stage gives the X loop its gain (rx 4 ohm, gain 0.9998)} 840 370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=M42 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 290 0 0 {name=l_M42a lab=fg}
+C {devices/lab_pin.sym} 1180 320 0 0 {name=l_M42g lab=vcf}
+C {devices/lab_pin.sym} 1220 350 0 0 {name=l_M42b lab=g}
+C {devices/lab_pin.sym} 1220 320 0 0 {name=l_M42k lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 320 0 0 {name=M43 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 290 0 0 {name=l_M43a lab=a}
+C {devices/lab_pin.sym} 1580 320 0 0 {name=l_M43g lab=vcn}
+C {devices/lab_pin.sym} 1620 350 0 0 {name=l_M43b lab=ma}
+C {devices/lab_pin.sym} 1620 320 0 0 {name=l_M43k lab=vss}
+T {fold mirror: one 4u/1u device on 39 kohm rppd (0.26 V) each side, wide-swing cascoded at vcn; the rppd cuts its 1/f noise (13% of the output at 2u/1u on 5 kohm)} 1640 370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 290 0 0 {name=l_M44a lab=ma}
+C {devices/lab_pin.sym} 1980 320 0 0 {name=l_M44g lab=a}
+C {devices/lab_pin.sym} 2020 350 0 0 {name=l_M44b lab=ra}
+C {devices/lab_pin.sym} 2020 320 0 0 {name=l_M44k lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 320 0 0 {name=R44 w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 290 0 0 {name=l_R44a lab=ra}
+C {devices/lab_pin.sym} 2400 350 0 0 {name=l_R44b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 320 0 0 {name=M45 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 290 0 0 {name=l_M45a lab=g}
+C {devices/lab_pin.sym} 2780 320 0 0 {name=l_M45g lab=vcn}
+C {devices/lab_pin.sym} 2820 350 0 0 {name=l_M45b lab=mg}
+C {devices/lab_pin.sym} 2820 320 0 0 {name=l_M45k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M46 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l_M46a lab=mg}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l_M46g lab=a}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l_M46b lab=rg}
+C {devices/lab_pin.sym} 20 640 0 0 {name=l_M46k lab=vss}
+C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=R46 w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 610 0 0 {name=l_R46a lab=rg}
+C {devices/lab_pin.sym} 400 670 0 0 {name=l_R46b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 640 0 0 {name=Cc model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 610 0 0 {name=l_Cca lab=g}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l_Ccb lab=cz}
+T {C_c 6.5u x 6.5u (63 fF) with R_z 31 kohm: dominant pole at g and a lead zero near 80 MHz against the x pole (15.9 kohm on about 100 fF): 50 MHz, 61 deg at tt} 840 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=Rz w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=l_Rza lab=cz}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l_Rzb lab=vdd}
+T {R_z: lead zero of C_c} 1240 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 640 0 0 {name=M9 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 610 0 0 {name=l_M9a lab=vdd}
+C {devices/lab_pin.sym} 1580 640 0 0 {name=l_M9g lab=vbp}
+C {devices/lab_pin.sym} 1620 670 0 0 {name=l_M9b lab=nb}
+C {devices/lab_pin.sym} 1620 640 0 0 {name=l_M9k lab=vdd}
+T {one vbp unit feeds the local nmos line nb: every standing current of x, zp and zm is a copy of nb, so the bias cell noise and its V_ds error cancel at zp and zm (review D1, D2)} 1640 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=M10 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 610 0 0 {name=l_M10a lab=nb}
+C {devices/lab_pin.sym} 1980 640 0 0 {name=l_M10g lab=nb}
+C {devices/lab_pin.sym} 2020 670 0 0 {name=l_M10b lab=snb}
+C {devices/lab_pin.sym} 2020 640 0 0 {name=l_M10k lab=vss}
+T {nb diode: the sink unit, 8u/2u on 47 kohm rppd (0.31 V at I_U)} 2040 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2400 640 0 0 {name=R10 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 610 0 0 {name=l_R10a lab=snb}
+C {devices/lab_pin.sym} 2400 670 0 0 {name=l_R10b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=M47 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 610 0 0 {name=l_M47a lab=pf}
+C {devices/lab_pin.sym} 2780 640 0 0 {name=l_M47g lab=nb}
+C {devices/lab_pin.sym} 2820 670 0 0 {name=l_M47b lab=rpf}
+C {devices/lab_pin.sym} 2820 640 0 0 {name=l_M47k lab=vss}
+T {pf: one nb unit into a degenerated pmos diode, the fold sources line} 2840 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R47 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l_R47a lab=rpf}
+C {devices/lab_pin.sym} 0 990 0 0 {name=l_R47b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=M48 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l_M48a lab=spf}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l_M48g lab=pf}
+C {devices/lab_pin.sym} 420 990 0 0 {name=l_M48b lab=pf}
+C {devices/lab_pin.sym} 420 960 0 0 {name=l_M48k lab=vdd}
+C {sg13g2_pr/rppd.sym} 800 960 0 0 {name=R48 w=1u l=110u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 930 0 0 {name=l_R48a lab=vdd}
+C {devices/lab_pin.sym} 800 990 0 0 {name=l_R48b lab=spf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 960 0 0 {name=M11 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l_M11a lab=px}
+C {devices/lab_pin.sym} 1180 960 0 0 {name=l_M11g lab=g}
+C {devices/lab_pin.sym} 1220 990 0 0 {name=l_M11b lab=dx}
+C {devices/lab_pin.sym} 1220 960 0 0 {name=l_M11k lab=vdd}
+T {x pmos 8u/1u on 5.2 kohm rppd (0.07 V at I_S): small gate (UGF) and g to x gain about 0.6, which bounds the copies noise to about that of R; I_S + i_x} 1240 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 960 0 0 {name=R11 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 930 0 0 {name=l_R11a lab=vdd}
+C {devices/lab_pin.sym} 1600 990 0 0 {name=l_R11b lab=px}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 960 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l_M12a lab=dx}
+C {devices/lab_pin.sym} 1980 960 0 0 {name=l_M12g lab=vcp}
+C {devices/lab_pin.sym} 2020 990 0 0 {name=l_M12b lab=x}
+C {devices/lab_pin.sym} 2020 960 0 0 {name=l_M12k lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 960 0 0 {name=M13 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 930 0 0 {name=l_M13a lab=x}
+C {devices/lab_pin.sym} 2380 960 0 0 {name=l_M13g lab=vcn}
+C {devices/lab_pin.sym} 2420 990 0 0 {name=l_M13b lab=sx}
+C {devices/lab_pin.sym} 2420 960 0 0 {name=l_M13k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 960 0 0 {name=M14 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 930 0 0 {name=l_M14a lab=sx}
+C {devices/lab_pin.sym} 2780 960 0 0 {name=l_M14g lab=nb}
+C {devices/lab_pin.sym} 2820 990 0 0 {name=l_M14b lab=rx}
+C {devices/lab_pin.sym} 2820 960 0 0 {name=l_M14k lab=vss}
+T {x sink: two nb units (I_S = 2 I_U = 13.2 uA), 23 kohm rppd (0.31 V): noise near 4kT/R_s, offset set by the rppd} 2840 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R14 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1250 0 0 {name=l_R14a lab=rx}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l_R14b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1280 0 0 {name=M15 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1250 0 0 {name=l_M15a lab=pzp}
+C {devices/lab_pin.sym} 380 1280 0 0 {name=l_M15g lab=g}
+C {devices/lab_pin.sym} 420 1310 0 0 {name=l_M15b lab=dzp}
+C {devices/lab_pin.sym} 420 1280 0 0 {name=l_M15k lab=vdd}
+T {zp: the x branch copied; sources (I_S + i_x) - I_S = +i_x} 440 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 1280 0 0 {name=R15 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1250 0 0 {name=l_R15a lab=vdd}
+C {devices/lab_pin.sym} 800 1310 0 0 {name=l_R15b lab=pzp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1280 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1250 0 0 {name=l_M16a lab=dzp}
+C {devices/lab_pin.sym} 1180 1280 0 0 {name=l_M16g lab=vcp}
+C {devices/lab_pin.sym} 1220 1310 0 0 {name=l_M16b lab=zp}
+C {devices/lab_pin.sym} 1220 1280 0 0 {name=l_M16k lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1280 0 0 {name=M17 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1250 0 0 {name=l_M17a lab=zp}
+C {devices/lab_pin.sym} 1580 1280 0 0 {name=l_M17g lab=vcn}
+C {devices/lab_pin.sym} 1620 1310 0 0 {name=l_M17b lab=szp}
+C {devices/lab_pin.sym} 1620 1280 0 0 {name=l_M17k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M18 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1250 0 0 {name=l_M18a lab=szp}
+C {devices/lab_pin.sym} 1980 1280 0 0 {name=l_M18g lab=nb}
+C {devices/lab_pin.sym} 2020 1310 0 0 {name=l_M18b lab=rzp}
+C {devices/lab_pin.sym} 2020 1280 0 0 {name=l_M18k lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 1280 0 0 {name=R18 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 1250 0 0 {name=l_R18a lab=rzp}
+C {devices/lab_pin.sym} 2400 1310 0 0 {name=l_R18b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1280 0 0 {name=M19 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1250 0 0 {name=l_M19a lab=pzc}
+C {devices/lab_pin.sym} 2780 1280 0 0 {name=l_M19g lab=g}
+C {devices/lab_pin.sym} 2820 1310 0 0 {name=l_M19b lab=dzc}
+C {devices/lab_pin.sym} 2820 1280 0 0 {name=l_M19k lab=vdd}
+T {zm: a full copy of the x pmos (1:1, no 1:2 gain on its noise)} 2840 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R19 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l_R19a lab=vdd}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l_R19b lab=pzc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=M20 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l_M20a lab=dzc}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l_M20g lab=vcp}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l_M20b lab=zmd}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l_M20k lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M21 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l_M21a lab=zmd}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l_M21g lab=vcn}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l_M21b lab=zms}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l_M21k lab=vss}
+T {zm nmos mirror 1:1, 3u/2u on 12 kohm rppd (it carries I_S + i_x), wide-swing cascoded at vcn: zm sinks I_S + i_x} 840 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M22 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l_M22a lab=zms}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l_M22g lab=zmd}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l_M22b lab=rzi}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l_M22k lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=R22 w=1u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 1570 0 0 {name=l_R22a lab=rzi}
+C {devices/lab_pin.sym} 1600 1630 0 0 {name=l_R22b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1600 0 0 {name=M23 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1570 0 0 {name=l_M23a lab=zm}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l_M23g lab=vcn}
+C {devices/lab_pin.sym} 2020 1630 0 0 {name=l_M23b lab=zmo}
+C {devices/lab_pin.sym} 2020 1600 0 0 {name=l_M23k lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=M24 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1570 0 0 {name=l_M24a lab=zmo}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l_M24g lab=zmd}
+C {devices/lab_pin.sym} 2420 1630 0 0 {name=l_M24b lab=rzo}
+C {devices/lab_pin.sym} 2420 1600 0 0 {name=l_M24k lab=vss}
+C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=R24 w=1u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 1570 0 0 {name=l_R24a lab=rzo}
+C {devices/lab_pin.sym} 2800 1630 0 0 {name=l_R24b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=M25 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1890 0 0 {name=l_M25a lab=pzd}
+C {devices/lab_pin.sym} -20 1920 0 0 {name=l_M25g lab=vcn}
+C {devices/lab_pin.sym} 20 1950 0 0 {name=l_M25b lab=nzr}
+C {devices/lab_pin.sym} 20 1920 0 0 {name=l_M25k lab=vss}
+T {zm standing current: two nb units (as the x sink) into a pmos diode mirrored onto zm: zm = I_S - (I_S + i_x) = -i_x (review D1)} 40 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=M26 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1890 0 0 {name=l_M26a lab=nzr}
+C {devices/lab_pin.sym} 380 1920 0 0 {name=l_M26g lab=nb}
+C {devices/lab_pin.sym} 420 1950 0 0 {name=l_M26b lab=rzr}
+C {devices/lab_pin.sym} 420 1920 0 0 {name=l_M26k lab=vss}
+C {sg13g2_pr/rppd.sym} 800 1920 0 0 {name=R26 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1890 0 0 {name=l_R26a lab=rzr}
+C {devices/lab_pin.sym} 800 1950 0 0 {name=l_R26b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1920 0 0 {name=M27 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1890 0 0 {name=l_M27a lab=dzd}
+C {devices/lab_pin.sym} 1180 1920 0 0 {name=l_M27g lab=vcp}
+C {devices/lab_pin.sym} 1220 1950 0 0 {name=l_M27b lab=pzd}
+C {devices/lab_pin.sym} 1220 1920 0 0 {name=l_M27k lab=vdd}
+T {pmos diode of the standing source, wide-swing cascoded at vcp} 1240 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=M28 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1890 0 0 {name=l_M28a lab=pzs}
+C {devices/lab_pin.sym} 1580 1920 0 0 {name=l_M28g lab=pzd}
+C {devices/lab_pin.sym} 1620 1950 0 0 {name=l_M28b lab=dzd}
+C {devices/lab_pin.sym} 1620 1920 0 0 {name=l_M28k lab=vdd}
+C {sg13g2_pr/rppd.sym} 2000 1920 0 0 {name=R28 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 1890 0 0 {name=l_R28a lab=vdd}
+C {devices/lab_pin.sym} 2000 1950 0 0 {name=l_R28b lab=pzs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1920 0 0 {name=M29 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1890 0 0 {name=l_M29a lab=dzo}
+C {devices/lab_pin.sym} 2380 1920 0 0 {name=l_M29g lab=vcp}
+C {devices/lab_pin.sym} 2420 1950 0 0 {name=l_M29b lab=zm}
+C {devices/lab_pin.sym} 2420 1920 0 0 {name=l_M29k lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=M30 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1890 0 0 {name=l_M30a lab=pzo}
+C {devices/lab_pin.sym} 2780 1920 0 0 {name=l_M30g lab=pzd}
+C {devices/lab_pin.sym} 2820 1950 0 0 {name=l_M30b lab=dzo}
+C {devices/lab_pin.sym} 2820 1920 0 0 {name=l_M30k lab=vdd}
+C {sg13g2_pr/rppd.sym} 0 2240 0 0 {name=R30 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2210 0 0 {name=l_R30a lab=vdd}
+C {devices/lab_pin.sym} 0 2270 0 0 {name=l_R30b lab=pzo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2240 0 0 {name=M31 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2210 0 0 {name=l_M31a lab=vdd}
+C {devices/lab_pin.sym} 380 2240 0 0 {name=l_M31g lab=vbp}
+C {devices/lab_pin.sym} 420 2270 0 0 {name=l_M31b lab=vcn}
+C {devices/lab_pin.sym} 420 2240 0 0 {name=l_M31k lab=vdd}
+T {vcn: one vbp unit into 47 kohm rppd (tracks the sinks 0.31 V) and a 1u/4u diode: sinks get V_ds about 0.45 V} 440 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2210 0 0 {name=l_M32a lab=vcn}
+C {devices/lab_pin.sym} 780 2240 0 0 {name=l_M32g lab=vcn}
+C {devices/lab_pin.sym} 820 2270 0 0 {name=l_M32b lab=vcnr}
+C {devices/lab_pin.sym} 820 2240 0 0 {name=l_M32k lab=vss}
+T {vcn diode: the density of the 8u/1u cascodes at 13.2 uA (4u/1u at I_U), its source on R31 so that its body effect is theirs: sx = vcn - V_gs13 = I_U R31} 840 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2240 0 0 {name=R31 w=1u l=370u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 2210 0 0 {name=l_R31a lab=vcnr}
+C {devices/lab_pin.sym} 1200 2270 0 0 {name=l_R31b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2240 0 0 {name=M33 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2210 0 0 {name=l_M33a lab=vcp}
+C {devices/lab_pin.sym} 1580 2240 0 0 {name=l_M33g lab=vbn}
+C {devices/lab_pin.sym} 1620 2270 0 0 {name=l_M33b lab=vss}
+C {devices/lab_pin.sym} 1620 2240 0 0 {name=l_M33k lab=vss}
+T {vcp: one vbn unit from a 1.5u/2u pmos diode and 42 kohm rppd: pmos copies get V_sd about 0.55 V} 1640 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2240 0 0 {name=M34 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2210 0 0 {name=l_M34a lab=vcpr}
+C {devices/lab_pin.sym} 1980 2240 0 0 {name=l_M34g lab=vcp}
+C {devices/lab_pin.sym} 2020 2270 0 0 {name=l_M34b lab=vcp}
+C {devices/lab_pin.sym} 2020 2240 0 0 {name=l_M34k lab=vdd}
+T {vcp diode: the density of the 4u/0.5u pmos cascodes at 13.2 uA (2u/0.5u at I_U), source on R33 (body effect as theirs): dx = vdd - I_U R33} 2040 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2400 2240 0 0 {name=R33 w=1u l=330u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 2210 0 0 {name=l_R33a lab=vdd}
+C {devices/lab_pin.sym} 2400 2270 0 0 {name=l_R33b lab=vcpr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2240 0 0 {name=M49 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2210 0 0 {name=l_M49a lab=vcf}
+C {devices/lab_pin.sym} 2780 2240 0 0 {name=l_M49g lab=vbn}
+C {devices/lab_pin.sym} 2820 2270 0 0 {name=l_M49b lab=vss}
+C {devices/lab_pin.sym} 2820 2240 0 0 {name=l_M49k lab=vss}
+T {vcf: one vbn unit from a pmos diode and 39 kohm rppd: fold sources V_sd about 0.4 V} 2840 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=M50 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l_M50a lab=vcfr}
+C {devices/lab_pin.sym} -20 2560 0 0 {name=l_M50g lab=vcf}
+C {devices/lab_pin.sym} 20 2590 0 0 {name=l_M50b lab=vcf}
+C {devices/lab_pin.sym} 20 2560 0 0 {name=l_M50k lab=vdd}
+T {vcf diode: the fold cascodes density (8u/0.5u at I_U), source on R49: fa, fg = vdd - I_U R49} 40 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 2560 0 0 {name=R49 w=1u l=310u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 2530 0 0 {name=l_R49a lab=vdd}
+C {devices/lab_pin.sym} 400 2590 0 0 {name=l_R49b lab=vcfr}
+C {sg13g2_pr/cap_cmim.sym} 800 2560 0 0 {name=Cb1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2530 0 0 {name=l_Cb1a lab=vcp}
+C {devices/lab_pin.sym} 800 2590 0 0 {name=l_Cb1b lab=vdd}
+T {cascode lines held at AC ground (the copies Cgs would move them with i_x): MIM to their rail} 840 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2560 0 0 {name=Cb2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2530 0 0 {name=l_Cb2a lab=vcf}
+C {devices/lab_pin.sym} 1200 2590 0 0 {name=l_Cb2b lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1600 2560 0 0 {name=Cb3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2530 0 0 {name=l_Cb3a lab=vcn}
+C {devices/lab_pin.sym} 1600 2590 0 0 {name=l_Cb3b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2560 0 0 {name=M35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2530 0 0 {name=l_M35a lab=vdd}
+C {devices/lab_pin.sym} 1980 2560 0 0 {name=l_M35g lab=pdb}
+C {devices/lab_pin.sym} 2020 2590 0 0 {name=l_M35b lab=g}
+C {devices/lab_pin.sym} 2020 2560 0 0 {name=l_M35k lab=vdd}
+T {pd switches: least hv sizes; g to vdd turns off x, zp and the zm copy} 2040 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2560 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2530 0 0 {name=l_M36a lab=zmd}
+C {devices/lab_pin.sym} 2380 2560 0 0 {name=l_M36g lab=pd}
+C {devices/lab_pin.sym} 2420 2590 0 0 {name=l_M36b lab=vss}
+C {devices/lab_pin.sym} 2420 2560 0 0 {name=l_M36k lab=vss}
+T {pd: zm mirror off} 2440 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2560 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2530 0 0 {name=l_M37a lab=nb}
+C {devices/lab_pin.sym} 2780 2560 0 0 {name=l_M37g lab=pd}
+C {devices/lab_pin.sym} 2820 2590 0 0 {name=l_M37b lab=vss}
+C {devices/lab_pin.sym} 2820 2560 0 0 {name=l_M37k lab=vss}
+T {pd: nb to vss} 2840 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=M38 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2850 0 0 {name=l_M38a lab=vdd}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l_M38g lab=pdb}
+C {devices/lab_pin.sym} 20 2910 0 0 {name=l_M38b lab=pzd}
+C {devices/lab_pin.sym} 20 2880 0 0 {name=l_M38k lab=vdd}
+T {pd: zm standing source off} 40 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2880 0 0 {name=M39 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2850 0 0 {name=l_M39a lab=vdd}
+C {devices/lab_pin.sym} 380 2880 0 0 {name=l_M39g lab=pd}
+C {devices/lab_pin.sym} 420 2910 0 0 {name=l_M39b lab=pdb}
+C {devices/lab_pin.sym} 420 2880 0 0 {name=l_M39k lab=vdd}
+T {pd inverter} 440 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2880 0 0 {name=M40 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M40a lab=pdb}
+C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M40g lab=pd}
+C {devices/lab_pin.sym} 820 2910 0 0 {name=l_M40b lab=vss}
+C {devices/lab_pin.sym} 820 2880 0 0 {name=l_M40k lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2880 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2850 0 0 {name=l_C1a lab=x}
+C {devices/lab_pin.sym} 1200 2910 0 0 {name=l_C1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2880 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2850 0 0 {name=l_C2a lab=xs}
+C {devices/lab_pin.sym} 1600 2910 0 0 {name=l_C2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 2880 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2850 0 0 {name=l_C3a lab=zp}
+C {devices/lab_pin.sym} 2000 2910 0 0 {name=l_C3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 2880 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 2850 0 0 {name=l_C4a lab=zm}
+C {devices/lab_pin.sym} 2400 2910 0 0 {name=l_C4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 2880 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 2850 0 0 {name=l_C5a lab=g}
+C {devices/lab_pin.sym} 2800 2910 0 0 {name=l_C5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3200 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 0 3170 0 0 {name=l_C6a lab=a}
+C {devices/lab_pin.sym} 0 3230 0 0 {name=l_C6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 3200 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 400 3170 0 0 {name=l_C7a lab=zmd}
+C {devices/lab_pin.sym} 400 3230 0 0 {name=l_C7b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 3200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 800 3170 0 0 {name=l_C8a lab=t1}
+C {devices/lab_pin.sym} 800 3230 0 0 {name=l_C8b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 3200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3170 0 0 {name=l_C9a lab=t2}
+C {devices/lab_pin.sym} 1200 3230 0 0 {name=l_C9b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 3200 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 3170 0 0 {name=l_C10a lab=vcn}
+C {devices/lab_pin.sym} 1600 3230 0 0 {name=l_C10b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 3200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 3170 0 0 {name=l_C11a lab=vcp}
+C {devices/lab_pin.sym} 2000 3230 0 0 {name=l_C11b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 3200 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 3170 0 0 {name=l_C12a lab=nb}
+C {devices/lab_pin.sym} 2400 3230 0 0 {name=l_C12b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 3200 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 3170 0 0 {name=l_C13a lab=pzd}
+C {devices/lab_pin.sym} 2800 3230 0 0 {name=l_C13b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3520 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 0 3490 0 0 {name=l_C14a lab=fa}
+C {devices/lab_pin.sym} 0 3550 0 0 {name=l_C14b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 3520 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 400 3490 0 0 {name=l_C15a lab=fg}
+C {devices/lab_pin.sym} 400 3550 0 0 {name=l_C15b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 3520 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 800 3490 0 0 {name=l_C16a lab=pf}
+C {devices/lab_pin.sym} 800 3550 0 0 {name=l_C16b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 3520 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3490 0 0 {name=l_C17a lab=vcf}
+C {devices/lab_pin.sym} 1200 3550 0 0 {name=l_C17b lab=vss}
