@@ -69,3 +69,69 @@ kept), the others from the sign-off runs they name.  Newest issue last.
    -40 and 125 C differed.  Fix: benches/trim.py sets `set temp=` after every `reset`, and exits
    non-zero unless ngspice reports 27 C for the sixteen search runs and the corner's temperature
    for the sixteen measuring runs.
+
+## Issue 6: corners and mismatch closed with margin, then the core drawn
+
+Figures are from the schematic; the block figures from `signoff sim signoff/biquad.toml BENCH
+--corner C` on the cut named (the dvcc's from its two helper rounds, run in their worktrees).
+
+### ta
+1. **f0 moved 2.5% from 2.7 to 3.6 V at tt, 27 C (review D3).**  Cause: gm(TA) rose 4.7% with the
+   supply: the NMOS pair's source sits at vcm - V_gs with its body at vss while its gm reference,
+   the bias cell's M1, has its source at vss, so the slope factors differ and move with vcm = vdd/2
+   (gm(TA)/gm(M1) 0.991 at 2.7 V, 1.005 at 3.6 V); gm(M1) itself moved 2.6% (the bias mirror's
+   V_ds difference).  Fix, first part: a PMOS pair, each device in a well on the pair's source
+   (V_sb = 0), tail from vbp: 1.73% (`signoff sim ... trim --corner tt --at vdd=2.7,3.6 --at
+   temp=27`, supply_pct).  The second part is the bias cell's (below).
+
+### dvcc (two helper rounds)
+1. **Loop gain about 30 after degenerating the x stage** (gain 0.969, rx 490 ohm).  Cause: the x
+   PMOS's gain into R must stay near 0.5 for noise, and a mirror-loaded first stage gives only about
+   100.  Fix: a folded-cascode first stage: rx 6 ohm, gain 0.9996.
+2. **X loop at 13 to 17 MHz with 16u/2u PMOS copies.**  Cause: three copy gates on the error node.
+   Fix: 8u/1u copies on a 5.2 kohm rppd.
+3. **Phase margin 8 to 48 deg after folding.**  Cause: the x pole (a 20u/2u xs gate on 15.9 kohm,
+   about 100 MHz) and the degenerated fold mirror.  Fix: pairs 7u/0.7u, C_c with a series R_z: 61
+   deg at 50 MHz (tt).
+4. **Sinks and copies in triode on the first cascode biases.**  Cause: vcn and vcp left out the rppd
+   drop under the devices they bias.  Fix: each bias chain carries the same drop (I_U on 47 kohm).
+5. **Without the zm mirror's input cascode, zm was 1.6% off** (0.13 uA).  Reverted.
+6. **The y-to-x gain spread 1.6% (sigma) over mismatch.**  Cause: with the pairs in weak inversion
+   the gain is the ratio of the two tail currents, and 8u/2u tails mismatch.  Fix: tails 52u/16u at
+   the same density: sigma 0.31% (dvcc_dc, tt, 10 samples).
+7. **Cascodes squeezed at ss_hot (80 mV) or cold.**  Cause: the vcn/vcf/vcp diodes were small,
+   strongly inverted and without the body effect of the cascodes they bias.  Fix: diodes at the
+   cascodes' density with their sources on the resistor: headroom_min_mv 107..135 at the four
+   corners.
+8. **More degeneration on the x, zp, zm copies (80u of rppd) cut the X loop to 36 MHz**, and with
+   C_c reduced to win it back the margin fell to 54 deg.  Left at 20u; the copies' offset current
+   (sigma 0.16 uA zp, 0.20 uA zm) and the X loop at ss_hot (39.9 MHz) stay open (pending).
+9. **A larger zm standing-source resistor pushed its cascode into triode** (25 mV at ss_hot; -242
+   mV at ff_hot after a partial revert).  Cause: the two devices share I_U R33 - I R28.  Fix: R28 60u
+   with R33 330u.
+10. **Bench: `if $case = a` never matched in ngspice**, so one headroom case ran twice silently.
+    Fix: numeric cases.  **Bench: `let` figures vanished when the plot changed** and a later check
+    read a missing vector.  Fix: each figure kept in a `set` variable.
+
+### benches
+2. **Per-device noise from ngspice's integrated-noise plot didn't add up** (1620 uVrms of devices
+   against a 209 uVrms total).  Cause: for the kit's OSDI devices the vector under the device's own
+   name is not the sum of its generators; the generators (…_flicker, …_idid, …) are.  Fix:
+   benches/noise_post.py sums the generators only and checks they make the total within 2%.
+3. **The bias guard indexed a scalar** after an operating point (ngspice's op vectors are scalars).
+   Fix: op benches compare the values directly; transient benches name a window.
+4. **modes took two minutes once it chose its own code**: the sixteen-code search ran the op of all
+   four fixtures each time, each op through gmin stepping.  Left as it is (about 2 minutes a
+   corner); the op's convergence is item op-fallback.
+
+### tgate
+2. **The series switches measured 157 ohm at ss, 2.7 V, 125 C (m = 40) against 100 (R6).**  Cause:
+   sized at tt.  Fix: m = 72 (88 ohm there, benches/tgate_ron.sp), output mux m = 8 (0.79 kohm),
+   clamps m = 7 (0.90 kohm): sized at the hot slow corner, where R_on is largest.
+
+### capbank
+2. **Open trim units' bottom plates floated to 3.42 V at ff, 3.6 V, 125 C** (bot at 1.8 V: a 1.6 V,
+   3.3 pC step into n1/n2 when a bit is switched while running).  Cause: the off switch's PMOS
+   junction leakage to its n-well.  Fix: a pmos pseudo-resistor (two diode-connected 4u/0.4u in
+   series, wells on their sources) to bot: 11..84 mV.  The review's suggested rppd would need over
+   5 Mohm a unit to keep its loss (1/R beside gm = 63 uS) under 0.3% of gm: some 5000 um2 each.
