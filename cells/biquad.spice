@@ -32,8 +32,11 @@ xmob n1 bufin sob  uo  vdd vss tgate m=8
 xk1 n1   vcm rdyb uk1 vdd vss tgate m=7
 xk2 n2   vcm rdyb uk2 vdd vss tgate m=7
 xko vout vcm rdyb uko vdd vss tgate m=8
-* output buffer: a unity follower (inn tied to out) into the ADC's sampling capacitor
-xbuf bufin vout vout vbn pd vdd vss buffer
+* output buffer: a unity follower (inn tied to out) into the ADC's sampling capacitor.  Its pd is
+* rdyb: it stays off, and high-impedance under the vout clamp, until the bias reports ready, so
+* that its class-AB output can't fight the clamp while the bias starts (before: vout pushed 176..501
+* mV from vcm, the vcm pin disturbed by up to 73 mV).
+xbuf bufin vout vout vbn rdyb vdd vss buffer
 * wire loads: the filter nodes and the muxed inputs (estimates)
 xcw1 n1 vss cparasitic c=20f
 xcw2 n2 vss cparasitic c=20f

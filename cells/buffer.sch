@@ -4,148 +4,275 @@ K {}
 V {}
 S {}
 E {}
-T {buffer: two-stage Miller op-amp, wired by the level above as a unity follower (inn = out) into the
-ADC's 5 pF sampling capacitor; inn is a port so that buffer_loop can break the loop there.
+T {buffer: two-stage Miller op-amp with a class-AB output, wired by the level above as a unity follower
+(inn = out) into the ADC's switched 5 pF sampling capacitor; inn is a port so that buffer_loop can break the loop there.
 Stage 1: PMOS pair M1/M2 (each in its own well, tied to the tail: no body effect, so the input reaches
-vcm + 250 mV at 2.7 V) on an NMOS mirror M3/M4. Stage 2: NMOS common source M6 on a PMOS source M7.
-Sign: inp up -> M2 less current -> d2 falls -> M6 less current -> out rises (inp non-inverting).
-Currents from vbn only, in I_U units: 1 (PMOS reference MR/MD) + 5 (tail M5) + 9 (M7) = 15 I_U: 105 uA
-nominal, 112 uA at tt (the copies run at higher V_ds than the diodes).
-Compensation: Cc = C1 (cap_cmim, about 2 pF) in series with Rz = R1 (rppd, about 2.1 kohm), d2 to out.
-pd = 1: pdb from the own inverter M11/M12; M8 opens vbn, M9 pulls the local vbnl to vss, M10 pulls vbpl
-to vdd, M13 pulls d2 to vss: every current off, out high-impedance (the macro clamps vout).} -120 -900 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -100 -560 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -100 -540 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -100 -520 0 0 {name=p3 lab=out}
-C {devices/ipin.sym} -100 -500 0 0 {name=p4 lab=vbn}
-C {devices/ipin.sym} -100 -480 0 0 {name=p5 lab=pd}
-C {devices/iopin.sym} -100 -460 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -100 -440 0 0 {name=p7 lab=vss}
-T {tail: 5 pmos units (24u/2u, the bias PMOS unit) = 5 I_U = 35 uA;
-the unit geometry; more pair current buys gm1 for noise and UGB} 160 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -600 0 0 {name=M5 l=2u w=24u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -630 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=l2 lab=vbpl}
-C {devices/lab_pin.sym} 120 -570 0 0 {name=l3 lab=tail}
-C {devices/lab_pin.sym} 120 -600 0 0 {name=l4 lab=vdd}
-T {pair: 80u/0.5u, 8 fingers; weak inversion (gm/Id about 17) for gm1 = 0.3 mS: noise
+vcm + 250 mV at 2.7 V) on an NMOS mirror M3/M4 whose diode side is cascoded (MC3). Output gn.
+Stage 2 (class AB, design review D6): MN (gate gn) pulls down, MP (gate gp) pulls up, each able to give mA;
+gn and gp are joined by the floating pair MAP/MAN, fed by MIP into gp and MIN out of gn; the gate voltages of
+MAP/MAN come from replica stacks (MRN1..3, MRP1..3), so that the loops vss-MN-MAN-vbnab and vdd-MP-MAP-vbpab
+set the quiescent MN = MP current to 3 I_U, and the idle device never turns off.
+Sign: inp up -> M2 less current -> gn falls -> MN less, gp falls too (MAN) -> MP more -> out rises (inp non-inverting).
+Currents from vbn only, in I_U: 1 (reference MR/MD) + 7 (tail) + 0.5 (MIP) + 0.5 (MPF) + 2 (replica stacks)
++ 3 (output, quiescent, by the replicas; about 5 at tt from the loops' V_ds errors) = 14 I_U nominal:
+116 uA at tt (82 at ss_cold, 166 at ff_hot).
+Compensation: Cc = C1 (cap_cmim, 2.8 pF) in series with Rz = R1 (rppd, 3.6 kohm), gn to out.
+pd = 1: pdb from the own inverter M11/M12; M8 opens vbn, M9 pulls vbnl to vss, M10 vbpl to vdd, M13 gn to vss,
+M14 gp to vdd, M15 vbnab and M17 vbnf to vss, M16 vbpab to vdd: every current off, out high-impedance.} -120 -1320 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -100 -880 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -100 -860 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -100 -840 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -100 -820 0 0 {name=p5 lab=pd}
+C {devices/iopin.sym} -100 -800 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -100 -780 0 0 {name=p7 lab=vss}
+T {tail: 7 pmos units (24u/2u, the bias PMOS unit) = 7 I_U, about 50 uA at tt:
+gm1 for noise (vn_buf 56 uVrms at ss_hot) and a UGB >= 15 MHz at ss_hot} 160 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -640 0 0 {name=M5 l=2u w=24u ng=1 m=7 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -670 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 80 -640 0 0 {name=l2 lab=vbpl}
+C {devices/lab_pin.sym} 120 -610 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 120 -640 0 0 {name=l4 lab=vdd}
+T {tail capacitor: cap_cmim 18u x 18u, about 0.5 pF to vdd: when the sampling capacitor pulls out (= inn)
+to a rail, the tail must not follow M1's gate down, or M2's gate charge (accumulation, well = tail) is drawn
+from the filter node (D6 kick 33 -> 18 mV at tt); larger would cost HD at 1 MHz (CM current x error)} 560 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=CT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -730 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} 400 -670 0 0 {name=l6 lab=vdd}
+T {pair: 80u/0.5u, 8 fingers; weak inversion (gm/Id about 17) for gm1 = 0.4 mS: noise
 and UGB; short l keeps Cgs (induced gate noise) and inp load small; bulk on the tail.
-Separate instances so that mismatch draws apart. M1 (inn) on the diode side.} 160 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l5 lab=tail}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 lab=inn}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l7 lab=d1}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l10 lab=inp}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l11 lab=d2}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l12 lab=tail}
-T {mirror: nmos 4u/2u, strong inversion so that its gm (noise) stays under a third of gm1;
-w kept so that M4 saturates with its drain at Vgs of M6 (about 0.65 V)} 160 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -250 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -280 0 0 {name=l13 lab=d1}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l14 lab=d1}
-C {devices/lab_pin.sym} 20 -220 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 20 -250 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -250 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -280 0 0 {name=l17 lab=d2}
-C {devices/lab_pin.sym} 180 -250 0 0 {name=l18 lab=d1}
-C {devices/lab_pin.sym} 220 -220 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 220 -250 0 0 {name=l20 lab=vss}
-T {second stage: nmos 120u/0.5u, 8 fingers, at 9 I_U: gm6 about 1.3 mS puts the
-output pole gm6/(5 pF) near 40 MHz, twice the UGB; l = 0.5u keeps Cgs on d2 small} 560 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -250 0 0 {name=M6 l=0.5u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -280 0 0 {name=l21 lab=out}
-C {devices/lab_pin.sym} 480 -250 0 0 {name=l22 lab=d2}
-C {devices/lab_pin.sym} 520 -220 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 520 -250 0 0 {name=l24 lab=vss}
-T {output source: 9 pmos units = 9 I_U = 63 uA; class A, slews 5 pF at 12 V/us
-(a 250 mV, 1 MHz sine needs 1.6 V/us)} 560 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=M7 l=2u w=24u ng=1 m=9 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l26 lab=vbpl}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l27 lab=out}
-C {devices/lab_pin.sym} 520 -600 0 0 {name=l28 lab=vdd}
-T {Rz: rppd 1u x 8u, about 2.1 kohm, between 1/gm6 (0.8 kohm) and (1 + CL/Cc)/gm6 (2.8 kohm):
-moves the zero of Cc into the left half-plane above the UGB; it adds phase and lowers the noise peak} 560 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R1 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -430 0 0 {name=l29 lab=d2}
-C {devices/lab_pin.sym} 400 -370 0 0 {name=l30 lab=cz}
-T {Cc: cap_cmim 36u x 36u, about 2 pF: UGB = gm1/(2 pi Cc) about 20 MHz.
-Top plate (c0, Metal3) on cz; bottom plate, with its substrate capacitance, on out} 560 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -250 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -280 0 0 {name=l31 lab=cz}
-C {devices/lab_pin.sym} 400 -220 0 0 {name=l32 lab=out}
+Separate instances so that mismatch draws apart. M1 (inn) on the diode side.} 160 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -490 0 0 {name=l7 lab=tail}
+C {devices/lab_pin.sym} -20 -460 0 0 {name=l8 lab=inn}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l9 lab=d1}
+C {devices/lab_pin.sym} 20 -460 0 0 {name=l10 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -460 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -490 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 180 -460 0 0 {name=l12 lab=inp}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=gn}
+C {devices/lab_pin.sym} 220 -460 0 0 {name=l14 lab=tail}
+T {mirror cascode: nmos 28u/1u, 2 fingers, the density of MRN2 (8u/1u at I_U) at 3.5 I_U, gate vbnab:
+M3's drain sits at Vgs of MRN3, the replica of MN, i.e. at gn's own level, so M3 and M4 see the same V_ds
+(systematic offset; M4 near triode at ff_hot without it)} 560 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MC3 l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l15 lab=d1}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l16 lab=vbnab}
+C {devices/lab_pin.sym} 20 -310 0 0 {name=l17 lab=s3}
+C {devices/lab_pin.sym} 20 -340 0 0 {name=l18 lab=vss}
+T {mirror: nmos 5u/2u, strong inversion so that its gm (noise) stays under a third of gm1;
+w so that M4 saturates with its drain at gn (about 0.5 V at ff_hot)} 160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -220 0 0 {name=M3 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l19 lab=s3}
+C {devices/lab_pin.sym} -20 -220 0 0 {name=l20 lab=d1}
+C {devices/lab_pin.sym} 20 -190 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 20 -220 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -220 0 0 {name=M4 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -250 0 0 {name=l23 lab=gn}
+C {devices/lab_pin.sym} 180 -220 0 0 {name=l24 lab=d1}
+C {devices/lab_pin.sym} 220 -190 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 220 -220 0 0 {name=l26 lab=vss}
+T {output nmos: 120u/0.5u, 8 fingers; weak inversion at 3..5 I_U (gm 0.5..0.8 mS) and mA of pull-down at
+gn near vdd; l = 0.5u keeps its Cgs on gn small} 1360 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -460 0 0 {name=MN l=0.5u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -490 0 0 {name=l27 lab=out}
+C {devices/lab_pin.sym} 1280 -460 0 0 {name=l28 lab=gn}
+C {devices/lab_pin.sym} 1320 -430 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1320 -460 0 0 {name=l30 lab=vss}
+T {output pmos: 96u/0.5u, 8 fingers; the same quiescent current; pulls the 5 pF up from vss
+with mA (gp down near gn), where the class-A source gave 48 uA (D6)} 1360 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -660 0 0 {name=MP l=0.5u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -690 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1280 -660 0 0 {name=l32 lab=gp}
+C {devices/lab_pin.sym} 1320 -630 0 0 {name=l33 lab=out}
+C {devices/lab_pin.sym} 1320 -660 0 0 {name=l34 lab=vdd}
+T {Rz: rppd 1u x 14u, about 3.6 kohm: puts the zero of Cc in the left half-plane near the UGB; with
+Cc 2.8 pF, pm >= 60 deg into 5 pF at ff_hot (the highest UGB) with UGB >= 15 MHz at ss_hot} 1360 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=R1 w=1u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=l35 lab=gn}
+C {devices/lab_pin.sym} 1200 -370 0 0 {name=l36 lab=cz}
+T {Cc: cap_cmim 43u x 43u, about 2.8 pF: UGB = gm1/(2 pi Cc) 20..32 MHz over the corners.
+Top plate (c0, Metal3) on cz; bottom plate, with its substrate capacitance, on out} 1360 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C1 model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -290 0 0 {name=l37 lab=cz}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=l38 lab=out}
+T {class-AB sources: half pmos and nmos units (12u/2u, 4u/2u) = I_U/2 each: least current and noise
+(their noise enters gn directly); MIN mirrors MPF (a pmos unit like MIP) through MNF, so the source
+into gp and the sink out of gn match at every corner and carry the bias's noise alike} 560 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -940 0 0 {name=MIP l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -970 0 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 680 -940 0 0 {name=l40 lab=vbpl}
+C {devices/lab_pin.sym} 720 -910 0 0 {name=l41 lab=gp}
+C {devices/lab_pin.sym} 720 -940 0 0 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -940 0 0 {name=MPF l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -970 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 880 -940 0 0 {name=l44 lab=vbpl}
+C {devices/lab_pin.sym} 920 -910 0 0 {name=l45 lab=vbnf}
+C {devices/lab_pin.sym} 920 -940 0 0 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -820 0 0 {name=MNF l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -850 0 0 {name=l47 lab=vbnf}
+C {devices/lab_pin.sym} 880 -820 0 0 {name=l48 lab=vbnf}
+C {devices/lab_pin.sym} 920 -790 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 920 -820 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -220 0 0 {name=MIN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -250 0 0 {name=l51 lab=gn}
+C {devices/lab_pin.sym} 680 -220 0 0 {name=l52 lab=vbnf}
+C {devices/lab_pin.sym} 720 -190 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 720 -220 0 0 {name=l54 lab=vss}
+T {vbnf filter: cap_cmim 18u x 18u, about 0.5 pF: the noise of MPF and MNF, which reaches gn
+through MIN and gp through MRP1 and MAP, is cut above about 10 MHz (vn_buf 58 -> 56 uVrms at ss_hot)} 1000 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -820 0 0 {name=CNF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -850 0 0 {name=l55 lab=vbnf}
+C {devices/lab_pin.sym} 1100 -790 0 0 {name=l56 lab=vss}
+T {floating pair: pmos 6u/1u (2 fingers) and nmos 2u/1u, each I_U/4: the densities of MRP2 and MRN2
+(at I_U), so each gate loop reproduces its replica; l = 1u for matching} 760 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -620 0 0 {name=MAP l=1u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -650 0 0 {name=l57 lab=gp}
+C {devices/lab_pin.sym} 680 -620 0 0 {name=l58 lab=vbpab}
+C {devices/lab_pin.sym} 720 -590 0 0 {name=l59 lab=gn}
+C {devices/lab_pin.sym} 720 -620 0 0 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -440 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -470 0 0 {name=l61 lab=gp}
+C {devices/lab_pin.sym} 680 -440 0 0 {name=l62 lab=vbnab}
+C {devices/lab_pin.sym} 720 -410 0 0 {name=l63 lab=gn}
+C {devices/lab_pin.sym} 720 -440 0 0 {name=l64 lab=vss}
+T {nmos replica stack: one pmos unit (I_U) into MRN2 (8u/1u, the MAN density) on MRN3 (40u/0.5u,
+2 fingers, MN / 3): vbnab = Vgs(MRN3) + Vgs(MRN2), so MN carries 3 I_U} 1760 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -940 0 0 {name=MRN1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -970 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 1680 -940 0 0 {name=l66 lab=vbpl}
+C {devices/lab_pin.sym} 1720 -910 0 0 {name=l67 lab=vbnab}
+C {devices/lab_pin.sym} 1720 -940 0 0 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -820 0 0 {name=MRN2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -850 0 0 {name=l69 lab=vbnab}
+C {devices/lab_pin.sym} 1680 -820 0 0 {name=l70 lab=vbnab}
+C {devices/lab_pin.sym} 1720 -790 0 0 {name=l71 lab=rn}
+C {devices/lab_pin.sym} 1720 -820 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -700 0 0 {name=MRN3 l=0.5u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -730 0 0 {name=l73 lab=rn}
+C {devices/lab_pin.sym} 1680 -700 0 0 {name=l74 lab=rn}
+C {devices/lab_pin.sym} 1720 -670 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1720 -700 0 0 {name=l76 lab=vss}
+T {pmos replica stack: one nmos unit (8u/2u) at vbnf, not vbnl, sinks I_U through MRP2 (24u/1u, 2 fingers,
+the MAP density) under MRP3 (32u/0.5u, 2 fingers, MP / 3): MP carries 3 I_U. On vbnf, vbpab comes up
+with the pmos side (vbpl), as vbnab does: on vbnl it fell 30 ns early and MAP pulled MP on at wake} 1760 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MRP3 l=0.5u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -530 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1680 -500 0 0 {name=l78 lab=rp}
+C {devices/lab_pin.sym} 1720 -470 0 0 {name=l79 lab=rp}
+C {devices/lab_pin.sym} 1720 -500 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -380 0 0 {name=MRP2 l=1u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -410 0 0 {name=l81 lab=rp}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l82 lab=vbpab}
+C {devices/lab_pin.sym} 1720 -350 0 0 {name=l83 lab=vbpab}
+C {devices/lab_pin.sym} 1720 -380 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=MRP1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -290 0 0 {name=l85 lab=vbpab}
+C {devices/lab_pin.sym} 1680 -260 0 0 {name=l86 lab=vbnf}
+C {devices/lab_pin.sym} 1720 -230 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1720 -260 0 0 {name=l88 lab=vss}
 T {PMOS reference: one nmos unit (8u/2u at vbnl) sinks I_U from one pmos unit diode;
-vbpl then gives I_U per pmos unit (the bias convention's vbp, made inside)} 760 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MD l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l34 lab=vbpl}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l35 lab=vbpl}
-C {devices/lab_pin.sym} 820 -600 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -480 0 0 {name=MR l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -510 0 0 {name=l37 lab=vbpl}
-C {devices/lab_pin.sym} 780 -480 0 0 {name=l38 lab=vbnl}
-C {devices/lab_pin.sym} 820 -450 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 820 -480 0 0 {name=l40 lab=vss}
+vbpl then gives I_U per pmos unit (the bias convention's vbp, made inside)} 2160 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -940 0 0 {name=MD l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -970 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 2080 -940 0 0 {name=l90 lab=vbpl}
+C {devices/lab_pin.sym} 2120 -910 0 0 {name=l91 lab=vbpl}
+C {devices/lab_pin.sym} 2120 -940 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -820 0 0 {name=MR l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -850 0 0 {name=l93 lab=vbpl}
+C {devices/lab_pin.sym} 2080 -820 0 0 {name=l94 lab=vbnl}
+C {devices/lab_pin.sym} 2120 -790 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 2120 -820 0 0 {name=l96 lab=vss}
 T {power-down switches: least hv sizes; they carry no current when on (gates only).
-M8 passes vbn to the local vbnl (gate pdb); M9 pulls vbnl to vss, M10 vbpl to vdd,
-M13 d2 to vss: tail, M7, M6 and MR off, out floats} 960 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -340 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -370 0 0 {name=l41 lab=vbnl}
-C {devices/lab_pin.sym} 780 -340 0 0 {name=l42 lab=pdb}
-C {devices/lab_pin.sym} 820 -310 0 0 {name=l43 lab=vbn}
-C {devices/lab_pin.sym} 820 -340 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -240 0 0 {name=M9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -270 0 0 {name=l45 lab=vbnl}
-C {devices/lab_pin.sym} 880 -240 0 0 {name=l46 lab=pd}
-C {devices/lab_pin.sym} 920 -210 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 920 -240 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -240 0 0 {name=M10 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -270 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 980 -240 0 0 {name=l50 lab=pdb}
-C {devices/lab_pin.sym} 1020 -210 0 0 {name=l51 lab=vbpl}
-C {devices/lab_pin.sym} 1020 -240 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -240 0 0 {name=M13 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -270 0 0 {name=l53 lab=d2}
-C {devices/lab_pin.sym} 1080 -240 0 0 {name=l54 lab=pd}
-C {devices/lab_pin.sym} 1120 -210 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 1120 -240 0 0 {name=l56 lab=vss}
-T {inverter pd -> pdb: the least hv sizes; it drives only the switch gates} 960 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -80 0 0 {name=M11 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -110 0 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 980 -80 0 0 {name=l58 lab=pd}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l59 lab=pdb}
-C {devices/lab_pin.sym} 1020 -80 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=M12 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 10 0 0 {name=l61 lab=pdb}
-C {devices/lab_pin.sym} 980 40 0 0 {name=l62 lab=pd}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1020 40 0 0 {name=l64 lab=vss}
-T {wire loads (cparasitic, estimated from the wiring): out 20f (to the vout pin), d2 5f,
-d1 3f, tail 5f (pair, tail and wells), cz 3f, vbnl 3f and vbpl 5f (gate lines), pdb 1f} 0 -80 0 0 0.2 0.2 {}
+M8 passes vbn to the local vbnl (gate pdb); M9 pulls vbnl to vss, M10 vbpl to vdd, M13 gn to vss,
+M14 gp to vdd, M15 vbnab to vss, M16 vbpab to vdd, M17 vbnf to vss: all off, out floats} 2160 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -620 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -650 0 0 {name=l97 lab=vbnl}
+C {devices/lab_pin.sym} 2080 -620 0 0 {name=l98 lab=pdb}
+C {devices/lab_pin.sym} 2120 -590 0 0 {name=l99 lab=vbn}
+C {devices/lab_pin.sym} 2120 -620 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -500 0 0 {name=M9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -530 0 0 {name=l101 lab=vbnl}
+C {devices/lab_pin.sym} 2080 -500 0 0 {name=l102 lab=pd}
+C {devices/lab_pin.sym} 2120 -470 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 2120 -500 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -500 0 0 {name=M10 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -530 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 2280 -500 0 0 {name=l106 lab=pdb}
+C {devices/lab_pin.sym} 2320 -470 0 0 {name=l107 lab=vbpl}
+C {devices/lab_pin.sym} 2320 -500 0 0 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -380 0 0 {name=M13 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -410 0 0 {name=l109 lab=gn}
+C {devices/lab_pin.sym} 2080 -380 0 0 {name=l110 lab=pd}
+C {devices/lab_pin.sym} 2120 -350 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 2120 -380 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M14 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -410 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 2280 -380 0 0 {name=l114 lab=pdb}
+C {devices/lab_pin.sym} 2320 -350 0 0 {name=l115 lab=gp}
+C {devices/lab_pin.sym} 2320 -380 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -260 0 0 {name=M15 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -290 0 0 {name=l117 lab=vbnab}
+C {devices/lab_pin.sym} 2080 -260 0 0 {name=l118 lab=pd}
+C {devices/lab_pin.sym} 2120 -230 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2120 -260 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -260 0 0 {name=M16 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -290 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 2280 -260 0 0 {name=l122 lab=pdb}
+C {devices/lab_pin.sym} 2320 -230 0 0 {name=l123 lab=vbpab}
+C {devices/lab_pin.sym} 2320 -260 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -140 0 0 {name=M17 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l125 lab=vbnf}
+C {devices/lab_pin.sym} 2080 -140 0 0 {name=l126 lab=pd}
+C {devices/lab_pin.sym} 2120 -110 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 2120 -140 0 0 {name=l128 lab=vss}
+T {inverter pd -> pdb: the least hv sizes; it drives only the switch gates} 2460 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -140 0 0 {name=M11 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -170 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 2480 -140 0 0 {name=l130 lab=pd}
+C {devices/lab_pin.sym} 2520 -110 0 0 {name=l131 lab=pdb}
+C {devices/lab_pin.sym} 2520 -140 0 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -20 0 0 {name=M12 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -50 0 0 {name=l133 lab=pdb}
+C {devices/lab_pin.sym} 2480 -20 0 0 {name=l134 lab=pd}
+C {devices/lab_pin.sym} 2520 10 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 2520 -20 0 0 {name=l136 lab=vss}
+T {wire loads (cparasitic, estimated from the wiring): out 20f (to the vout pin), gn 10f and gp 10f (the output gates' 8 fingers),
+d1 3f, tail 5f (pair, tail and wells), cz 3f, vbnl 3f and vbpl 5f (gate lines), pdb 1f,
+vbnab 3f, vbpab 3f, vbnf 2f (class-AB gate lines)} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l65 lab=out}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 80 -30 0 0 {name=l67 lab=d2}
-C {devices/lab_pin.sym} 80 30 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 0 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 160 -30 0 0 {name=l69 lab=d1}
-C {devices/lab_pin.sym} 160 30 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 0 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l71 lab=tail}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 0 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l73 lab=cz}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l137 lab=out}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 80 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 80 -30 0 0 {name=l139 lab=gn}
+C {devices/lab_pin.sym} 80 30 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 160 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=l141 lab=gp}
+C {devices/lab_pin.sym} 160 30 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 0 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l143 lab=d1}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 0 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l145 lab=tail}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l75 lab=vbnl}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 0 {name=l77 lab=vbpl}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 0 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l79 lab=pdb}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l147 lab=cz}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 480 -30 0 0 {name=l149 lab=vbnl}
+C {devices/lab_pin.sym} 480 30 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 0 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l151 lab=vbpl}
+C {devices/lab_pin.sym} 560 30 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 0 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 640 -30 0 0 {name=l153 lab=pdb}
+C {devices/lab_pin.sym} 640 30 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l155 lab=vbnab}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l157 lab=vbpab}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 880 0 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 880 -30 0 0 {name=l159 lab=vbnf}
+C {devices/lab_pin.sym} 880 30 0 0 {name=l160 lab=vss}

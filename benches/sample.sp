@@ -1,0 +1,127 @@
+sample: the ADC's sampling load on vout (design review D6): a switched 5 pF, reset to a rail, then track
+* The whole macro through the fixture in low-pass mode with its fixed load gone (cl = 1f); vin
+* held at vcm + 100 mV.  pd is released at 1 us and the filter settles until 8 us; then four
+* conversions at 1 MS/s, each a reset of the 5 pF (cs) to vss, vdd, vss, vdd, then a track phase
+* of ttrack through the sampling switch, then hold.
+*   Sampling switch: a transmission gate of kit MOS as an ADC's would be (nmos 30u/0.45u, pmos
+*   60u/0.4u: about 95 ohm at tt, 200 ohm at ss, 2.7 V), gates driven by 2 ns edges through 100 ohm.
+*   Reset switches: an nmos 20u/0.45u to vss and a pmos 40u/0.4u to vdd, driven alike.
+* Cycle k (period 1 us, from tc = 8 us + k us): reset gate on tc .. tc + 100 ns; track gates on from
+* tc + 110 ns (edge start) for ttrack; the sample is taken where the off edge starts.
+* Prints:
+*   err_lsb      worst signed error over the four samples: v(cs) at the end of track minus vout's
+*                settled value (mean over 7.5..8 us, before any sampling), in LSB = vdd/4096
+*   err_vss_lsb, err_vdd_lsb   the same, for the second vss reset and the second vdd reset
+*   kick_mv      peak |v(n1) - settled n1| over the track phases
+*   t_track_ns   the track time used
+*   drift_lsb    vout at 11.95 us (last hold, loaded by nothing) minus its settled value: a check
+*                that the filter itself was settled (not a figure of the buffer)
+* and no figure unless the macro woke: the settled vout must be within 30 mV of vcm + 100 mV (a
+* macro whose bias never started keeps vout on its clamp at vcm, which would charge cs too).
+* At the trim code of its corner and sample (code.inc, review D4); the bias proven running over
+* the last conversion (bias_guard.inc, review D5).
+.include ../build/netlist/leaves.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include fixture.inc
+.param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=1
+.param ttrack=300n
+.param tedge=2n
+vdd vdd 0 {vdd}
+vpd pds 0 pwl(0 {vdd*pd0} 1u {vdd*pd0} 1.002u 0)
+vsig sig 0 dc {vdd/2+0.1} ac 1
+xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code} cl=1f
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+
+* sampling switch, out -> cs; phi (nmos gate) and phib (pmos gate) through 100 ohm
+xswn out phi cs 0 sg13_hv_nmos w=30u l=0.45u ng=6 m=1
+xswp out phib cs vdd sg13_hv_pmos w=60u l=0.4u ng=12 m=1
+cs cs 0 5p
+.param t0=8u
+.param ton=110n
+vphi phis 0 pulse(0 {vdd} {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
+vphib phibs 0 pulse({vdd} 0 {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
+rphi phis phi 100
+rphib phibs phib 100
+* reset to vss before cycles 0 and 2, to vdd before cycles 1 and 3
+xrn cs rn 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 m=1
+xrp cs rp vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8 m=1
+vrn rns 0 pulse(0 {vdd} {t0} {tedge} {tedge} {100n-tedge} 2u 2)
+vrp rps 0 pulse({vdd} 0 {t0+1u} {tedge} {tedge} {100n-tedge} 2u 2)
+rrn rns rn 100
+rrp rps rp 100
+
+.csparam ttrack={ttrack}
+.csparam t0={t0}
+.csparam ton={ton}
+.include code.inc
+.control
+alterparam m1=1
+alterparam m2=0
+alterparam m3=1
+alterparam mo=0
+alterparam pd0=1
+reset
+save out cs vdd cm xm.xdut.n1 xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
+set biased = ( xm )
+set guard_from = 11u
+set guard_to = 12u
+tran 0.5n 12u 0 0.5n
+.endc
+.include bias_guard.inc
+.control
+let lsb = v(vdd)[0]/4096
+meas tran vset avg v(out) from=7.5u to=8u
+meas tran n1set avg v(xm.xdut.n1) from=7.5u to=8u
+meas tran vend find v(out) at=11.95u
+meas tran cmset avg v(cm) from=7.5u to=8u
+if abs(vset - cmset - 0.1) > 0.03
+  echo "sample error: vout settled $&vset V, not vcm + 100 mV: the macro did not wake"
+  quit 1
+end
+* the samples: cycle k's track ends (its off edge starts) at t0 + k us + ton + ttrack
+let ta = t0 + ton + ttrack
+let tb = ta + 1e-6
+let tc = ta + 2e-6
+let td = ta + 3e-6
+meas tran e0 find v(cs) at=$&ta
+meas tran e1 find v(cs) at=$&tb
+meas tran e2 find v(cs) at=$&tc
+meas tran e3 find v(cs) at=$&td
+let err0 = (e0 - vset)/lsb
+let err1 = (e1 - vset)/lsb
+let err2 = (e2 - vset)/lsb
+let err3 = (e3 - vset)/lsb
+let err_lsb = err0
+if abs(err1) > abs(err_lsb)
+  let err_lsb = err1
+end
+if abs(err2) > abs(err_lsb)
+  let err_lsb = err2
+end
+if abs(err3) > abs(err_lsb)
+  let err_lsb = err3
+end
+let err_vss_lsb = err2
+let err_vdd_lsb = err3
+let drift_lsb = (vend - vset)/lsb
+* kick: the peak |n1 - settled n1| while the switch is on (a mask over the four track phases)
+let tm = time
+let w = tm lt 0
+let k = 0
+while k < 4
+  let w = w + (tm gt (t0 + k*1e-6 + ton)) * (tm lt (t0 + k*1e-6 + ton + ttrack))
+  let k = k + 1
+end
+let kick_mv = 1e3*vecmax(abs(v(xm.xdut.n1) - n1set)*w)
+let t_track_ns = ttrack*1e9
+echo "err_lsb = $&err_lsb"
+echo "err_vss_lsb = $&err_vss_lsb"
+echo "err_vdd_lsb = $&err_vdd_lsb"
+echo "kick_mv = $&kick_mv"
+echo "t_track_ns = $&t_track_ns"
+echo "drift_lsb = $&drift_lsb"
+write sample.raw out cs xm.xdut.n1
+.endc
+.end
