@@ -375,8 +375,8 @@ C {devices/lab_pin.sym} 420 2850 0 0 {name=l_M39a lab=vdd}
 C {devices/lab_pin.sym} 380 2880 0 0 {name=l_M39g lab=pd}
 C {devices/lab_pin.sym} 420 2910 0 0 {name=l_M39b lab=pdb}
 C {devices/lab_pin.sym} 420 2880 0 0 {name=l_M39k lab=vdd}
-T {pd inverter} 440 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2880 0 0 {name=M40 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pd inverter (nmos 0.5u: the narrowest the kit's Magic generator draws clean)} 440 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2880 0 0 {name=M40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M40a lab=pdb}
 C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M40g lab=pd}
 C {devices/lab_pin.sym} 820 2910 0 0 {name=l_M40b lab=vss}
