@@ -19,12 +19,13 @@ xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={co
 * the reference bias of bias_guard.inc, on a supply of its own so that i(vdd) is the macro's
 vddr vddr 0 {vdd}
 xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vddr 0 bias
+.include core_nets.inc
 .include code.inc
 .control
 alterparam pd0=1
 reset
-save i(vdd) out xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
-set biased = ( xm )
+save i(vdd) out xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+set biased = ( xm.xdut )
 set guard_from = 35u
 set guard_to = 40u
 tran 10n 70u 0 20n

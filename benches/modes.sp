@@ -26,12 +26,13 @@ xm  sbp pds out cbp vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={
 xhp shp pds ohp chp vdd 0 fixture sel1=0 sel2=1 sel3=0 selo=0 code={code}
 xnt snt pds ont cnt vdd 0 fixture sel1=1 sel2=1 sel3=1 selo=0 code={code}
 xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include core_nets.inc
 .include code.inc
 .control
 reset
 save olp out ohp ont xlp.vin xm.vin xhp.vin xnt.vin xlp.xdut.n1 xlp.xdut.n2 xm.xdut.n1 xm.xdut.n2 xhp.xdut.n1 xhp.xdut.n2 xnt.xdut.n1 xnt.xdut.n2 clp cbp chp cnt
-save xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl xlp.xdut.xcore.xbias.rbh xlp.xdut.xcore.xbias.rbl xhp.xdut.xcore.xbias.rbh xhp.xdut.xcore.xbias.rbl xnt.xdut.xcore.xbias.rbh xnt.xdut.xcore.xbias.rbl
-set biased = ( xm xlp xhp xnt )
+save xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl xlp.xdut.$core_rbh xlp.xdut.$core_rbl xhp.xdut.$core_rbh xhp.xdut.$core_rbl xnt.xdut.$core_rbh xnt.xdut.$core_rbl
+set biased = ( xm.xdut xlp.xdut xhp.xdut xnt.xdut )
 op
 .endc
 .include bias_guard.inc

@@ -23,6 +23,7 @@ xbin bcm bin vdd u2 vdd 0 tgate m=4
 xref vbn2 vbp2 rdy2 rdyb2 0 vdd 0 bias
 xbuf bin bout bout vbn2 0 vdd 0 buffer
 cbl bout 0 5p
+.include core_nets.inc
 .include code.inc
 .control
 alterparam m1=1
@@ -30,7 +31,7 @@ alterparam m2=0
 alterparam m3=1
 alterparam mo=0
 reset
-set biased = ( xm )
+set biased = ( xm.xdut )
 op
 .endc
 .include bias_guard.inc

@@ -15,10 +15,11 @@ vpd pds 0 {vdd*pd0}
 vsig sig 0 dc {vdd/2} ac 1
 xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
 xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include core_nets.inc
 .include code.inc
 .control
 reset
-set biased = ( xm )
+set biased = ( xm.xdut )
 op
 .endc
 .include bias_guard.inc

@@ -55,6 +55,7 @@ rrp rps rp 100
 .csparam ttrack={ttrack}
 .csparam t0={t0}
 .csparam ton={ton}
+.include core_nets.inc
 .include code.inc
 .control
 alterparam m1=1
@@ -63,8 +64,8 @@ alterparam m3=1
 alterparam mo=0
 alterparam pd0=1
 reset
-save out cs vdd cm xm.xdut.n1 xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
-set biased = ( xm )
+save out cs vdd cm xm.xdut.n1 xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+set biased = ( xm.xdut )
 set guard_from = 11u
 set guard_to = 12u
 tran 0.5n 12u 0 0.5n

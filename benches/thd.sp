@@ -13,6 +13,7 @@ vpd pds 0 {vdd*pd0}
 vsig sig 0 dc {vdd/2} ac 1 sin({vdd/2} 0.1 100k)
 xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
 xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include core_nets.inc
 .include code.inc
 .control
 alterparam m1=1
@@ -20,8 +21,8 @@ alterparam m2=0
 alterparam m3=1
 alterparam mo=0
 reset
-save out cm xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
-set biased = ( xm )
+save out cm xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+set biased = ( xm.xdut )
 set guard_from = 60u
 set guard_to = 70u
 tran 5n 70u 0 5n

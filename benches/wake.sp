@@ -16,6 +16,7 @@ vpd pds 0 pwl(0 {vdd*pd0} 2u {vdd*pd0} 2.002u 0)
 vsig sig 0 dc {vdd/2+0.1} ac 1
 xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
 xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include core_nets.inc
 .include code.inc
 .control
 alterparam m1=1
@@ -24,8 +25,8 @@ alterparam m3=1
 alterparam mo=0
 alterparam pd0=1
 reset
-save out cm xm.xdut.n1 xm.xdut.n2 xm.xdut.rdy xref.rbh xref.rbl xm.xdut.xcore.xbias.rbh xm.xdut.xcore.xbias.rbl
-set biased = ( xm )
+save out cm xm.xdut.n1 xm.xdut.n2 xm.xdut.rdy xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+set biased = ( xm.xdut )
 set guard_from = 11u
 set guard_to = 12u
 tran 2n 12u 0 5n
