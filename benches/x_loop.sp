@@ -1,8 +1,10 @@
-* x_loop: dvcc X loop broken at xs by a Tian probe; closed follower lag at 1 MHz
-* The dvcc drives R (four rppd 1u x 15.1u in series, 15.9 kohm) to vcm; xs is joined
-* to x at R's terminal through the probe. zp, zm into 10 pF to vcm with a 100 kohm DC hold.
-.include ../build/netlist/dvcc.spice
-.include ../build/netlist/bias.spice
+* x_loop: the DVCC's X loop on the core as drawn (cells/core.sch; its extraction once the core is
+* drawn), broken between x and xs by a Tian probe; the closed follower's lag at 1 MHz.
+* The core's x and xs are ports of their own, joined in the macro at R's terminal (a Kelvin
+* sense): here the probe sits at that join.  R is the core's own.  zp, zm (with the TA output, as
+* in the macro) into 10 pF to vcm with a 100 kohm DC hold.  The bias proven running
+* (bias_guard.inc, review D5).
+.include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -21,33 +23,30 @@ ry2 y2s y2 50
 vpd pds 0 0
 rpd pds pd 1k
 
-* bias: the macro's own bias cell, on a supply of its own so that i(vdd) is the DVCC's alone
-vddb vddb 0 {vdd}
-vbpd bpd 0 0
-xbias vbn vbp rdy rdyb bpd vddb 0 bias
-
-xdut y1 y2 vcm x xs zp zm vbn vbp pd vdd vss dvcc
+* the core inside one level, as in the macro, so that its nets are named alike (core_nets.inc)
+.subckt xwrap y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss
+xcore y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss core
+.ends
+xdut y1 y2 vcm xs pd x zn2 zn1 zn1 vbn rdy rdyb vdd vss xwrap
+xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
 
 * Tian probe at the Kelvin point: vt in series (x to xs), it shunt into x
 vt xs x dc 0 ac 0
 it 0 x dc 0 ac 0
-* R: four rppd units to vcm, body vss
-xr1 x r1 vss rppd w=1u l=15.1u b=0 m=1
-xr2 r1 r2 vss rppd w=1u l=15.1u b=0 m=1
-xr3 r2 r3 vss rppd w=1u l=15.1u b=0 m=1
-xr4 r3 vcm vss rppd w=1u l=15.1u b=0 m=1
 * filter nodes: 10 pF to vcm, DC held at vcm through 100 kohm
 vhold hold 0 {vdd/2}
-cn2 zp vcm 10p
-rn2 zp hold 100k
-cn1 zm vcm 10p
-rn1 zm hold 100k
+cn2 zn2 vcm 10p
+rn2 zn2 hold 100k
+cn1 zn1 vcm 10p
+rn1 zn1 hold 100k
 
+.include core_nets.inc
 .control
 * every figure below comes from an analysis that ran (plot check) and a measure that
 * succeeded (sentinel check); otherwise an error is printed and the deck exits 1
 set fail = 0
-save v(x) v(xs) v(y1) v(y2) v(vcm) i(vt)
+save v(x) v(xs) v(y1) v(y2) v(vcm) i(vt) xref.rbh xref.rbl xdut.$core_rbh xdut.$core_rbl
+set biased = ( xdut )
 set prev = $curplot
 op
 strcmp cres $curplot $prev
@@ -58,6 +57,9 @@ else
   echo "error: operating point failed"
   quit 1
 end
+.endc
+.include bias_guard.inc
+.control
 
 * loop gain T by Tian's probe: run 1 injects voltage (vt), run 2 current (it).
 * With a = v(x)/v(xs) from run 1 and i_f = -i(vt) (into xs) from run 2:
