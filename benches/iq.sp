@@ -24,7 +24,8 @@ xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vddr 0 bias
 .control
 alterparam pd0=1
 reset
-save i(vdd) out xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+save i(vdd) out vdd vddr xref.rbl xm.xdut.$core_rbl
+set ref_supply = vddr
 set biased = ( xm.xdut )
 set guard_from = 35u
 set guard_to = 40u

@@ -31,7 +31,7 @@ xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
 .control
 reset
 save olp out ohp ont xlp.vin xm.vin xhp.vin xnt.vin xlp.xdut.n1 xlp.xdut.n2 xm.xdut.n1 xm.xdut.n2 xhp.xdut.n1 xhp.xdut.n2 xnt.xdut.n1 xnt.xdut.n2 clp cbp chp cnt
-save xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl xlp.xdut.$core_rbh xlp.xdut.$core_rbl xhp.xdut.$core_rbh xhp.xdut.$core_rbl xnt.xdut.$core_rbh xnt.xdut.$core_rbl
+save vdd xref.rbl xm.xdut.$core_rbl xlp.xdut.$core_rbl xhp.xdut.$core_rbl xnt.xdut.$core_rbl
 set biased = ( xm.xdut xlp.xdut xhp.xdut xnt.xdut )
 op
 .endc

@@ -64,7 +64,7 @@ alterparam m3=1
 alterparam mo=0
 alterparam pd0=1
 reset
-save out cs vdd cm xm.xdut.n1 xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+save out cs vdd cm xm.xdut.n1 xref.rbl xm.xdut.$core_rbl
 set biased = ( xm.xdut )
 set guard_from = 11u
 set guard_to = 12u

@@ -1,15 +1,20 @@
-* startup: bias cell start-up on supply ramps and on pd release; I_U, gm(M1)*R_B, ready delay, power-down current
+* startup: bias cell start-up on supply ramps, on pd release and after a collapse with vdd steady;
+* I_U, ready delay and the level at which rdy rises, peak supply current on wake, power-down current.
+* Every current is read from nets: I_U = (v(vdd) - v(rbl)) / R_B, R_B's upper end being vdd (no device probe,
+* so the deck works on an extracted cell as well).
 .include ../build/netlist/bias.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
-* Run control, changed between the three runs with alterparam:
+* Run control, changed between the four runs with alterparam:
 *   tr     supply ramp time from 0
 *   pdrun  1: pd held high (at the vdd level) until tpd, then released with a 2 ns edge; 0: pd = 0 throughout
-*   tpd    pd release time (kept past tstop in the ramp runs)
-.param tr=100u pdrun=0 tpd=200u
+*   tpd    pd release time (kept past tstop where unused)
+*   toff   restart case: the reference is forced off from toff for 1 us (vbp to vdd), and from toff + 10 us
+*          for 1 us (vbn to vss); kept past tstop where unused
+.param tr=100u pdrun=0 tpd=200u toff=200u
 
 * Cell under test x1, with the macro's loads.
 vdd vdd 0 PWL(0 0 {tr} {vdd})
@@ -27,10 +32,18 @@ cwp vbp 0 40f
 * rdyb: enables of the four clamp switches, 16 tgate units (switch and inverter gates, about 4 fF a unit).
 crdyb rdyb 0 60f
 crdy rdy 0 10f
+* Restart case: kit MOS switches, each driven by a pulse through 1 kohm with 2 ns edges.
+* xsp (pmos) shorts vbp to vdd from toff for 1 us; xsn (nmos) shorts vbn to vss from toff + 10 us for 1 us.
+vgp gpsrc 0 PWL(0 0 {tr} {vdd} {toff} {vdd} {toff+2n} 0 {toff+1u} 0 {toff+1u+2n} {vdd})
+rgp gpsrc gp 1k
+xsp vbp gp vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+vgn gnsrc 0 PWL(0 0 {toff+10u} 0 {toff+10u+2n} {vdd} {toff+11u} {vdd} {toff+11u+2n} 0)
+rgn gnsrc gn 1k
+xsn vbn gn 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 
 * Reference xr: a copy surely in its started state. Its supply is up and pd = 0 from t = 0, and a
 * bench current ikick (10 uA out of vbp into vbn, independent of the cell's own start-up) starts
-* its core during the first 1 us; it is then removed. xr's currents are read at the end of each run.
+* its core during the first 1 us; it is then removed. xr's state is read at the end of each run.
 vddr vddr 0 {vdd}
 xr vbnr vbpr rdyr rdybr 0 vddr 0 bias
 ikick vbpr vbnr PWL(0 10u 1u 10u 1.1u 0)
@@ -43,30 +56,30 @@ crdybr rdybr 0 60f
 crdyr rdyr 0 10f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(pd) v(rdy) v(rdyb) v(vbn) v(vbp) i(vdd)
-.save v(vddr) v(xr.nr) i(vddr)
-.save @n.x1.xm1.nsg13_hv_nmos[ids] @n.xr.xm1.nsg13_hv_nmos[ids] @n.xr.xm1.nsg13_hv_nmos[gm]
-.save @n.xr.xm2a.nsg13_hv_nmos[ids] @n.xr.xm2b.nsg13_hv_nmos[ids] @n.xr.xm2c.nsg13_hv_nmos[ids]
-.save @n.xr.xm2d.nsg13_hv_nmos[ids] @n.xr.xm2e.nsg13_hv_nmos[ids]
+.save v(vdd) v(pd) v(rdy) v(rdyb) v(vbn) v(vbp) i(vdd) v(x1.rbl)
+.save v(vddr) v(xr.rbl) i(vddr)
 
 .control
 set bad = 0
 * A failed meas keeps its old value, so each measure starts from a sentinel and is checked.
-* Bias core current = drain current of M1 (I_U), from the transient. ibias_ratio* = x1's over the
-* reference copy xr's at the same time. gm(M1) is the PSP model's gm of xr.M1 (it agrees with a
-* +/- 1 mV differential measure on a unit copy to 0.02% at tt); R_B = v(nr) / current of M2a..e.
+* The voltage across R_B (vdd - rbl, R_B's upper end being vdd) is I_U R_B: ibias_ratio* = x1's over
+* the reference copy xr's at the same time; the same R_B on both, so R_B drops out. iu_ua divides by
+* six units at their tt value (3.975 kohm), a guide at other corners (gm_track prints I_U from a measured R).
 
 * ---- run 1: vdd ramped from 0 in 100 us, pd = 0; read at 129 us ----
 alterparam tr=100u
 alterparam pdrun=0
 alterparam tpd=200u
+alterparam toff=200u
 reset
-tran 5n 130u
+tran 20n 130u
+let vb1 = v(vdd) - v(x1.rbl)
+let vbr = v(vddr) - v(xr.rbl)
 let i1 = 1e99
 let r1 = 1e99
-meas tran i1 find @n.x1.xm1.nsg13_hv_nmos[ids] at=129u
-meas tran r1 find @n.xr.xm1.nsg13_hv_nmos[ids] at=129u
-if (i1 > 1e98) | (r1 > 1e98) | (r1 < 1e-7)
+meas tran i1 find vb1 at=129u
+meas tran r1 find vbr at=129u
+if (i1 > 1e98) | (r1 > 1e98) | (r1 < 1e-3)
   echo "ERROR: ibias_ratio measure failed"
   set bad = 1
 else
@@ -78,13 +91,16 @@ end
 alterparam tr=1u
 alterparam pdrun=0
 alterparam tpd=200u
+alterparam toff=200u
 reset
-tran 0.5n 20u
+tran 1n 20u
+let vb1 = v(vdd) - v(x1.rbl)
+let vbr = v(vddr) - v(xr.rbl)
 let i2 = 1e99
 let r2 = 1e99
-meas tran i2 find @n.x1.xm1.nsg13_hv_nmos[ids] at=19u
-meas tran r2 find @n.xr.xm1.nsg13_hv_nmos[ids] at=19u
-if (i2 > 1e98) | (r2 > 1e98) | (r2 < 1e-7)
+meas tran i2 find vb1 at=19u
+meas tran r2 find vbr at=19u
+if (i2 > 1e98) | (r2 > 1e98) | (r2 < 1e-3)
   echo "ERROR: ibias_ratio_fast measure failed"
   set bad = 1
 else
@@ -96,14 +112,17 @@ end
 alterparam tr=1u
 alterparam pdrun=1
 alterparam tpd=10u
+alterparam toff=200u
 reset
-tran 0.5n 20u
+tran 1n 20u
+let vb1 = v(vdd) - v(x1.rbl)
+let vbr = v(vddr) - v(xr.rbl)
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let i3 = 1e99
 let r3 = 1e99
-meas tran i3 find @n.x1.xm1.nsg13_hv_nmos[ids] at=19u
-meas tran r3 find @n.xr.xm1.nsg13_hv_nmos[ids] at=19u
-if (i3 > 1e98) | (r3 > 1e98) | (r3 < 1e-7)
+meas tran i3 find vb1 at=19u
+meas tran r3 find vbr at=19u
+if (i3 > 1e98) | (r3 > 1e98) | (r3 < 1e-3)
   echo "ERROR: ibias_ratio_pd measure failed"
   set bad = 1
 else
@@ -119,6 +138,18 @@ if trdy > 1e98
 else
   let t_rdy_us = trdy * 1e6
   echo "t_rdy_us = $&t_rdy_us"
+  * the bias current when rdy rises, over its final value (rdy must wait for the last 20% or so)
+  let trdya = 1e99
+  let vrdy = 1e99
+  meas tran trdya when v(rdy)=$&vh td=9u rise=1
+  meas tran vrdy find vb1 when v(rdy)=$&vh td=9u rise=1
+  if (trdya > 1e98) | (vrdy > 1e98)
+    echo "ERROR: rdy_at_ratio measure failed"
+    set bad = 1
+  else
+    let rdy_at_ratio = vrdy / i3
+    echo "rdy_at_ratio = $&rdy_at_ratio"
+  end
 end
 * rdyb falling edge, 90% to 10% of vdd
 let vhi = 1.8 * vh
@@ -132,37 +163,35 @@ else
   let rdyb_fall_ns = tf * 1e9
   echo "rdyb_fall_ns = $&rdyb_fall_ns"
 end
-* reference state at the end of run 3: I_U (drain current of M1), gm(M1) * R_B, cell current
-let iu = 1e99
-let gm1 = 1e99
-let vnr = 1e99
-let i2a = 1e99
-let i2b = 1e99
-let i2c = 1e99
-let i2d = 1e99
-let i2e = 1e99
+* peak supply current of the cell on wake: pd release to 3 us after it
+let ipk = 1e99
+meas tran ipk min i(vdd) from=10u to=13u
+if ipk > 1e98
+  echo "ERROR: ipk_wake_ua measure failed"
+  set bad = 1
+else
+  let ipk_wake_ua = -ipk * 1e6
+  echo "ipk_wake_ua = $&ipk_wake_ua"
+  * the same peak above the cell's settled current (the part the wake-up itself adds)
+  let idd1 = 1e99
+  meas tran idd1 avg i(vdd) from=15u to=19u
+  if idd1 > 1e98
+    echo "ERROR: ipk_over_ua measure failed"
+    set bad = 1
+  else
+    let ipk_over_ua = (idd1 - ipk) * 1e6
+    echo "ipk_over_ua = $&ipk_over_ua"
+  end
+end
+* reference state at the end of run 3: I_U (R_B at its tt value, a guide) and the cell's supply current
 let iddr = 1e99
-meas tran iu find @n.xr.xm1.nsg13_hv_nmos[ids] at=19u
-meas tran gm1 find @n.xr.xm1.nsg13_hv_nmos[gm] at=19u
-meas tran vnr find v(xr.nr) at=19u
-meas tran i2a find @n.xr.xm2a.nsg13_hv_nmos[ids] at=19u
-meas tran i2b find @n.xr.xm2b.nsg13_hv_nmos[ids] at=19u
-meas tran i2c find @n.xr.xm2c.nsg13_hv_nmos[ids] at=19u
-meas tran i2d find @n.xr.xm2d.nsg13_hv_nmos[ids] at=19u
-meas tran i2e find @n.xr.xm2e.nsg13_hv_nmos[ids] at=19u
 meas tran iddr avg i(vddr) from=15u to=19u
-if (iu > 1e98) | (gm1 > 1e98) | (vnr > 1e98) | (i2a > 1e98) | (i2b > 1e98) | (i2c > 1e98) | (i2d > 1e98) | (i2e > 1e98) | (iddr > 1e98)
+if iddr > 1e98
   echo "ERROR: reference-state measure failed"
   set bad = 1
 else
-  let iu_ua = iu * 1e6
+  let iu_ua = r3 / (6 * 3.975e3) * 1e6
   echo "iu_ua = $&iu_ua"
-  * R_B from the started copy: voltage across the string over the current of the K units
-  let rb = vnr / (i2a + i2b + i2c + i2d + i2e)
-  let rb_kohm = rb / 1e3
-  echo "rb_kohm = $&rb_kohm"
-  let gmr = gm1 * rb
-  echo "gmr = $&gmr"
   let idd_ua = -iddr * 1e6
   echo "idd_ua = $&idd_ua"
 end
@@ -175,6 +204,39 @@ if ipd > 1e98
 else
   let ipd_ua = -ipd * 1e6
   echo "ipd_ua = $&ipd_ua"
+end
+
+* ---- run 4: restart. vdd ramped in 1 us, pd = 0; vbp forced to vdd at 10..11 us, read at 19 us;
+* vbn forced to vss at 20..21 us, read at 29 us ----
+alterparam tr=1u
+alterparam pdrun=0
+alterparam tpd=200u
+alterparam toff=10u
+reset
+tran 1n 30u
+let vb1 = v(vdd) - v(x1.rbl)
+let vbr = v(vddr) - v(xr.rbl)
+let i4 = 1e99
+let r4 = 1e99
+let i5 = 1e99
+let r5 = 1e99
+let i4off = 1e99
+meas tran i4 find vb1 at=19u
+meas tran r4 find vbr at=19u
+meas tran i5 find vb1 at=29u
+meas tran r5 find vbr at=29u
+meas tran i4off find vb1 at=10.9u
+if (i4 > 1e98) | (r4 > 1e98) | (r4 < 1e-3) | (i5 > 1e98) | (r5 > 1e98) | (r5 < 1e-3) | (i4off > 1e98)
+  echo "ERROR: ibias_ratio_restart measure failed"
+  set bad = 1
+else
+  * the current while forced off (near 0 shows the case really stopped the core)
+  let ibias_ratio_off = i4off / r4
+  echo "ibias_ratio_off = $&ibias_ratio_off"
+  let ibias_ratio_restart = i4 / r4
+  echo "ibias_ratio_restart = $&ibias_ratio_restart"
+  let ibias_ratio_restart_vbn = i5 / r5
+  echo "ibias_ratio_restart_vbn = $&ibias_ratio_restart_vbn"
 end
 
 if $bad = 1

@@ -21,7 +21,7 @@ alterparam m2=0
 alterparam m3=1
 alterparam mo=0
 reset
-save out cm xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+save out cm vdd xref.rbl xm.xdut.$core_rbl
 set biased = ( xm.xdut )
 set guard_from = 60u
 set guard_to = 70u

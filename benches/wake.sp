@@ -25,7 +25,7 @@ alterparam m3=1
 alterparam mo=0
 alterparam pd0=1
 reset
-save out cm xm.xdut.n1 xm.xdut.n2 xm.xdut.rdy xref.rbh xref.rbl xm.xdut.$core_rbh xm.xdut.$core_rbl
+save out cm xm.xdut.n1 xm.xdut.n2 xm.xdut.rdy vdd xref.rbl xm.xdut.$core_rbl
 set biased = ( xm.xdut )
 set guard_from = 11u
 set guard_to = 12u

@@ -45,7 +45,7 @@ rn1 zn1 hold 100k
 * every figure below comes from an analysis that ran (plot check) and a measure that
 * succeeded (sentinel check); otherwise an error is printed and the deck exits 1
 set fail = 0
-save v(x) v(xs) v(y1) v(y2) v(vcm) i(vt) xref.rbh xref.rbl xdut.$core_rbh xdut.$core_rbl
+save v(x) v(xs) v(y1) v(y2) v(vcm) i(vt) vdd xref.rbl xdut.$core_rbl
 set biased = ( xdut )
 set prev = $curplot
 op

@@ -10,7 +10,7 @@ TA: out (to) sources gm (v(vcm) - v(zp)): inp = vcm, inn = zp = n2 (design revie
 x and xs are ports of their own, joined at the level above (at R's terminal: a Kelvin sense),
 so that the X loop can be broken there on the drawn core (benches/x_loop.sp).
 The bias cell's R_B is made of R's own rppd unit: gm R is a ratio of like resistors.
-The x net's wire load is an estimate until the drawn core's extraction replaces it.} -400 -620 0 0 0.3 0.3 {}
+No wire loads here or in dvcc, ta, bias: the drawn core's extraction gives them.} -400 -620 0 0 0.3 0.3 {}
 T {R = 15.9 kohm: four rppd units w = 1u, l = 15.1u (3.975 kohm each at tt),
 the unit of the bias cell's R_B; interleaved with R_B in the layout} 700 120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -360 -400 0 0 {name=p1 lab=y1}
@@ -67,7 +67,3 @@ C {devices/lab_pin.sym} 940 270 0 0 {name=l31 lab=r3}
 C {sg13g2_pr/rppd.sym} 1060 240 0 0 {name=R4 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1060 210 0 0 {name=l32 lab=r3}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l33 lab=vcm}
-C {sg13g2_pr/cap_cpara.sym} 1200 240 0 0 {name=Cx model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 210 0 0 {name=l34 lab=x}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l35 lab=vss}
-T {wire load of the x net (DVCC output to R, xs sense): estimate 15 fF, until the core's extraction gives it} 1150 300 0 0 0.15 0.15 {}

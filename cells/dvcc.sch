@@ -381,54 +381,3 @@ C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M40a lab=pdb}
 C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M40g lab=pd}
 C {devices/lab_pin.sym} 820 2910 0 0 {name=l_M40b lab=vss}
 C {devices/lab_pin.sym} 820 2880 0 0 {name=l_M40k lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2880 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2850 0 0 {name=l_C1a lab=x}
-C {devices/lab_pin.sym} 1200 2910 0 0 {name=l_C1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2880 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2850 0 0 {name=l_C2a lab=xs}
-C {devices/lab_pin.sym} 1600 2910 0 0 {name=l_C2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2880 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2850 0 0 {name=l_C3a lab=zp}
-C {devices/lab_pin.sym} 2000 2910 0 0 {name=l_C3b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2880 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 2850 0 0 {name=l_C4a lab=zm}
-C {devices/lab_pin.sym} 2400 2910 0 0 {name=l_C4b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 2880 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 2850 0 0 {name=l_C5a lab=g}
-C {devices/lab_pin.sym} 2800 2910 0 0 {name=l_C5b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3200 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 3170 0 0 {name=l_C6a lab=a}
-C {devices/lab_pin.sym} 0 3230 0 0 {name=l_C6b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 3200 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 3170 0 0 {name=l_C7a lab=zmd}
-C {devices/lab_pin.sym} 400 3230 0 0 {name=l_C7b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 3200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 3170 0 0 {name=l_C8a lab=t1}
-C {devices/lab_pin.sym} 800 3230 0 0 {name=l_C8b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 3200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 3170 0 0 {name=l_C9a lab=t2}
-C {devices/lab_pin.sym} 1200 3230 0 0 {name=l_C9b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 3200 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 3170 0 0 {name=l_C10a lab=vcn}
-C {devices/lab_pin.sym} 1600 3230 0 0 {name=l_C10b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 3200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 3170 0 0 {name=l_C11a lab=vcp}
-C {devices/lab_pin.sym} 2000 3230 0 0 {name=l_C11b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 3200 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 3170 0 0 {name=l_C12a lab=nb}
-C {devices/lab_pin.sym} 2400 3230 0 0 {name=l_C12b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 3200 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 3170 0 0 {name=l_C13a lab=pzd}
-C {devices/lab_pin.sym} 2800 3230 0 0 {name=l_C13b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3520 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 3490 0 0 {name=l_C14a lab=fa}
-C {devices/lab_pin.sym} 0 3550 0 0 {name=l_C14b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 3520 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 3490 0 0 {name=l_C15a lab=fg}
-C {devices/lab_pin.sym} 400 3550 0 0 {name=l_C15b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 3520 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 3490 0 0 {name=l_C16a lab=pf}
-C {devices/lab_pin.sym} 800 3550 0 0 {name=l_C16b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 3520 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 3490 0 0 {name=l_C17a lab=vcf}
-C {devices/lab_pin.sym} 1200 3550 0 0 {name=l_C17b lab=vss}

@@ -4,17 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {ta: the DVCCTA's transconductor. One PMOS pair on an NMOS mirror; out SOURCES gm (v(inp) - v(inn)):
-the mirror diode sits on the inp side, so a rise of inp lowers the mirrored sink and raises M2's current.
+T {ta: the DVCCTA's transconductor. One PMOS pair on a cascoded NMOS mirror; out SOURCES gm (v(inp) - v(inn)):
+the mirror's input sits on the inp side, so a rise of inp lowers the mirrored sink and raises M2's current.
 The core wires inp = vcm, inn = n2 (design review R1): it then sinks gm (v(n2) - v(vcm)) from n1.
 gm tracks 1/R: each pair device is the bias cell's gm reference unit (pmos 24u/2u, its n-well on its
 source) at the same current I_U and the same V_sb = 0, so gm(pair) = gm(ref), set by R_B of the filter
-resistor's rppd unit; the slope factor no longer moves with vcm (second review, D3).} -120 -560 0 0 0.3 0.3 {}
+resistor's rppd unit; the slope factor no longer moves with vcm (second review, D3).} -120 -700 0 0 0.3 0.3 {}
 T {pair: exactly the bias reference unit, pmos 24u/2u, at I_U each; n-well tied to the tail (V_sb = 0),
 as the reference's well is tied to its source.  Separate instances so that mismatch draws apart.} 140 -220 0 0 0.2 0.2 {}
 T {tail: two pmos reference units at vbp give 2 I_U.} 140 -100 0 0 0.2 0.2 {}
-T {load: nmos units 8u/2u at I_U; l = 2u keeps r_out >= 2 Mohm.} 140 -400 0 0 0.2 0.2 {}
-T {wire loads: out (to n1 and the core wiring), the mirror gate and the tail} 560 -400 0 0 0.2 0.2 {}
+T {load: nmos units 8u/2u at I_U, wide-swing cascoded (MC3, MC4 8u/2u at vcn): the output's drain
+sits at the input's whatever vcm is, so the mirror's ratio, and gm, no longer move with the supply
+(0.6% of gm from 2.7 to 3.6 V uncascoded); r_out >> 2 Mohm.} 140 -470 0 0 0.2 0.2 {}
+T {cascode bias: a quarter unit (pmos 6u/2u at vbp, I_U/4) into two stacked nmos 2u/2u diodes:
+vcn = V_gs + about 0.3 V, which keeps M3, M4 in saturation with the cascodes' V_gs over them.} 560 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -100 -420 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -100 -400 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -100 -380 0 0 {name=p3 lab=out}
@@ -41,22 +44,38 @@ C {devices/lab_pin.sym} 120 -250 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 120 -190 0 0 {name=l14 lab=out}
 C {devices/lab_pin.sym} 80 -220 0 0 {name=l15 lab=inn}
 C {devices/lab_pin.sym} 120 -220 0 0 {name=l16 lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MC3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l17 lab=mir}
-C {devices/lab_pin.sym} 20 -310 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} -20 -340 0 0 {name=l19 lab=mir}
+C {devices/lab_pin.sym} 20 -310 0 0 {name=l18 lab=d3}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l19 lab=vcn}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -340 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -340 0 0 {name=MC4 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -370 0 0 {name=l21 lab=out}
-C {devices/lab_pin.sym} 120 -310 0 0 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 80 -340 0 0 {name=l23 lab=mir}
+C {devices/lab_pin.sym} 120 -310 0 0 {name=l22 lab=d4}
+C {devices/lab_pin.sym} 80 -340 0 0 {name=l23 lab=vcn}
 C {devices/lab_pin.sym} 120 -340 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -340 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -370 0 0 {name=l25 lab=out}
-C {devices/lab_pin.sym} 600 -310 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 -340 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 680 -370 0 0 {name=l27 lab=mir}
-C {devices/lab_pin.sym} 680 -310 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 -340 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 760 -370 0 0 {name=l29 lab=tail}
-C {devices/lab_pin.sym} 760 -310 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -470 0 0 {name=l25 lab=d3}
+C {devices/lab_pin.sym} 20 -410 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l27 lab=mir}
+C {devices/lab_pin.sym} 20 -440 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -440 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -470 0 0 {name=l29 lab=d4}
+C {devices/lab_pin.sym} 120 -410 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 80 -440 0 0 {name=l31 lab=mir}
+C {devices/lab_pin.sym} 120 -440 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MB l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l34 lab=vcn}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l35 lab=vbp}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -220 0 0 {name=MBC l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -250 0 0 {name=l37 lab=vcn}
+C {devices/lab_pin.sym} 620 -190 0 0 {name=l38 lab=c}
+C {devices/lab_pin.sym} 580 -220 0 0 {name=l39 lab=vcn}
+C {devices/lab_pin.sym} 620 -220 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -340 0 0 {name=MBD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -370 0 0 {name=l41 lab=c}
+C {devices/lab_pin.sym} 620 -310 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 580 -340 0 0 {name=l43 lab=c}
+C {devices/lab_pin.sym} 620 -340 0 0 {name=l44 lab=vss}
