@@ -8,7 +8,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist spiceinit typ corners test pytest signoff clean
+.PHONY: netlist spiceinit typ corners layout pex test pytest signoff clean
 
 netlist: $(NETLISTS) build/netlist/leaves.spice spiceinit
 
@@ -47,12 +47,27 @@ typ: netlist
 corners: netlist
 	$(PYTHON) docs/corners.py -j $(shell nproc)
 
+# The drawn core: layout/core.tcl (Magic, the kit's device generators) writes build/layout/core.gds;
+# rppd's EXTBlock (111/0), which Magic leaves out, is added over each resistor's pSD.  LVS reads
+# the drawn cells' netlists (build/netlist), which carry no estimated wire loads: extraction gives them.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: netlist
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep 'core.tcl:' build/layout/magic.log
+	$(PYTHON_EXE) -c 'import sys, pya; ly = pya.Layout(); ly.read(sys.argv[1]); p, s, e = ly.layer(14, 0), ly.layer(28, 0), ly.layer(111, 0); [c.shapes(e).insert(pya.Region(c.shapes(p)).interacting(pya.Region(c.shapes(s)))) for c in ly.each_cell()]; ly.write(sys.argv[1])' build/layout/core.gds
+
+# DRC, LVS, extraction (capacitance only) and the core's own row, on the drawn core.
+pex: layout
+	@signoff run signoff/core.toml > build/signoff-core.log 2>&1; rc=$$?; cat build/signoff-core.log; exit $$rc
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off check, whole, on every configuration in signoff/.  Only SIGNOFF PASS is signed
 # off; SIGNOFF OPEN passes CI while every failing item is on signoff/pending, printed here.
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \

@@ -1,0 +1,540 @@
+# The drawn core of tupelo-biquad (dvcc + ta + bias + R) on IHP SG13G2, for Magic:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# writes build/layout/core.mag (with the generated device cells beside it) and core.gds.
+#
+# Structure: two rows of devices, each device from the kit's generator (a MOS in its own guard
+# ring: a substrate tap ring around an NMOS, an n-well tap ring around a PMOS), each row with a
+# routing channel under it.  Every terminal drops straight into its row's channel to its net's
+# horizontal Metal3 track: sources, drains, taps and resistor bottoms on Metal2, gates, resistor
+# tops and MIM plates on Metal4 (over the device), with a via where it meets the track.  Nets
+# whose spans do not overlap share a track; a net in both rows climbs from one channel to the
+# other on a Metal4 riser right of row 1.  Matched groups sit side by side in a row (common
+# centroid along the row), with dummies at their ends.
+
+set top core
+set ports {y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss}
+
+# Start from an empty cell: Magic reads back any stale .mag it finds.
+file mkdir build/layout
+cd build/layout
+foreach f [glob -nocomplain *.mag *.ext *.gds] { file delete $f }
+load $top -silent
+snap internal
+
+set X 0.0          ;# the row's cursor (um)
+set row 0          ;# the row being placed; row 2 is placed far above, then moved down
+set pins {}        ;# {net layer x y row}: a terminal to drop into its row's channel
+set shapes {}      ;# {layer x1 y1 x2 y2 row}: drawn with the row once it is in place
+
+# A new row: row 2 is placed far above row 1, and moved down once its channel's height is known.
+proc row {} {
+    incr ::row; set ::X 0.0; set ::last ""
+    set ::base($::row) [expr {($::row - 1) * 2000.0}]
+    set ::cells($::row) {}
+    set ::ymin($::row) 1e9; set ::ymax($::row) -1e9
+}
+proc extent {y1 y2} {
+    if {$y1 < $::ymin($::row)} { set ::ymin($::row) $y1 }
+    if {$y2 > $::ymax($::row)} { set ::ymax($::row) $y2 }
+}
+proc place {type name args} {
+    box [q $::X]um [q $::base($::row)]um [q $::X]um [q $::base($::row)]um
+    magic::gencell sg13g2::$type $name {*}$args
+    lappend ::cells($::row) $name
+    set bb [bbox $name]
+    extent [lindex $bb 1] [expr {[lindex $bb 3] + 0.6}]
+    return $bb
+}
+
+proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc draw {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+proc rect {layer x1 y1 x2 y2} {
+    lappend ::shapes [list $layer $x1 $y1 $x2 $y2 $::row]
+    extent $y1 $y2
+}
+# a square contact (vias imply the metals above and below)
+proc via {layer x y {h 0.15}} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+# Metal2 to Metal4 on a terminal's pad; the Metal3 between is made long enough for its area rule
+proc stack {x y} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.45}]
+    foreach v {via2 via3} { rect $v [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}] }
+}
+proc pin {net layer x y} { lappend ::pins [list $net $layer [q $x] [q $y] $::row] }
+proc bbox {name} { select cell $name; return [box values] }
+
+# Space before a device, from the kinds of it and its left neighbour: PMOS sharing a well net abut
+# (their wells merge), PMOS of different well nets keep the wells apart, NMOS rings sit close.
+set last ""
+proc space {kind} {
+    set a $::last; set ::last $kind
+    if {$a eq ""} { return }
+    if {$a eq $kind} {
+        set g [expr {[string match p:* $kind] ? 0.0 : [string match n $kind] ? 0.6 : 1.0}]
+    } elseif {[string match p:* $a] && [string match p:* $kind]} {
+        set g 2.5
+    } else {
+        set g 2.0
+    }
+    set ::X [expr {$::X + $g}]
+}
+
+# MOS: one finger (w is the finger's width) in its guard ring, gate contacts at both ends (with
+# the top one alone the ring comes too close to the gate's other end: pSD.i, pSD.j); the top one
+# is used.  Pins: drain (left stripe) and source (right stripe) on Metal2, just clear of the
+# bottom gate pad, gate on Metal4 from its pad, ring (body) from its lower left corner on Metal2.
+proc mos {name type w l d g s b} {
+    space [expr {$type eq "sg13_hv_pmos" ? "p:$b" : "n"}]
+    # narrow and short (a 0.5u/0.4u PMOS): the stripes' own via pads come within 0.19 um of the
+    # gate pads' Metal2 (M2.b), so the stripes get no via from the generator; each is widened
+    # outward on Metal1 (0.18 um from the ring) and takes its via there, 0.08 um out.
+    set side [expr {$w < 0.6 && $l < 0.45}]
+    set sv [expr {$side ? 0 : 100}]
+    lassign [place $type $name w $w l $l nf 1 guard 1 topc 1 botc 1 viasrc $sv viadrn $sv] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+    set o [expr {$l / 2.0 + 0.24}]
+    if {$side} {
+        pin $d m2 [expr {$cx - $l / 2.0 - 0.27}] $cy
+        pin $s m2 [expr {$cx + $l / 2.0 + 0.27}] $cy
+    } else {
+        pin $d m2 [expr {$cx - $o}] $cy
+        pin $s m2 [expr {$cx + $o}] $cy
+    }
+    # the stripes' centres (k = -1 drain, 1 source)
+    foreach k {-1 1} {
+        set sx [expr {$cx + $k * ($l / 2.0 + 0.19)}]
+        if {$side} {
+            rect metal1 [expr {min($sx + $k * 0.25, $sx - $k * 0.15)}] [expr {$cy - 0.18}] \
+                        [expr {max($sx + $k * 0.25, $sx - $k * 0.15)}] [expr {$cy + 0.18}]
+            via via1 [expr {$sx + $k * 0.08}] $cy
+        } elseif {$w < 0.5} {
+            # a stripe under 0.5 um holds too little Metal1 (M1.d, 0.09 um2): pad it outward,
+            # clear of the ring (0.18 um) and of the gate pads
+            rect metal1 [expr {min($sx + $k * 0.25, $sx - $k * 0.05)}] [expr {$cy - 0.2}] \
+                        [expr {max($sx + $k * 0.25, $sx - $k * 0.05)}] [expr {$cy + 0.2}]
+        }
+    }
+    set gy [expr {$cy + $w / 2.0 + 0.22}]
+    # short gates: the gate pads' Metal2 is under its minimum area, so lengthen it away from
+    # the stripes (up at the used top pad, down at the unused bottom one)
+    if {$l < 1.0} {
+        set hw [expr {max($l / 2.0 - 0.11, 0.13)}]
+        rect metal2 [expr {$cx - 0.1}] [expr {$gy - 0.15}] [expr {$cx + 0.1}] [expr {$gy + 0.6}]
+        set py [expr {$cy - $w / 2.0 - 0.22}]
+        rect metal2 [expr {$cx - $hw}] [expr {$py - 0.6}] [expr {$cx + $hw}] [expr {$py + 0.1}]
+    }
+    stack $cx $gy
+    pin $g m4 $cx $gy
+    set bx [expr {$cx - $l / 2.0 - 0.8}]; set by [expr {$cy - $w / 2.0 - 0.59}]
+    via via1 $bx $by
+    pin $b m2 $bx $by
+    set ::X $x2
+}
+
+# rppd of w = 1u: n units of l/n in series, side by side, joined head to head on Metal2.
+# Pins: a at the first unit's top (Metal4), b at the last unit's free end.
+proc res {name l a b {n 1}} {
+    set lu [expr {double($l) / $n}]
+    set heads {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set nm [expr {$n == 1 ? $name : "${name}_$k"}]
+        space r
+        lassign [place rppd $nm w 1 l $lu bar 0 guard 0] x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+        lappend heads [list $cx [expr {$y2 - 0.15}] [expr {$y1 + 0.15}]]
+        set ::X $x2
+    }
+    # unit k joins unit k+1 at the bottom for odd k, at the top for even k
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lassign [lindex $heads $k] xa ta ba
+        lassign [lindex $heads [expr {$k + 1}]] xb tb bb
+        set y [expr {$k % 2 == 0 ? $ba : $ta}]
+        rect metal2 [expr {$xa - 0.43}] [expr {$y - 0.185}] [expr {$xb + 0.43}] [expr {$y + 0.185}]
+    }
+    lassign [lindex $heads 0] xa ta ba
+    stack $xa $ta
+    pin $a m4 $xa $ta
+    lassign [lindex $heads end] xb tb bb
+    if {$n % 2 == 1} {
+        pin $b m2 $xb $bb
+    } else {
+        stack $xb $tb
+        pin $b m4 $xb $tb
+    }
+}
+
+# MIM (cap_cmim): top plate (TopMetal1) carried right by a tab to a Metal5 island, bottom plate
+# (Metal5) by a tab below the plate; both reach the channel on Metal4.
+proc mim {name w l top bot} {
+    space c
+    lassign [place cap_cmim $name w $w l $l] x1 y1 x2 y2
+    set cy [expr {($y1 + $y2) / 2.0}]
+    # top plate: TopMetal1 tab to an island right of the plate
+    rect metal6 [expr {$x2 - 2.5}] [expr {$cy - 0.9}] [expr {$x2 + 2.9}] [expr {$cy + 0.9}]
+    rect via5   [expr {$x2 + 1.35}] [expr {$cy - 0.5}] [expr {$x2 + 2.35}] [expr {$cy + 0.5}]
+    rect metal5 [expr {$x2 + 1.2}] [expr {$cy - 1.6}] [expr {$x2 + 2.5}] [expr {$cy + 0.75}]
+    via via4 [expr {$x2 + 1.85}] [expr {$cy - 1.3}]
+    pin $top m4 [expr {$x2 + 1.85}] [expr {$cy - 1.3}]
+    # bottom plate: Metal5 tab under the plate's lower left corner
+    rect metal5 [expr {$x1 + 0.3}] [expr {$y1 - 1.0}] [expr {$x1 + 1.3}] [expr {$y1 + 0.3}]
+    via via4 [expr {$x1 + 0.8}] [expr {$y1 - 0.6}]
+    pin $bot m4 [expr {$x1 + 0.8}] [expr {$y1 - 0.6}]
+    set ::X [expr {$x2 + 2.9}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# The devices.  Nets are the core's (ports y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss, and
+# vbp, r1..r3); inside a child they carry its prefix (d_ dvcc, t_ ta, b_ bias).
+
+proc pmos {name w l d g s {b vdd}} { mos $name sg13_hv_pmos $w $l $d $g $s $b }
+proc nmos {name w l d g s {b vss}} { mos $name sg13_hv_nmos $w $l $d $g $s $b }
+
+# Row 1: the DVCC's degeneration and bias resistors, then its transistors.
+row
+
+# Degeneration and bias resistors (rppd, w = 1u), long ones as units in series of at most 28 um,
+# the height of the row's tallest device (the 26u tails).
+res d_R7 55 vdd d_sfa 2
+res d_R8 55 vdd d_sfg 2
+res d_R48 110 vdd d_spf 4
+res d_R11 20 vdd d_px
+res d_R15 20 vdd d_pzp
+res d_R19 20 vdd d_pzc
+res d_R28 60 vdd d_pzs 3
+res d_R30 60 vdd d_pzo 3
+res d_R44 150 d_ra vss 6
+res d_R46 150 d_rg vss 6
+res d_R10 180 d_snb vss 7
+res d_R47 180 d_rpf vss 7
+res d_R14 90 d_rx vss 4
+res d_R18 90 d_rzp vss 4
+res d_R26 90 d_rzr vss 4
+res d_R22 45 d_rzi vss 2
+res d_R24 45 d_rzo vss 2
+res d_R31 370 d_vcnr vss 14
+
+# DVCC input pairs M1/M2 (y1, y2 on tail t1) and M3/M4 (xs, vcm on tail t2), 7u/0.7u each,
+# split in halves of 3.5u and placed A B C D D C B A between dummies: both pairs on one
+# common centroid, so a gradient moves neither pair's offset.
+nmos d_dm1 3.5 0.7 vss vss vss
+nmos d_M1a 3.5 0.7 d_fg y1 d_t1
+nmos d_M2a 3.5 0.7 d_fa y2 d_t1
+nmos d_M3a 3.5 0.7 d_fa xs d_t2
+nmos d_M4a 3.5 0.7 d_fg vcm d_t2
+nmos d_M4b 3.5 0.7 d_fg vcm d_t2
+nmos d_M3b 3.5 0.7 d_fa xs d_t2
+nmos d_M2b 3.5 0.7 d_fa y2 d_t1
+nmos d_M1b 3.5 0.7 d_fg y1 d_t1
+nmos d_dm2 3.5 0.7 vss vss vss
+# Tails M5/M6 (52u/16u, the gain's spread), halves of 26u in A B B A.
+nmos d_M5a 26 16 d_t1 vbn vss
+nmos d_M6a 26 16 d_t2 vbn vss
+nmos d_M6b 26 16 d_t2 vbn vss
+nmos d_M5b 26 16 d_t1 vbn vss
+# Folding PMOS sources M7/M8 (16u/2u, m = 2 each) in A B B A with dummies, on the pf
+# diode M48 (its unit): their match sets the fold currents.
+pmos d_dp1 16 2 vdd vdd vdd
+pmos d_M7a 16 2 d_fa d_pf d_sfa
+pmos d_M8a 16 2 d_fg d_pf d_sfg
+pmos d_M48 16 2 d_pf d_pf d_spf
+pmos d_M8b 16 2 d_fg d_pf d_sfg
+pmos d_M7b 16 2 d_fa d_pf d_sfa
+pmos d_dp2 16 2 vdd vdd vdd
+# nb mirror (8u/2u): M10 the diode, M47 one unit, M14, M18, M26 two units each, interleaved
+# about the diode with dummies at the ends; each unit on its own degeneration resistor.
+nmos d_dn3 8 2 vss vss vss
+nmos d_M14a 8 2 d_sx d_nb d_rx
+nmos d_M18a 8 2 d_szp d_nb d_rzp
+nmos d_M26a 8 2 d_nzr d_nb d_rzr
+nmos d_M10 8 2 d_nb d_nb d_snb
+nmos d_M47 8 2 d_pf d_nb d_rpf
+nmos d_M26b 8 2 d_nzr d_nb d_rzr
+nmos d_M18b 8 2 d_szp d_nb d_rzp
+nmos d_M14b 8 2 d_sx d_nb d_rx
+nmos d_dn4 8 2 vss vss vss
+# Load mirror M44/M46 (2u/1u) and zm's NMOS mirror M22:M24 (2u/2u, m = 2) in A B B A.
+nmos d_M44 2 1 d_ma d_a d_ra
+nmos d_M46 2 1 d_mg d_a d_rg
+nmos d_M22a 2 2 d_zms d_zmd d_rzi
+nmos d_M24a 2 2 d_zmo d_zmd d_rzo
+nmos d_M24b 2 2 d_zmo d_zmd d_rzo
+nmos d_M22b 2 2 d_zms d_zmd d_rzi
+# vcn's diode (M32); power-down switches.
+nmos d_M32 4 1 d_vcn d_vcn d_vcnr
+nmos d_M36 1 0.45 d_zmd pd vss
+nmos d_M37 1 0.45 d_nb pd vss
+nmos d_M40 0.5 0.45 d_pdb pd vss
+# Folded cascodes M41/M42 (8u/0.5u) side by side.
+pmos d_M41 8 0.5 d_a d_vcf d_fa
+pmos d_M42 8 0.5 d_g d_vcf d_fg
+# Diodes of vcp, vcf and the power-down switches.
+pmos d_M34 2 0.5 d_vcp d_vcp d_vcpr
+pmos d_M50 8 0.5 d_vcf d_vcf d_vcfr
+pmos d_M35 1 0.4 d_g d_pdb vdd
+pmos d_M38 1 0.4 d_pzd d_pdb vdd
+pmos d_M39 0.6 0.4 d_pdb pd vdd
+# The X loop's compensation on g, beside g's devices: Cc (g to cz) and Rz (cz to vdd).
+mim d_Cc 6.5 6.5 d_g d_cz
+res d_Rz 120 d_cz vdd 6
+# NMOS cascodes on vcn (8u/1u).
+nmos d_M43 8 1 d_a d_vcn d_ma
+nmos d_M45 8 1 d_g d_vcn d_mg
+nmos d_M13 8 1 x d_vcn d_sx
+nmos d_M17 8 1 zp d_vcn d_szp
+nmos d_M21 8 1 d_zmd d_vcn d_zms
+nmos d_M23 8 1 zm d_vcn d_zmo
+nmos d_M25 8 1 d_pzd d_vcn d_nzr
+# Output PMOS copies on g (8u/1u, one unit each for x, zp and zm's branch) between dummies,
+# with their cascodes (4u/0.5u) beside them, at the row's end next to the risers: x, zp, zm
+# stay short.
+pmos d_dp3 8 1 vdd vdd vdd
+pmos d_M11 8 1 d_dx d_g d_px
+pmos d_M15 8 1 d_dzp d_g d_pzp
+pmos d_M19 8 1 d_dzc d_g d_pzc
+pmos d_dp4 8 1 vdd vdd vdd
+pmos d_M12 4 0.5 x d_vcp d_dx
+pmos d_M16 4 0.5 zp d_vcp d_dzp
+pmos d_M20 4 0.5 d_zmd d_vcp d_dzc
+# zm's PMOS mirror M28 (diode) : M30, 1:1, and their cascodes M27, M29.
+pmos d_M28 8 1 d_dzd d_pzd d_pzs
+pmos d_M30 8 1 d_dzo d_pzd d_pzo
+pmos d_M27 4 0.5 d_pzd d_vcp d_dzd
+pmos d_M29 4 0.5 zm d_vcp d_dzo
+
+# Row 2: the rest of the DVCC's bias resistors; the vbn array; the bias's logic; the vbp array
+# with the TA; the rppd array of R, R_B and the ready sink; the MIMs.
+row
+
+res d_R33 330 vdd d_vcpr 12
+res d_R49 310 vdd d_vcfr 12
+
+# vbn sinks (NMOS 8u/2u, the bias's NMOS unit): the diode MN2 and its mirror MN1 (into MP1) at
+# the centre, the ready detector's four sink units M15a..d about them (common centroid), the
+# DVCC's vcp and vcf sinks beside, dummies at both ends.
+nmos n_d1 8 2 vss vss vss
+nmos b_M15a 8 2 b_det vbn b_nd
+nmos b_M15b 8 2 b_det vbn b_nd
+nmos d_M33 8 2 d_vcp vbn vss
+nmos b_MN1 8 2 b_dn1 vbn vss
+nmos b_MN2 8 2 vbn vbn vss
+nmos d_M49 8 2 d_vcf vbn vss
+nmos b_M15c 8 2 b_det vbn b_nd
+nmos b_M15d 8 2 b_det vbn b_nd
+nmos n_d2 8 2 vss vss vss
+# The bias's cascodes: MNC1 (8u/2u) on MN1, and the quarter units of its cascode biases
+# (2u/2u NMOS, 6u/2u PMOS), with the TA's own cascode bias MB, MBC, MBD of the same units.
+nmos b_MNC1 8 2 vbp b_vcn b_dn1
+nmos b_MNC3 2 2 b_vcn b_vcn b_c3
+nmos b_MN3 2 2 b_c3 b_c3 vss
+nmos b_MN4 2 2 b_vpc b_c3 vss
+nmos t_MBD 2 2 t_c t_c vss
+nmos t_MBC 2 2 t_vcn t_vcn t_c
+pmos t_MB 6 2 t_vcn vbp vdd
+pmos b_MP5 6 2 b_vcn vbp vdd
+pmos b_MP4 6 2 b_p4 b_p4 vdd
+pmos b_MPC4 6 2 b_vpc b_vpc b_p4 b_p4
+pmos b_MPC2 24 2 vbn b_vpc b_dp2 b_dp2
+# Start-up injector and power-down (NMOS, then PMOS).
+nmos b_MNS 2 2 b_s vbn vss
+nmos b_MND 0.5 8 b_s b_s vss
+nmos b_M11 2.5 4 vbp b_s vss
+nmos b_M11B 0.5 4 b_vpc b_s vss
+nmos b_M13 1 1 b_det b_s vss
+nmos b_M27 1 0.45 rdy b_s vss
+nmos b_MNP 0.5 0.45 b_s pd vss
+nmos b_MNV 0.5 0.45 b_vcn pd vss
+nmos b_M13P 0.5 0.45 b_det pd vss
+nmos b_MNI 0.5 0.45 b_pdb pd vss
+nmos b_M7 1 0.45 vbn pd vss
+# Ready detector's Schmitt stage and output inverters (NMOS).
+nmos b_M21 0.5 1 b_nm b_det vss
+nmos b_M22 0.5 1 b_a b_det b_nm
+nmos b_M23 0.5 10 b_nm b_a vdd
+nmos b_M19 0.5 0.45 rdy b_a vss
+nmos b_M29 1 0.45 rdyb rdy vss
+pmos b_MPI 0.5 4 b_pdb pd vdd
+pmos b_M8 2.4 0.4 vbp b_pdb vdd
+pmos b_MPU 0.5 0.4 b_u1 pd vdd
+pmos b_MPW 0.3 10 b_s b_vcn b_u1
+pmos b_M16 0.5 2 b_pm b_det vdd
+pmos b_M17 0.5 2 b_a b_det b_pm
+pmos b_M20 0.5 2 b_pm b_a vss
+pmos b_M18 0.5 8 rdy b_a vdd
+pmos b_M28 0.5 4 rdyb rdy vdd
+
+# vbp sources (PMOS 24u/2u, the gm reference's unit), one array with dummies at both ends: the
+# bias's K = 9 units MP2a..i (wells on rbl) in two groups about the gm reference MP1 (well on vdd,
+# centroid 7.7 units against MP1's 8), with the vdd-well copies on vbp beside MP1 (the TA's tail
+# sources M5/M6, the DVCC's M9 and M31, the ready replica M14); then the TA pair M1/M2 (inp = vcm,
+# inn = zp) of the same unit in halves of 12u, A B B A in its own well on the tail, between dummies.
+pmos b_dp1 24 2 b_rbl b_rbl b_rbl b_rbl
+pmos b_MP2a 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2b 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2c 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2d 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2e 24 2 b_dp2 vbp b_rbl b_rbl
+pmos d_M9 24 2 d_nb vbp vdd
+pmos t_M5 24 2 t_tail vbp vdd
+pmos b_MP1 24 2 vbp vbp vdd
+pmos t_M6 24 2 t_tail vbp vdd
+pmos d_M31 24 2 d_vcn vbp vdd
+pmos b_M14 24 2 b_det vbp vdd
+pmos b_MP2f 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2g 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2h 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2i 24 2 b_dp2 vbp b_rbl b_rbl
+pmos t_dl 12 2 t_tail t_tail t_tail t_tail
+pmos t_M1a 12 2 t_mir vcm t_tail t_tail
+pmos t_M2a 12 2 to zp t_tail t_tail
+pmos t_M2b 12 2 to zp t_tail t_tail
+pmos t_M1b 12 2 t_mir vcm t_tail t_tail
+pmos t_dr 12 2 t_tail t_tail t_tail t_tail
+
+# The TA's wide-swing NMOS mirror M3:M4 (8u/2u, 1:1) between dummies, with its cascodes MC3, MC4
+# (8u/2u at t_vcn) beside.
+nmos t_dn1 8 2 vss vss vss
+nmos t_M3 8 2 t_d3 t_mir vss
+nmos t_M4 8 2 t_d4 t_mir vss
+nmos t_dn2 8 2 vss vss vss
+nmos t_MC3 8 2 t_mir t_vcn t_d3
+nmos t_MC4 8 2 to t_vcn t_d4
+
+# One array of identical rppd units (1u x 15.1u): the filter resistor R (x -> r1 -> r2 -> r3 ->
+# vcm, R), the bias's R_B (vdd -> rb1 .. rb5 -> rbl, B) and the ready detector's sink resistor
+# (nd -> q1 -> q2 -> q3 -> vss, Q) interleaved B R Q B R B Q Q B R B Q R B, a common centroid for
+# all three, so that gm R (Q of the filter) is a ratio of like units; a dummy unit (on vss) at
+# each end.
+res r_d1 15.1 vss vss
+res b_RB1 15.1 vdd b_rb1
+res R_1 15.1 x r1
+res b_R5 15.1 b_nd b_q1
+res b_RB2 15.1 b_rb1 b_rb2
+res R_2 15.1 r1 r2
+res b_RB3 15.1 b_rb2 b_rb3
+res b_R6 15.1 b_q1 b_q2
+res b_R7 15.1 b_q2 b_q3
+res b_RB4 15.1 b_rb3 b_rb4
+res R_3 15.1 r2 r3
+res b_RB5 15.1 b_rb4 b_rb5
+res b_R8 15.1 b_q3 vss
+res R_4 15.1 r3 vcm
+res b_RB6 15.1 b_rb5 b_rbl
+res r_d2 15.1 vss vss
+
+# MIMs: the DVCC's bias-node decoupling.
+mim d_Cb1 8 8 d_vcp vdd
+mim d_Cb2 8 8 d_vcf vdd
+mim d_Cb3 8 8 d_vcn vss
+
+# ---------------------------------------------------------------------------------------------
+# The channels: under each row, each net of the row on one Metal3 track (width 0.3 um, pitch
+# 0.6 um); nets that do not overlap along the row share a track (left edge first).  A net of both
+# rows runs on to its riser, a Metal4 line right of row 1 (clear of row 2's Metal4 drops) from one
+# channel to the other.
+
+array set rows {}
+set xend1 0
+foreach p $pins {
+    lassign $p net layer x y r
+    lappend rows($net) $r
+}
+foreach c $cells(1) { set bb [bbox $c]; if {[lindex $bb 2] > $xend1} { set xend1 [lindex $bb 2] } }
+# risers: right of row 1, clear of row 2's Metal4 drops
+set m4x {}
+foreach p $pins { lassign $p net layer x y r; if {$r == 2 && $layer eq "m4"} { lappend m4x $x } }
+set xr [expr {$xend1 + 3.0}]
+foreach net [lsort [array names rows]] {
+    if {[llength [lsort -unique $rows($net)]] < 2} continue
+    while {[llength [lmap x $m4x {expr {abs($x - $xr) < 0.7 ? 1 : [continue]}}]] > 0} { set xr [expr {$xr + 0.6}] }
+    set riser($net) $xr
+    set xr [expr {$xr + 0.6}]
+}
+# ports are labelled on the lowest channel that holds them, 1 um left of their first pin
+foreach net $ports {
+    if {[info exists rows($net)]} { set lab($net) [lindex [lsort -integer $rows($net)] 0] }
+}
+
+set ntracks 0
+foreach r {1 2} {
+    array unset lo; array unset hi
+    foreach p $pins {
+        lassign $p net layer x y pr
+        if {$pr != $r} continue
+        if {![info exists lo($net)] || $x < $lo($net)} { set lo($net) $x }
+        if {![info exists hi($net)] || $x > $hi($net)} { set hi($net) $x }
+    }
+    foreach net [array names lo] {
+        if {[info exists riser($net)]} {
+            if {$riser($net) > $hi($net)} { set hi($net) $riser($net) }
+            if {$riser($net) < $lo($net)} { set lo($net) $riser($net) }
+        }
+        if {[info exists lab($net)] && $lab($net) == $r} { set lo($net) [expr {$lo($net) - 1.0}] }
+    }
+    set nets [lsort -command {apply {{a b} {upvar lo lo; expr {$lo($a) < $lo($b) ? -1 : $lo($a) > $lo($b) ? 1 : 0}}}} [array names lo]]
+    set trackend {}
+    foreach net $nets {
+        set k 0
+        while {$k < [llength $trackend] && [lindex $trackend $k] > $lo($net) - 1.0} { incr k }
+        if {$k == [llength $trackend]} { lappend trackend $hi($net) } else { lset trackend $k $hi($net) }
+        set tk($r,$net) $k
+        set span($r,$net) [list $lo($net) $hi($net)]
+    }
+    set nt($r) [llength $trackend]
+    incr ntracks $nt($r)
+}
+
+# Row 1 stays where it is; row 2 comes down to just above row 1 and its own channel.
+set dy(1) 0.0
+set top1 $ymax(1)
+set ymin2 [expr {$top1 + 1.0 + 0.15 + ($nt(2) - 1) * 0.6 + 1.2}]
+set dy(2) [expr {round(($ymin2 - $ymin(2)) * 10.0) / 10.0}]
+foreach c $cells(2) {
+    lassign [bbox $c] x1 y1
+    move to [q $x1]um [q [expr {$y1 + $dy(2)}]]um
+}
+foreach r {1 2} { set ytop($r) [expr {$ymin($r) + $dy($r) - 1.2}] }
+foreach sh $shapes {
+    lassign $sh layer x1 y1 x2 y2 r
+    draw $layer $x1 [expr {$y1 + $dy($r)}] $x2 [expr {$y2 + $dy($r)}]
+}
+foreach key [array names span] {
+    lassign [split $key ,] r net
+    set ty [expr {$ytop($r) - $tk($key) * 0.6}]
+    set track($key) $ty
+    lassign $span($key) x1 x2
+    draw metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.15}] [expr {$x2 + 0.15}] [expr {$ty + 0.15}]
+}
+foreach p $pins {
+    lassign $p net layer x y r
+    set y [expr {$y + $dy($r)}]
+    set ty $track($r,$net)
+    draw $layer [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
+    set v [expr {$layer eq "m2" ? "via2" : "via3"}]
+    draw $v [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+}
+foreach net [array names riser] {
+    set x $riser($net)
+    set y1 $track(1,$net); set y2 $track(2,$net)
+    draw metal4 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    foreach y [list $y1 $y2] { draw via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
+}
+
+# Ports: labelled on their Metal3 track, in the schematic's order.
+set i 0
+foreach net $ports {
+    if {![info exists lab($net)]} { puts "core.tcl: port $net has no pin"; continue }
+    set key $lab($net),$net
+    set x [lindex $span($key) 0]
+    box [q $x]um [q [expr {$track($key) - 0.15}]]um [q [expr {$x + 0.5}]]um [q [expr {$track($key) + 0.15}]]um
+    label $net c metal3
+    port make [incr i]
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "core.tcl: $top [format %.1f [expr {$x2 - $x1}]] x [format %.1f [expr {$y2 - $y1}]] um, [array size rows] nets on $ntracks tracks, [array size riser] risers"
+writeall force
+gds write $top.gds
+quit -noprompt
