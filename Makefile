@@ -58,9 +58,16 @@ layout: netlist
 	@grep 'core.tcl:' build/layout/magic.log
 	$(PYTHON_EXE) -c 'import sys, pya; ly = pya.Layout(); ly.read(sys.argv[1]); p, s, e = ly.layer(14, 0), ly.layer(28, 0), ly.layer(111, 0); [c.shapes(e).insert(pya.Region(c.shapes(p)).interacting(pya.Region(c.shapes(s)))) for c in ly.each_cell()]; ly.write(sys.argv[1])' build/layout/core.gds
 
-# DRC, LVS, extraction (capacitance only) and the core's own row, on the drawn core.
+# DRC, LVS, extraction (capacitance only) and the core's own row, on the drawn core; then the
+# macro's trim bench (f0, Q) and X loop at tt on the extracted core, beside the schematic's.
 pex: layout
 	@signoff run signoff/core.toml > build/signoff-core.log 2>&1; rc=$$?; cat build/signoff-core.log; exit $$rc
+	@for view in extracted schematic; do \
+	  flag=$$([ $$view = schematic ] && echo --schematic); \
+	  signoff sim signoff/biquad.toml trim x_loop --corner tt --samples 0 --at temp=27 --at vdd=3.3 $$flag \
+	    --out build/pex/$$view > build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
+	  echo "== $$view core:"; grep -E '^(trim|x_loop) tt' build/pex-$$view.log; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
