@@ -14,7 +14,7 @@ Start-up: s is pulled up by MPW (gate at vcn: some uA while the core is off, und
 of vbp and M11B pulls vpc down.  The sense MNS (a quarter NMOS unit at vbn) takes the pull-up current once the core runs: s falls, the injector stops.
 It senses the core, so a core that collapses with pd = 0 restarts; it draws only the pull-up current (0.4 uA at tt) once started.
 pd = 1: vbn at vss, vbp at vdd, s, vcn and det held low, the pull-up cut: nothing drawn (2e-5 uA at tt).
-rdy: a PMOS replica unit at vbp against a sink of four NMOS units over four R units at vbn: static crossing 0.64..0.76 I_U; M13 holds det low while injecting.
+rdy: a PMOS replica unit at vbp against a sink of four NMOS units over four R units at vbn: static crossing 0.64..0.76 I_U; no start-up term in det or rdy: M13 (s holds det low) and M27 (s holds rdy low) removed, they made rdy fall and rise again along the macro operating point's gmin path (failures.md).
 Schmitt stage, then a -> rdy -> rdyb, every pull-up long (l = 2u..10u): wake peak 42 uA of the cell, 16 uA above its settled current (tt).
 At tt, 3.3 V, 27 C: I_U 7.5 uA, 26 uA in all, pd release to rdy 0.23 us.} 0 -472 0 0 0.3 0.3 {}
 C {devices/opin.sym} -200 -100 0 0 {name=p1 lab=vbn}
@@ -240,24 +240,12 @@ C {devices/lab_pin.sym} 980 1900 0 1 {name=l138 lab=s}
 C {devices/lab_pin.sym} 1020 1930 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1020 1900 0 0 {name=l140 lab=vss}
 T {M11B: second leg (2 times), pulls vpc down so MPC2 passes MP2 current into vbn early: faster start at ss_hot} 1050 1850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1900 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1870 0 0 {name=l141 lab=det}
-C {devices/lab_pin.sym} 1880 1900 0 1 {name=l142 lab=s}
-C {devices/lab_pin.sym} 1920 1930 0 0 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 1920 1900 0 0 {name=l144 lab=vss}
-T {M13: mirror of MND (16 times): holds det low while the injector runs; 2u/0.45u made the macro operating point fail at ss_cold} 1950 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2050 0 0 {name=M13P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 2020 0 0 {name=l145 lab=det}
 C {devices/lab_pin.sym} 80 2050 0 1 {name=l146 lab=pd}
 C {devices/lab_pin.sym} 120 2080 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 120 2050 0 0 {name=l148 lab=vss}
 T {M13P: det low in pd} 150 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2050 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2020 0 0 {name=l149 lab=rdy}
-C {devices/lab_pin.sym} 980 2050 0 1 {name=l150 lab=s}
-C {devices/lab_pin.sym} 1020 2080 0 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 1020 2050 0 0 {name=l152 lab=vss}
-T {M27: rdy low while s is up (injecting, supply ramp)} 1050 2000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2050 0 0 {name=M14 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 2020 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 1880 2050 0 1 {name=l154 lab=vbp}

@@ -341,8 +341,6 @@ nmos b_MNS 2 2 b_s vbn vss
 nmos b_MND 0.5 8 b_s b_s vss
 nmos b_M11 2.5 4 vbp b_s vss
 nmos b_M11B 0.5 4 b_vpc b_s vss
-nmos b_M13 1 1 b_det b_s vss
-nmos b_M27 1 0.45 rdy b_s vss
 nmos b_MNP 0.5 0.45 b_s pd vss
 nmos b_MNV 0.5 0.45 b_vcn pd vss
 nmos b_M13P 0.5 0.45 b_det pd vss
