@@ -1,6 +1,7 @@
 * code.inc: every whole-macro bench runs at the code that the trim picks at 27 C and 3.3 V on its
 * own corner and mismatch sample (design review D4), by the trim bench's rule: the band-pass .ac
-* at each code, then benches/code.py (biquad.trim) chooses, and the code comes back as a vector.
+* at a code, then benches/code.py (biquad.trim) says which code to run next (a bisection: codes 0
+* and 15, then the bracket's middle; six runs) or which it chose, and that comes back as a vector.
 * The deck, before it includes this: a supply source named vdd at {vdd}; .params code, m1 m2 m3
 * mo (its instances' mode pins) and pd0 (the level of pd before any release, 1 = down); one
 * fixture xm whose output net is out, fed by a source with ac 1.  This sets band-pass and pd0 = 0
@@ -15,22 +16,33 @@ alterparam m2=1
 alterparam m3=0
 alterparam mo=1
 alterparam pd0=0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code=$k
+set next_k = 0
+repeat 16
+  alterparam code=$next_k
   reset
   set temp=27
   set plot_before = $curplot
   ac dec 40 200k 5meg
   strcmp plot_same $curplot $plot_before
   if $plot_same = 0
-    echo "error: the band-pass search ran no new analysis at code $k"
+    echo "error: the band-pass search ran no new analysis at code $next_k"
     quit 1
   end
-  let code_run = real(frequency) * 0 + $k
-  write code_{$k}.raw v(out) v(xm.vin) code_run
+  let code_run = real(frequency) * 0 + $next_k
+  write code_{$next_k}.raw v(out) v(xm.vin) code_run
+  shell rm -f code.raw
+  shell python3 $ROOT/benches/code.py
+  load code.raw
+  let next_run = next_code
+  set next_k = "$&next_run"
+  if $next_k lt 0
+    break
+  end
 end
-shell python3 $ROOT/benches/code.py
-load code.raw
+if $next_k ge 0
+  echo "error: the band-pass search ran 16 times without choosing a code"
+  quit 1
+end
 let code = trim_code
 alterparam code=$&code
 alterparam vdd=$&vdd_corner

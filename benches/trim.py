@@ -1,9 +1,10 @@
 """trim: the sign-off's trim bench (a command bench: it must search).
 
 On this process corner and mismatch sample (sign-off's $SIGNOFF_HEADER), in one ngspice run:
-  1. at 27 C and 3.3 V, the band-pass .ac of the whole macro at each code 0..15, and the choice
-     of the code whose f0 lies nearest 1.00 MHz (benches/code.inc and biquad.trim, the same
-     search that every whole-macro bench runs; chosen once, as the specification says);
+  1. at 27 C and 3.3 V, the band-pass .ac of the whole macro at codes 0 and 15 and then by
+     bisection, and the choice of the code whose f0 lies nearest 1.00 MHz (benches/code.inc and
+     biquad.trim, the same search that every whole-macro bench runs; chosen once, as the
+     specification says);
   2. at the corner's own temperature and supply, the band-pass .ac at that code.
 One run keeps its mismatch sample across alterparam and reset.  f0 and Q come from a complex fit
 of vout/vin (biquad.fit_bandpass), never from -3 dB points.  Prints:
@@ -23,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from biquad import fit_bandpass, read_raw  # noqa: E402
-from biquad.trim import CODES, choose_code, ngspice_errors, search_fits  # noqa: E402
+from biquad.trim import choose_code, next_code, ngspice_errors, search_fits  # noqa: E402
 
 
 def deck(header, netlist, temp):
@@ -70,9 +71,12 @@ def main():
     if done.returncode != 0 or (errors := ngspice_errors(done.stdout, done.stderr)):
         sys.exit(f"trim: ngspice failed (exit {done.returncode}): {'; '.join(ngspice_errors(done.stdout, done.stderr)[:2])}; see {folder / 'trim.log'}")
     ran = [float(x) for x in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)]
-    if ran != [27.0] * len(CODES) + [temp, 27.0, 27.0]:
+    searched = len(list(folder.glob("code_*.raw")))
+    if ran != [27.0] * searched + [temp, 27.0, 27.0]:
         sys.exit(f"trim: the runs were not at 27 C (search), {temp:g} C, then 27 C (ngspice reported {ran}); see {folder / 'trim.log'}")
     search = search_fits(folder)
+    if next_code(search) is not None:
+        sys.exit(f"trim: the search stopped before it bracketed 1.00 MHz (codes run: {sorted(search)})")
     code = choose_code(search)
     printed = re.findall(r"(?m)^code = (\S+)", done.stdout)
     if [float(x) for x in printed] != [code]:

@@ -3,11 +3,16 @@
 process corner and mismatch sample.
 
 The search is benches/code.inc: for each code k it runs the band-pass .ac and writes
-code_k.raw with v(out), v(xm.vin) and code_run, a vector that holds k.  A search counts only
-if each run is an analysis of its own (design review D7): ngspice printed no error on either
-stream, every file is there and whole, each carries its own code, and no two hold the same
-response.  A failed analysis makes ngspice's `write` save the previous plot under the next
-name; code.inc also stops when the current plot did not change, and this is the second check.
+code_k.raw with v(out), v(xm.vin) and code_run, a vector that holds k.  f0 falls as the code
+rises (each code adds capacitance), so the search bisects: codes 0 and 15 first (the trim's
+reach), then the middle of the bracket around 1.00 MHz until two adjacent codes hold it, six
+runs in all instead of sixteen (next_code says which code to run next).  The nearest of the
+codes run is the nearest of all sixteen as long as f0 falls with the code, which is checked.
+A search counts only if each run is an analysis of its own (design review D7): ngspice printed
+no error on either stream, every file is there and whole, each carries its own code, and no two
+hold the same response.  A failed analysis makes ngspice's `write` save the previous plot under
+the next name; code.inc also stops when the current plot did not change, and this is the second
+check.
 """
 from __future__ import annotations
 
@@ -38,9 +43,12 @@ def ngspice_errors(stdout: str, stderr: str) -> list[str]:
     return found
 
 
-def search_fits(folder: str | Path, prefix: str = "code", codes=CODES) -> dict[int, BandPassFit]:
-    """f0 and Q at each code from the search's raw files, after checking that each is its own run."""
+def search_fits(folder: str | Path, prefix: str = "code", codes=None) -> dict[int, BandPassFit]:
+    """f0 and Q at each code from the search's raw files (by default every code_K.raw there),
+    after checking that each is its own run."""
     folder, fits, seen = Path(folder), {}, []
+    if codes is None:
+        codes = sorted(int(m[1]) for p in folder.glob(f"{prefix}_*.raw") if (m := re.fullmatch(rf"{prefix}_(\d+)\.raw", p.name)))
     for code in codes:
         path = folder / f"{prefix}_{code}.raw"
         if not path.exists():
@@ -58,13 +66,45 @@ def search_fits(folder: str | Path, prefix: str = "code", codes=CODES) -> dict[i
     return fits
 
 
+def next_code(fits: dict[int, BandPassFit]) -> int | None:
+    """The code the bisection runs next, or None once the codes run bracket the target (or an end
+    of the trim falls short of it).  Replays the bisection from code 0 and 15, so a code run out of
+    its order, or an f0 that doesn't fall with the code, is an error."""
+    f, wanted = {k: fit.f0 for k, fit in fits.items()}, []
+
+    def ask(k):
+        if sorted(wanted) != sorted(f):
+            raise TrimRunError(f"the search ran codes {sorted(f)}, the bisection asks for {sorted(wanted)}")
+        return k
+
+    ends = (CODES[0], CODES[-1])
+    for k in ends:
+        if k not in f:
+            return ask(k)
+        wanted.append(k)
+    if f[ends[0]] > TARGET_HZ > f[ends[1]]:
+        lo, hi = ends
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if mid not in f:
+                return ask(mid)
+            wanted.append(mid)
+            lo, hi = (mid, hi) if f[mid] >= TARGET_HZ else (lo, mid)
+    ask(None)
+    ordered = sorted(f)
+    if any(f[a] <= f[b] for a, b in zip(ordered, ordered[1:])):
+        raise TrimRunError(f"f0 does not fall with the code: {[(k, round(f[k])) for k in ordered]}")
+    return None
+
+
 def choose_code(fits: dict[int, BandPassFit]) -> int:
     """The code whose f0 lies nearest the target; the lower code on a tie."""
     return min(sorted(fits), key=lambda k: abs(fits[k].f0 - TARGET_HZ))
 
 
-def write_code(path: str | Path, code: int) -> None:
-    """An ASCII raw file with one real vector, trim_code, that ngspice's `load` reads back."""
-    Path(path).write_text("Title: trim code\nDate: -\nPlotname: trim code\nFlags: real\nNo. Variables: 2\n"
+def write_code(path: str | Path, code: int, next_run: int = -1) -> None:
+    """An ASCII raw file that ngspice's `load` reads back: trim_code (the code chosen, or -1 while
+    the search goes on) and next_code (the code to run next, or -1 when the search is done)."""
+    Path(path).write_text("Title: trim code\nDate: -\nPlotname: trim code\nFlags: real\nNo. Variables: 3\n"
                           "No. Points: 1\nVariables:\n\t0\tindex\tnotype\n\t1\ttrim_code\tnotype\n"
-                          f"Values:\n 0\t0.0\n\t{float(code)!r}\n")
+                          f"\t2\tnext_code\tnotype\nValues:\n 0\t0.0\n\t{float(code)!r}\n\t{float(next_run)!r}\n")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from biquad.trim import TrimRunError, choose_code, ngspice_errors, search_fits, write_code
+from biquad.trim import TrimRunError, choose_code, next_code, ngspice_errors, search_fits, write_code
 from biquad import read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -52,7 +52,9 @@ def test_a_missing_raw_file_fails(tmp_path):
     run_search(tmp_path)
     (tmp_path / "code_15.raw").unlink()
     with pytest.raises(TrimRunError, match="missing"):
-        search_fits(tmp_path)
+        search_fits(tmp_path, codes=range(16))
+    with pytest.raises(TrimRunError, match="bisection asks"):  # fifteen codes and not 15: out of order
+        next_code(search_fits(tmp_path))
 
 
 def test_an_error_on_stderr_alone_is_found():
@@ -70,3 +72,46 @@ def test_code_file_reads_back(tmp_path):
     write_code(tmp_path / "code.raw", 11)
     (plot,) = read_raw(tmp_path / "code.raw")
     assert plot["trim_code"].tolist() == [11.0]
+
+
+def fake_fits(f0_of):
+    from biquad import BandPassFit
+    return {k: BandPassFit(f0=f0_of(k), q=1.0, peak_gain=1.0, residual=0.0) for k in range(16)}
+
+
+def run_bisection(f0_of):
+    """Run next_code to the end on a made-up f0(code); return the codes run and the choice."""
+    every, run = fake_fits(f0_of), {}
+    while (k := next_code(run)) is not None:
+        assert k not in run
+        run[k] = every[k]
+    return sorted(run), choose_code(run)
+
+
+@pytest.mark.parametrize("centre", [0.3, 4.6, 7.0, 7.5, 11.2, 14.7])
+def test_bisection_chooses_as_the_full_search(centre):
+    f0_of = lambda k: 1.0e6 * (1 - 0.03 * (k - centre))  # noqa: E731  falls with the code
+    codes, chosen = run_bisection(f0_of)
+    assert chosen == choose_code(fake_fits(f0_of))
+    assert len(codes) <= 6 and {0, 15} <= set(codes)
+
+
+@pytest.mark.parametrize("f0_of,expected", [(lambda k: 0.9e6 - 1e4 * k, 0), (lambda k: 1.3e6 - 1e4 * k, 15)])
+def test_bisection_stops_at_an_end_out_of_reach(f0_of, expected):
+    codes, chosen = run_bisection(f0_of)
+    assert codes == [0, 15] and chosen == expected
+
+
+def test_bisection_refuses_a_code_out_of_order():
+    fits = fake_fits(lambda k: 1.2e6 - 2.5e4 * k)
+    with pytest.raises(TrimRunError, match="bisection asks"):
+        next_code({k: fits[k] for k in (0, 15, 7, 3)})
+
+
+def test_bisection_refuses_an_f0_that_rises_with_the_code():
+    fits = fake_fits(lambda k: 1.2e6 - 2.5e4 * k)
+    fits[15] = fits[0].__class__(f0=1.5e6, q=1.0, peak_gain=1.0, residual=0.0)
+    with pytest.raises(TrimRunError):
+        run = {}
+        while (k := next_code(run)) is not None:
+            run[k] = fits[k]
