@@ -27,8 +27,9 @@ from biquad import fit_bandpass, read_raw  # noqa: E402
 from biquad.trim import choose_code, next_code, ngspice_errors, search_fits  # noqa: E402
 
 
-def deck(header, netlist, temp):
-    """The trim deck: the shared search, then the corner's run and the supply term at the chosen code."""
+def deck(header, netlist, temp, vdd):
+    """The trim deck: the shared search, then the corner's run (its temperature and supply) and the
+    supply term at the chosen code.  The corner's supply is the deck's vdd (code.inc returns to it)."""
     search = (ROOT / "benches" / "code.inc").read_text().replace("$ROOT", str(ROOT))
     checked = []
     for name, setting in (("corner", ""), ("supply_lo", "alterparam vdd=2.7\nreset\nset temp=27"),
@@ -46,7 +47,7 @@ write {name}.raw v(out) v(xm.vin)""")
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/benches/fixture.inc"
-.param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=0
+.param vdd={vdd:g} code=6 m1=0 m2=1 m3=0 mo=1 pd0=0
 vdd vdd 0 {{vdd}}
 vpd pds 0 {{vdd*pd0}}
 vsig sig 0 dc {{vdd/2}} ac 1
@@ -62,8 +63,8 @@ save out xm.vin
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp))
+    temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd))
     for stale in [*folder.glob("code*.raw"), *folder.glob("corner.raw"), *folder.glob("supply_*.raw")]:
         stale.unlink()
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
