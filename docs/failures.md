@@ -132,6 +132,79 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
 ### capbank
 2. **Open trim units' bottom plates floated to 3.42 V at ff, 3.6 V, 125 C** (bot at 1.8 V: a 1.6 V,
    3.3 pC step into n1/n2 when a bit is switched while running).  Cause: the off switch's PMOS
-   junction leakage to its n-well.  Fix: a pmos pseudo-resistor (two diode-connected 4u/0.4u in
-   series, wells on their sources) to bot: 11..84 mV.  The review's suggested rppd would need over
-   5 Mohm a unit to keep its loss (1/R beside gm = 63 uS) under 0.3% of gm: some 5000 um2 each.
+   junction leakage to its n-well.  First fix: a pmos pseudo-resistor (two diode-connected 4u/0.4u
+   in series, wells on their sources) to bot: 11..84 mV.  The review's suggested rppd would need
+   over 5 Mohm a unit to keep its loss (1/R beside gm = 63 uS) under 0.3% of gm: some 5000 um2.
+3. **With the pseudo-resistors the macro's operating point failed outright** at ff, 2.7 V, -40 C
+   ("Transient op failed, timestep too small": the trim bench gave no figure).  Cause: the node
+   between the two diode-connected devices and the open plate are near-floating (their conductance
+   at zero current is about zero); without them ngspice's transient fallback still converged
+   there.  Fix: the holds taken out; the finding is open again (signoff/pending, capbank-hold).
+
+### bias (two helper rounds)
+1. **Start-up deadlock.**  Cause: the cascode branch vpc was biased from vbn, so its cascode stayed
+   off while the injector held vbp low: the core stuck at vbn = 0 with 90 uA in MP1.  Fix: that
+   branch gated from a node fed from vbp.
+2. **A self-cancelling injector.**  Cause: injecting into vbn raised vbn, and the sense device read
+   its own injection and stopped early (t_rdy 1.05 us at tt).  Fix: inject out of vbp and vpc only.
+3. **Wake peak 138 uA** (minimum-length pd inverter 85 uA, the Schmitt stage's hysteresis device,
+   the rdy inverter).  Fix: every pull-up long (l = 4..10u): 41.6 uA at tt.
+4. **The injector too strong at tt (90 uA) and too weak at ss_hot** (t_rdy 1.40 us).  Fix: its node
+   clamped by a diode and the injector a x10 mirror of a weak pull-up, plus a vpc leg: 0.70 us.
+5. **rdy rose and fell at 0.68 I_U at ss_hot** (the injector drove vbp ahead of vbn and fooled the
+   replica).  Fix, first round: pull-downs from the start-up node on the detector and on rdy.
+6. **With those pull-downs the macro's operating point failed gmin and source stepping at every
+   corner** (about 12 s an op through ngspice's transient fallback, against 1.6 s before).  Cause:
+   along the gmin path rdy fell and rose again, switching the clamps and the buffer's pd back and
+   forth.  Fix (second round): both pull-downs removed; gmin stepping converges at tt, ss_hot and
+   ff_hot (4.6 s an op); ss_cold still needs the fallback, with fixed sources in place of the bias
+   too (signoff/pending, op-fallback).
+7. **Without hysteresis the ready detector has a half-way DC state in the macro** (rdyb about 1.6 V):
+   the buffer's pd switches then draw from vbn (1 uA there costs 16% of I_U).  Kept the hysteresis.
+
+### buffer (helper)
+1. **Class-AB source and sink from different unit types differed by 1 uA at ff_hot** (-6..-10 mV of
+   offset).  Fix: the sink mirrored from a PMOS unit.
+2. **Cascoding that PMOS reference made a zero-current loop** (two bias nodes each waiting for the
+   other; ss_cold settled dead).  Fix: dropped.
+3. **M4 near triode at ff_hot.**  Fix: a cascode on the mirror's diode side from the replica.
+4. **Cc split between the class-AB gates gave HD2 -59 dB at 1 MHz.**  Fix: one Cc 2.8 pF, Rz 3.6 k.
+5. **Full-unit class-AB sources raised the buffer's noise to 68 uVrms at ss_hot.**  Fix: half
+   units, a 1:1 mirror, a 7-unit tail, a filter capacitor on the sink's mirror node: 55.7.
+6. **A 2 pF tail capacitor cut the sampling kick to 8 mV but HD at 1 MHz to -53 dB.**  Fix: 0.5 pF.
+7. **The class-AB output fought the vout clamp while the bias started** (vout 176..501 mV from vcm,
+   the vcm pin moved up to 73 mV).  Fix: the buffer's pd is the bias's rdyb.  Then the buffer's own
+   start from off threw vout 387 mV (tt) and 657 mV (ss_cold) past its final value within 200 ns of
+   rdy: a second round on the buffer's start-up order (see below or signoff/pending).
+
+### layout (helper, two rounds)
+1. **Pins 0.5 um off; x, zp and zm shorted to half the DVCC.**  Cause: Tcl's integer division on
+   whole-number coordinates.  Fix: divide by 2.0, use double().
+2. **Resistors missing from LVS.**  Cause: Magic writes rppd without EXTBlock (111/0).  Fix: added
+   over each rppd's pSD in `make layout` (KLayout).
+3. **pSD.i/pSD.j at the gate; via enclosure and minimum-area errors.**  Fix: gate contacts at both
+   ends, 0.3 um via squares, Metal3 lengthened, short gates' pads moved outward.
+4. **A port came out as a net of its own** (label on a via tile).  Fix: labels on plain Metal3.
+5. **One MIM drawn twice, and LVS still passed.**  Fix: unique instance names, the duplicate gone.
+6. **The generator's snake rppd extracted as a shorted resistor.**  Fix: long rppd as units in
+   series (at most 28 um), joined on Metal2; netgen merges them for LVS.
+7. **The DVCC's 0.3u pd inverter NMOS could not be drawn DRC clean by the kit's generator.**  Fix:
+   0.5u in the schematic.  Narrow bias devices (0.3u, 0.5u/0.4u): no generator via on source and
+   drain, the stripe widened and padded outward.
+8. **548 x 133 um at first.**  Cause: tall unsplit resistors all in one row.  Fix: split and spread
+   over both rows: 486 x 90 um.
+9. **On the extraction the X loop's margin fell from 58.9 to 48.8 deg at tt** (schematic without
+   wire loads against extracted: the DVCC's fold nodes and copy degeneration nodes carry 90..140
+   fF of wiring).  Being worked (the DVCC's third round).
+10. **On the extraction the macro's operating point needs ngspice's transient fallback** (about 60
+    s an op with the coupling capacitance, 12 s without), where the schematic converges by gmin
+    stepping in 4.6 s.  Not solved: the macro's benches simulate the schematic core in CI
+    (signoff/pending, core-extracted-macro).
+
+### benches
+5. **The trim bench measured every corner at 3.3 V** after it was moved onto code.inc: its deck's
+   own `.param vdd=3.3` came after the corner's header.  Seen as equal f0 at 2.7 and 3.6 V in a dry
+   run.  Fix: the deck's vdd is the corner's (SIGNOFF_VDD).
+6. **Six search runs, not sixteen.**  With every macro operating point at 4.6 s (12 s through the
+   fallback), the sixteen-code search took most of CI's time.  Fix: a bisection on f0 (which falls
+   with the code, checked), the same choice as the full search.
