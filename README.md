@@ -72,12 +72,18 @@ t_wake_us = 1.73 us, final_mv = 97.7 mV.
 ## Use
 
     make typ      # netlist the leaf cells; band-pass trim search with f0 and Q, and the wake-up transient, at tt
-    make test     # netlist, pytest, then `signoff run` on every configuration in signoff/; prints signoff/pending
+    make test     # netlist, layout, pytest, then `signoff run` on every configuration in signoff/; prints signoff/pending
+    make layout   # draw the core (layout/core.tcl, Magic) into build/layout/core.gds
+    make pex      # the core's DRC, LVS, extraction and row (signoff/core.toml), then the trim and X-loop
+                  # benches at tt on the extracted core beside the schematic's
+    make corners  # the trim bench over 45 process, resistor and capacitor corners at nine supply and
+                  # temperature points: docs/corners.md (about 400 runs; not in CI)
 
-`make netlist` writes the leaves' SPICE into `build/netlist/` (xschem, from `cells/*.sch`).
-Benches run by hand too: `cd build && SPICE_USERINIT_DIR=$PWD/spice ngspice -b ../benches/modes.sp`
-(their `.lib` lines load tt; sign-off drops them and supplies its own corner).
-`make test` in CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 251 s on 2026-12-24 (commit 5deb19a); the aim is 30 minutes.
+`make netlist` writes the cells' SPICE into `build/netlist/` (xschem, from `cells/*.sch`).
+Benches run by hand too: `cd build && SPICE_USERINIT_DIR=$PWD/spice ngspice -b ../benches/x_loop.sp`
+(their `.lib` lines load tt; sign-off drops them and supplies its own corner).  The whole-macro
+benches call the trim search's Python through `$ROOT`, which sign-off fills in: run them through
+`signoff sim signoff/biquad.toml BENCH --corner tt`.
 
 Tools the project needs:
 - `signoff` (on the machine's PATH): the project's sign-off.  Its last line is the verdict:
@@ -85,60 +91,69 @@ Tools the project needs:
   `signoff/pending`; exit 0), SIGNOFF FAIL or SIGNOFF ERROR (exit 1 or 2).  `make test` fails on
   anything but PASS or OPEN.
 - ngspice (45, with the kit's OSDI models), xschem, and the kit ihp-sg13g2 under `$PDK_ROOT`.
-- python3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
+- python3 with numpy, scipy, matplotlib, pytest and klayout (`.ci/run` installs them); Magic for the layout.
 
 ## The blocks
 
 | cell | file | ports | what |
 |---|---|---|---|
-| dvcc | `cells/dvcc.sch` | y1 y2 vcm x xs zp zm vbn vbp pd vdd vss | two NMOS pairs (y1/y2, xs/vcm) on one PMOS mirror, a class-A cascoded X output and its zp, zm copies; pd turns the outputs off |
-| ta | `cells/ta.sch` | inp inn out vbn vdd vss | one NMOS pair of the bias's M1 unit on a PMOS mirror; out sources gm (v(inp) - v(inn)) |
-| bias | `cells/bias.sch` | vbn vbp rdy rdyb pd vdd vss | beta multiplier, K = 5, R_B of the R unit; start-up armed by the supply ramp or by pd; ready detector (a replica against a sink) with a Schmitt stage |
-| buffer | `cells/buffer.sch` | inp inn out vbn pd vdd vss | two-stage Miller op-amp (PMOS pair), a unity follower in the macro (inn tied to out) |
+| dvcc | `cells/dvcc.sch` | y1 y2 vcm x xs zp zm vbn vbp pd vdd vss | two NMOS pairs (y1/y2, xs/vcm; tails 52u/16u for the gain's spread) into a folded cascode, a class-A x output and zp, zm copies, all standing currents copies of one local reference (zm's through a PMOS diode), every copy and sink degenerated with rppd and cascoded; pd turns the outputs off |
+| ta | `cells/ta.sch` | inp inn out vbp vdd vss | one PMOS pair of the bias's gm reference unit, each in a well on the pair's source (V_sb = 0), on a wide-swing cascoded NMOS mirror; out sources gm (v(inp) - v(inn)) |
+| bias | `cells/bias.sch` | vbn vbp rdy rdyb pd vdd vss | beta multiplier with a PMOS gm reference (24u/2u, well on its source), K = 9, R_B of six R units; cascoded mirrors; a start-up that restarts a collapsed core; ready detector (a replica against a sink) with a Schmitt stage |
+| buffer | `cells/buffer.sch` | inp inn out vbn pd vdd vss | two-stage Miller op-amp (PMOS pair) with a class-AB push-pull output on replica biases, a unity follower in the macro (inn tied to out), powered by the bias's rdyb |
 | tgate | `cells/tgate.sch` | a b en enb vdd vss | transmission gate and its inverter, one unit sized per use by m |
-| core | `cells/core.spice` | y1 y2 vcm zp zm to vbn rdy rdyb pd vdd vss | dvcc + ta + bias + R: the block to be drawn |
+| core | `cells/core.sch` | y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss | dvcc + ta + bias + R: the drawn block (`layout/core.tcl`); x and xs are joined at the level above |
 | capbank | `cells/capbank.spice` | top bot trim0..3 vdd vss | 31.82 fixed units and 1, 2, 4, 8 trim units of one MIM geometry, switches on the driven plate |
 | biquad | `cells/biquad.spice` | vin vout vcm sel1 sel2 sel3 selo trim0..3 pd vdd vss | the macro |
 
 Ports that differ from the plan's block table, and why: dvcc has `xs`, the X loop's sense input,
-joined to x at R's terminal (a Kelvin connection, and the point where `x_loop` breaks the loop
-with its probe) and `pd` (second review, case 1: its outputs turn off in power-down); buffer has
+joined to x at R's terminal (a Kelvin connection); the core brings out both x and xs, joined in
+`cells/biquad.spice`, so that `x_loop` breaks the loop there on the drawn core too; dvcc has `pd` (second review, case 1: its outputs turn off in power-down); buffer has
 `inn` (the level above ties it to out; `buffer_loop` breaks the loop there); bias has `rdyb`
-beside `rdy`, which drives the clamps' enables directly; tgate has `enb`, its inverter's output,
+beside `rdy`, which drives the clamps' enables directly; the TA's tail is at `vbp` (its gm
+reference is the bias's PMOS unit); tgate has `enb`, its inverter's output,
 which the other half of each 2:1 mux takes as its enable.
 
 ## Benches
 
 Plain ngspice decks in `benches/`, each printing `name = number`; `fixture.inc` is the macro as
 the front end sees it (vcm = vdd/2 behind 100 ohm, vin behind 50 ohm, pins through 1 kohm with
-2 ns edges, vout into 5 pF).  `trim.py` is the command bench that searches the code;
-`thd_post.py` and `wake_post.py` read the decks' raw files with the product code in `biquad/`.
+2 ns edges, vout into 5 pF).  Every whole-macro bench first runs the trim search of its own corner
+and mismatch sample (`code.inc`: the band-pass .ac at codes 0 and 15, then a bisection; the choice
+by `biquad.trim`, the trim bench's rule) and works at that code, printing `code` (design review
+D4); every bench that starts from an operating point or a transient proves the bias runs
+(`bias_guard.inc`: the bias current within 10% of a reference bias cell's, else no figure; D5) and
+prints `ib_ratio`.  `trim.py` is the command bench that searches the code; `thd_post.py`,
+`wake_post.py` and `noise_post.py` read the decks' raw files with the product code in `biquad/`.
 
 | bench | prints |
 |---|---|
-| trim | code, f0_mhz, q (at the corner's temperature and supply), trim_f0_mhz, f0_code0_mhz, f0_code15_mhz (27 C, 3.3 V) |
+| trim | code, f0_mhz, q (at the corner's temperature and supply), trim_f0_mhz, f0_code0_mhz, f0_code15_mhz (27 C, 3.3 V), supply_pct (f0 at 3.6 V over 2.7 V at 27 C, review D3) |
 | modes | modes_ok and each mode's gains; node_dev_mv (design review R1) |
 | thd | thd_db (low-pass, 100 kHz, 200 mVpp, coherent FFT of four periods) |
 | iq | idd_ua, ipd_first_ua, ipd_after_ua (asleep after active), ipd_ua (the larger) |
 | wake | t_wake_us, kick_mv, final_mv; no figure unless rdy is high and vout reached vcm + 100 mV |
+| sample | err_lsb: vout into the ADC's switched 5 pF reset to either rail, at the end of a 300 ns track (review D6); kick_mv on the filter node |
 | buffer_loop | pm_deg, ugb_mhz, dc_gain_db, gm_db, vos_mv |
-| x_loop | pm_deg, ugf_mhz, lag_deg (1 MHz), loop_gain_db_1mhz |
-| startup | ibias_ratio (100 us ramp), ibias_ratio_fast (1 us), ibias_ratio_pd (pd release), t_rdy_us, iu_ua, gmr, ipd_ua |
-| noise | vn_uvrms, vn_buf_uvrms (the buffer's share), from .noise: an estimate |
-| offset | vos_mv (one mismatch sample) |
-
-`benches/dvcc_dc.sp` is a design bench of the DVCC's DC figures (gain, rx, copy errors, output
-resistances, headroom), run by hand; sign-off does not run it.
+| x_loop | on the core (schematic, or extraction under make pex): pm_deg, ugf_mhz, lag_deg (1 MHz), loop_gain_db_1mhz |
+| dvcc_dc | the DVCC's DC figures: gain_yx, rx, copy errors and offsets, output resistances, node capacitances, headroom_min_mv (review R4) |
+| gm_track | gmr (the TA's gm times R), gm_ratio (TA pair over the bias's reference), ib_ua |
+| startup | ibias_ratio (100 us ramp), _fast (1 us), _pd (pd release), _restart (core forced off with vdd steady), t_rdy_us, ipk_wake_ua |
+| tgate_ron | ron_series_ohm, ron_mux_ohm, ron_clamp_ohm at vcm +/- 150 mV |
+| noise | vn_uvrms, share_BLOCK_pct (each block's share of the output noise power), vn_buf_uvrms (the lone buffer), from .noise: an estimate |
+| offset | vos_mv (band-pass, one mismatch sample), vos_lp_mv (low-pass beside it) |
+| core_gmr | (signoff/core.toml) gmr of the core alone, on its extraction |
 
 ## Repository
 
-    cells/     xschem leaves (.sch, .sym) and core, capbank, biquad .spice
-    benches/   ngspice decks, the trim command bench and two post-processors
-    biquad/    Python product code: raw-file reader, f0/Q, THD and settling extractors
-    signoff/   biquad.limits.toml (copy of the lock), biquad.toml, pending
-    tests/     pytest; cases/ (inputs written here)
-    docs/      failures.md (design failures: cause, fix), review.md (review findings and their runs), results.py (writes the table above)
+    cells/     xschem cells (.sch, .sym: dvcc, ta, bias, buffer, tgate, core) and capbank, biquad .spice
+    layout/    core.tcl: the drawn core (Magic Tcl, the kit's device generators)
+    benches/   ngspice decks, their includes (fixture, code, core_nets, bias_guard), the trim command bench, post-processors
+    biquad/    Python product code: raw-file reader, f0/Q, THD and settling extractors, the trim code choice
+    signoff/   biquad.limits.toml (copy of the lock), biquad.toml, core.toml, pending
+    tests/     pytest; cases/ (inputs written here), faults/ (planted bugs, applied by sign-off to a copy)
+    docs/      failures.md, review.md, results.py (writes the table above), corners.py (writes corners.md),
+               core_png.py (writes core_layout.png)
 
-Not built yet, and on `signoff/pending`: the drawn core and its configuration, the error model
-and its row, the planted faults, `make corners`, `make model`, `make layout pex`,
-`make datasheet`.
+Not built yet, and on `signoff/pending`: the error model and its row, the model's planted fault,
+`make model`, `make datasheet` (the next issue's), and the open items listed there with figures.
