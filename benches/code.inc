@@ -6,7 +6,8 @@
 * mo (its instances' mode pins) and pd0 (the level of pd before any release, 1 = down); one
 * fixture xm whose output net is out, fed by a source with ac 1.  This sets band-pass and pd0 = 0
 * for the search, then leaves code at the chosen one and vdd at the corner's: the deck puts back
-* its own mode and pd0 and resets.  Prints code.
+* its own mode and pd0 and resets.  Each run proves the bias runs by its ready output (review
+* D5), else no figure.  Prints code.
 .control
 set filetype=binary
 let vdd_corner = @vdd[dc]
@@ -21,6 +22,11 @@ repeat 16
   alterparam code=$next_k
   reset
   set temp=27
+  op
+  if v(xm.xdut.rdy) lt 1.65
+    echo "error: the bias did not report ready at code $next_k of the search (review D5)"
+    quit 1
+  end
   set plot_before = $curplot
   ac dec 40 200k 5meg
   strcmp plot_same $curplot $plot_before

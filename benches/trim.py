@@ -11,8 +11,8 @@ of vout/vin (biquad.fit_bandpass), never from -3 dB points.  Prints:
   code, f0_mhz, q (at the corner's temp and vdd), f0_code0_mhz, f0_code15_mhz (at 27 C, 3.3 V),
   trim_f0_mhz (f0 at the chosen code at 27 C, 3.3 V), supply_pct (design review D3: f0 at the
   chosen code at 27 C, 3.6 V over 2.7 V, minus 1, in %).
-Exits non-zero, printing no figure, if ngspice reports an error on either stream, if the runs
-were not at the temperatures asked, or if any raw file is missing, cut short, or not an analysis
+Every run proves the bias runs by its ready output (review D5).  Exits non-zero, printing no
+figure, if ngspice reports an error on either stream, if the runs were not at the temperatures asked, or if any raw file is missing, cut short, or not an analysis
 of its own (design review D7).
 """
 import os
@@ -35,6 +35,11 @@ def deck(header, netlist, temp, vdd):
     for name, setting in (("corner", ""), ("supply_lo", "alterparam vdd=2.7\nreset\nset temp=27"),
                           ("supply_hi", "alterparam vdd=3.6\nreset\nset temp=27")):
         checked.append(f"""{setting or 'reset'}
+op
+if v(xm.xdut.rdy) lt v(vdd) / 2
+  echo "error: the bias did not report ready in the {name} run (review D5)"
+  quit 1
+end
 set plot_before = $curplot
 ac dec 60 100k 10meg
 strcmp plot_same $curplot $plot_before
@@ -73,7 +78,7 @@ def main():
         sys.exit(f"trim: ngspice failed (exit {done.returncode}): {'; '.join(ngspice_errors(done.stdout, done.stderr)[:2])}; see {folder / 'trim.log'}")
     ran = [float(x) for x in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)]
     searched = len(list(folder.glob("code_*.raw")))
-    if ran != [27.0] * searched + [temp, 27.0, 27.0]:
+    if ran != [27.0] * (2 * searched) + [temp, temp, 27.0, 27.0, 27.0, 27.0]:
         sys.exit(f"trim: the runs were not at 27 C (search), {temp:g} C, then 27 C (ngspice reported {ran}); see {folder / 'trim.log'}")
     search = search_fits(folder)
     if next_code(search) is not None:
