@@ -25,3 +25,27 @@ says so and when it comes.
 | 1 sleep entered from active | the DVCC has a pd input that pulls its output transistors' gates off (`cells/dvcc.sch`); `benches/iq.sp` goes asleep, active, asleep again and prints ipd_after_ua (and ipd_ua, the larger of both sleeps, for the locked row `idd_pd`); the project's row `sleep_after_active` holds it at every corner | fixed: ipd_after_ua 0.0009 / 0.0007 / 0.012 / 0.087 uA (tt / ss_cold / ss_hot / ff_hot), idd_pd row 0.087 uA at ff_hot (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | 2 a macro that never wakes | the bias starts on pd release with vdd up (`benches/startup.sp` prints ibias_ratio_pd); `benches/wake_post.py` exits non-zero, with no figure, unless rdy is high at the end and the final vout is within 30 mV of vcm + 100 mV; the project's row `wake_final` holds final_mv at 70..130 mV | fixed: final_mv 97.7 / 98.4 / 97.0 / 95.3 mV, rdy high at every corner, startup ibias_ratio_pd = 1 at every corner (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | 3 the model's f0 error must be a magnitude | not built yet: the error model and its bench are on `signoff/pending` (keys `error-model`, `biquad:spec:model_f0`), with the rule that f0_err_pct = 100 abs(f0_model - f0_transistor) / f0_transistor and a pytest case of a model 10% low | not built yet |
+
+## The review of the first landing (issue 6)
+
+Rows D1..D7 and the lesser findings of `design-review.md`'s "Review of the first landing".  Figures
+are from the schematic (the cells' xschem schematics; the drawn blocks dvcc, ta, bias and core
+carry no estimated wire loads since the core is drawn) unless a row says extracted; the run that
+made each is named.  "Dry run" is `signoff run signoff/biquad.toml` at commit 5b8b5d0 (before the
+rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named in README.
+
+| finding | covered by | latest result |
+|---|---|---|
+| D1 noise set by the DVCC's copies and the bias | `benches/noise.sp` prints share_BLOCK_pct from the devices' noise generators (`benches/noise_post.py`, which checks they add up to the total within 2%); the DVCC's standing currents are all copies of one local reference (zm's through a PMOS diode), its copies and sinks degenerated with rppd; the noise row at every corner | dry run: vn_uvrms 115 / 106 / 142 / 128 uVrms (tt / ss_cold / ss_hot / ff_hot), the stretch row met (was 178..253); DVCC 70..71% of the power, bias 0.06..0.10% (was 20%) |
+| D2 offset in the wrong mode; zm's DC error | `benches/offset.sp` measures band-pass (vos_mv) with low-pass beside it (vos_lp_mv), 30 fixed-seed samples; zm's standing current from the DVCC's own reference (`dvcc_dc` prints zm_offset_ua with no mismatch); op_nodes | zm_offset_ua -0.0014 uA at tt with no mismatch (was +0.83 uA, +14 mV on n2); the spread: zp, zm error currents sigma 0.16, 0.20 uA (dvcc_dc, 10 samples, the DVCC's second round), open (pending dvcc-offset-spread); the offset row's 3 sigma: see README's table |
+| D3 f0 on slow parts, supply term, mismatch | the TA a PMOS pair in a well on its source (V_sb = 0) with a cascoded mirror, its gm reference the bias's PMOS unit with its well on its source; `benches/trim.py` prints supply_pct (project row supply_term, within +/-1%); `benches/gm_track.sp` prints gm_ratio; the lock's f0_mismatch and q_mismatch rows at -40 and 125 C on tt, ss_hot, ff_hot | supply_pct 0.20 (tt), 0.24 (ss), 0.17 (ff) % (was 2.1..2.9); gm_ratio 0.998..1.002 at the four corners (bias helper, gm_track); f0 over the mismatch samples 0.965..1.048 MHz in the dry run (samples whose operating point failed there gave no figure: the reason for rshunt, pending op-fallback) |
+| D4 benches at the typical code | `benches/code.inc`: every whole-macro bench runs the trim search of its own corner and sample (biquad.trim's rule, by bisection) and prints `code` | dry run: code 7 at tt, 0 at ss_cold and ss_hot, 15 at ff_hot in modes, thd, iq, wake, noise, sample, offset |
+| D5 benches don't prove the bias runs | `benches/bias_guard.inc` (op and transient benches: the bias current within 10% of a reference bias cell's, else an error and no figure; prints ib_ratio); the trim search and the trim bench check the ready output after every op | shown on a copy with the start-up injector (M11, M11B) taken out, at tt: offset gave no figure ("the bias did not report ready at code 15 of the search"); x_loop's op still landed in the started state there (ib_ratio 1.0001, a figure as it should) |
+| D6 a real sampling load | `benches/sample.sp`: the ADC's 5 pF switched onto vout through kit MOS, reset to vss and vdd, 300 ns track; project row sample_settle (+/-0.5 LSB of 12 bits); the buffer's class-AB output | dry run: err_lsb 0.004 / -0.012 / 0.014 / 0.013 LSB (was 2.4..3.1 LSB); kick_mv on the filter node 14..20 mV (was about 30) |
+| D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (19 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
+| R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | dry run: 158 / 112 / -28.5 / 41.5 mV (tt / ss_cold / ss_hot / ff_hot): missed at ss_hot and ff_hot with the new bias's current (pending headroom); the TA's, bias's and buffer's devices are not in this figure yet |
+| the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | vout stays within 8 mV of vcm until rdy; after rdy it overshoots by 387 (tt) and 657 mV (ss_cold) as the buffer starts (wake.raw at tt and ss_cold, commit 8a3c1c2): open (pending wake-glitch) |
+| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | open (pending capbank-hold): the hold made the macro's operating point fail at ff, 2.7 V, -40 C |
+| startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (make pex): 48.8 deg (pending x-loop-extracted); startup.sp still runs on the bias cell alone |
+| restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
+| pd has no glitch filter; rdy early | not built here: the datasheet (next issue) states the wake time as the user's wait | open |
