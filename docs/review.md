@@ -31,7 +31,7 @@ says so and when it comes.
 Rows D1..D7 and the lesser findings of `design-review.md`'s "Review of the first landing".  Figures
 are from the schematic (the cells' xschem schematics; the drawn blocks dvcc, ta, bias and core
 carry no estimated wire loads since the core is drawn) unless a row says extracted; the run that
-made each is named.  "Dry run" is `signoff run signoff/biquad.toml` at commit 5b8b5d0 (before the
+made each is named.  "Dry run" is `signoff run signoff/biquad.toml` at commit e2e2b5d (before the
 rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named in README.
 
 | finding | covered by | latest result |
@@ -44,7 +44,7 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | D6 a real sampling load | `benches/sample.sp`: the ADC's 5 pF switched onto vout through kit MOS, reset to vss and vdd, 300 ns track; project row sample_settle (+/-0.5 LSB of 12 bits); the buffer's class-AB output | dry run: err_lsb 0.004 / -0.012 / 0.014 / 0.013 LSB (was 2.4..3.1 LSB); kick_mv on the filter node 14..20 mV (was about 30) |
 | D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (19 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
 | R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | dry run: 158 / 112 / -28.5 / 41.5 mV (tt / ss_cold / ss_hot / ff_hot): missed at ss_hot and ff_hot with the new bias's current (pending headroom); the TA's, bias's and buffer's devices are not in this figure yet |
-| the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | vout stays within 8 mV of vcm until rdy; after rdy it overshoots by 387 (tt) and 657 mV (ss_cold) as the buffer starts (wake.raw at tt and ss_cold, commit 8a3c1c2): open (pending wake-glitch) |
+| the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | vout stays within 8 mV of vcm until rdy; after rdy it overshoots by 387 (tt) and 657 mV (ss_cold) as the buffer starts (wake.raw of `signoff sim ... wake` at tt and ss_cold on the cells of commit 5bdb52e, with the first-round bias): open (pending wake-glitch) |
 | unselected trim plates float | a pmos pseudo-resistor hold, taken out again | open (pending capbank-hold): the hold made the macro's operating point fail at ff, 2.7 V, -40 C |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (make pex): 48.8 deg (pending x-loop-extracted); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
