@@ -64,7 +64,7 @@ pex: layout
 	@signoff run signoff/core.toml > build/signoff-core.log 2>&1; rc=$$?; cat build/signoff-core.log; exit $$rc
 	@for view in extracted schematic; do \
 	  flag=$$([ $$view = schematic ] && echo --schematic); \
-	  signoff sim signoff/biquad.toml trim x_loop --corner tt --samples 0 --at temp=27 --at vdd=3.3 $$flag \
+	  signoff sim signoff/biquad.toml trim x_loop --corner tt --samples 0 --at temp=27 --at vdd=3.3 $$flag -D core_layout=build/layout/core.gds \
 	    --out build/pex/$$view > build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
 	  echo "== $$view core:"; grep -E '^(trim|x_loop) tt' build/pex-$$view.log; \
 	done

@@ -114,10 +114,10 @@ C {devices/lab_pin.sym} 20 640 0 0 {name=l_M46k lab=vss}
 C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=R46 w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 610 0 0 {name=l_R46a lab=rg}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l_R46b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 640 0 0 {name=Cc model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 640 0 0 {name=Cc model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 610 0 0 {name=l_Cca lab=g}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l_Ccb lab=cz}
-T {C_c 6.5u x 6.5u (63 fF) with R_z 31 kohm: dominant pole at g and a lead zero near 80 MHz against the x pole (15.9 kohm on about 100 fF): 50 MHz, 61 deg at tt} 840 690 0 0 0.15 0.15 {}
+T {C_c 6u x 6u (54 fF; g carries about 50 fF of wiring as drawn) with R_z 31 kohm: dominant pole at g and a lead zero against the x pole (15.9 kohm on x, 39 fF of wiring as drawn); under the 6.5u of the schematic cut, so that the loop gain at 1 MHz keeps the follower lag under 1.5 deg at ss_hot: 62 deg, 48 MHz at tt as drawn} 840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=Rz w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 610 0 0 {name=l_Rza lab=cz}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l_Rzb lab=vdd}
@@ -381,3 +381,13 @@ C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M40a lab=pdb}
 C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M40g lab=pd}
 C {devices/lab_pin.sym} 820 2910 0 0 {name=l_M40b lab=vss}
 C {devices/lab_pin.sym} 820 2880 0 0 {name=l_M40k lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 2880 0 0 {name=Cl1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2850 0 0 {name=l_Cl1a lab=px}
+C {devices/lab_pin.sym} 1200 2910 0 0 {name=l_Cl1b lab=vdd}
+T {lead: 18u x 18u MIM (0.49 pF) across each copy's degeneration R11, R15, R19 (5.2 kohm): a zero near 60 MHz, pole near 110 MHz, lifts the copies' gm at the X loop's crossing against the x pole (about +4 deg as drawn, at the same crossing); the same on all three, so zp and zm still copy x} 1240 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2880 0 0 {name=Cl2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2850 0 0 {name=l_Cl2a lab=pzp}
+C {devices/lab_pin.sym} 1600 2910 0 0 {name=l_Cl2b lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2000 2880 0 0 {name=Cl3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2850 0 0 {name=l_Cl3a lab=pzc}
+C {devices/lab_pin.sym} 2000 2910 0 0 {name=l_Cl3b lab=vdd}

@@ -191,21 +191,17 @@ proc mim {name w l top bot} {
 proc pmos {name w l d g s {b vdd}} { mos $name sg13_hv_pmos $w $l $d $g $s $b }
 proc nmos {name w l d g s {b vss}} { mos $name sg13_hv_nmos $w $l $d $g $s $b }
 
-# Row 1: the DVCC's degeneration and bias resistors, then its transistors.
+# Row 1: the DVCC.  The X loop's chain sits at the row's right end, next to the risers, in its
+# order: tails, input pairs, fold, load mirror, g with its compensation, the output copies, and
+# x's cascodes last, so that fa, fg, a, g and x stay short in the channel; the bias sinks and
+# zm's mirrors are left of it.  Each degeneration resistor sits beside the devices it degenerates.
 row
 
-# Degeneration and bias resistors (rppd, w = 1u), long ones as units in series of at most 28 um,
-# the height of the row's tallest device (the 26u tails).
-res d_R7 55 vdd d_sfa 2
-res d_R8 55 vdd d_sfg 2
-res d_R48 110 vdd d_spf 4
-res d_R11 20 vdd d_px
-res d_R15 20 vdd d_pzp
-res d_R19 20 vdd d_pzc
-res d_R28 60 vdd d_pzs 3
-res d_R30 60 vdd d_pzo 3
-res d_R44 150 d_ra vss 6
-res d_R46 150 d_rg vss 6
+# Power-down switches of the zm standing source and of pdb (PMOS, wells on vdd).
+pmos d_M38 1 0.4 d_pzd d_pdb vdd
+pmos d_M39 0.6 0.4 d_pdb pd vdd
+# The nb mirror's degeneration (each unit its own) and zm's NMOS mirror's (rppd, w = 1u, long
+# ones as units in series of at most 28 um, the height of the 26u tails).
 res d_R10 180 d_snb vss 7
 res d_R47 180 d_rpf vss 7
 res d_R14 90 d_rx vss 4
@@ -213,8 +209,47 @@ res d_R18 90 d_rzp vss 4
 res d_R26 90 d_rzr vss 4
 res d_R22 45 d_rzi vss 2
 res d_R24 45 d_rzo vss 2
-res d_R31 370 d_vcnr vss 14
-
+# nb mirror (8u/2u): M10 the diode, M47 one unit, M14, M18, M26 two units each, interleaved
+# about the diode with dummies at the ends; each unit on its own degeneration resistor.
+nmos d_dn3 8 2 vss vss vss
+nmos d_M14a 8 2 d_sx d_nb d_rx
+nmos d_M18a 8 2 d_szp d_nb d_rzp
+nmos d_M26a 8 2 d_nzr d_nb d_rzr
+nmos d_M10 8 2 d_nb d_nb d_snb
+nmos d_M47 8 2 d_pf d_nb d_rpf
+nmos d_M26b 8 2 d_nzr d_nb d_rzr
+nmos d_M18b 8 2 d_szp d_nb d_rzp
+nmos d_M14b 8 2 d_sx d_nb d_rx
+nmos d_dn4 8 2 vss vss vss
+# zm's NMOS mirror M22:M24 (2u/2u, m = 2) in A B B A; power-down switches; the NMOS cascodes on
+# vcn (8u/1u) of zm's branches.
+nmos d_M22a 2 2 d_zms d_zmd d_rzi
+nmos d_M24a 2 2 d_zmo d_zmd d_rzo
+nmos d_M24b 2 2 d_zmo d_zmd d_rzo
+nmos d_M22b 2 2 d_zms d_zmd d_rzi
+nmos d_M36 1 0.45 d_zmd pd vss
+nmos d_M37 1 0.45 d_nb pd vss
+nmos d_M40 0.5 0.45 d_pdb pd vss
+nmos d_M25 8 1 d_pzd d_vcn d_nzr
+nmos d_M21 8 1 d_zmd d_vcn d_zms
+nmos d_M23 8 1 zm d_vcn d_zmo
+# zm's PMOS mirror M28 (diode) : M30, 1:1, with its degeneration R28, R30 just left, and its
+# cascodes M27, M29 (4u/0.5u).
+res d_R28 60 vdd d_pzs 3
+res d_R30 60 vdd d_pzo 3
+pmos d_M28 8 1 d_dzd d_pzd d_pzs
+pmos d_M30 8 1 d_dzo d_pzd d_pzo
+pmos d_M27 4 0.5 d_pzd d_vcp d_dzd
+pmos d_M29 4 0.5 zm d_vcp d_dzo
+# The fold sources' degeneration (R7, R8) and their diode's (R48).
+res d_R7 55 vdd d_sfa 2
+res d_R8 55 vdd d_sfg 2
+res d_R48 110 vdd d_spf 4
+# Tails M5/M6 (52u/16u, the gain's spread), halves of 26u in A B B A, beside the pairs.
+nmos d_M5a 26 16 d_t1 vbn vss
+nmos d_M6a 26 16 d_t2 vbn vss
+nmos d_M6b 26 16 d_t2 vbn vss
+nmos d_M5b 26 16 d_t1 vbn vss
 # DVCC input pairs M1/M2 (y1, y2 on tail t1) and M3/M4 (xs, vcm on tail t2), 7u/0.7u each,
 # split in halves of 3.5u and placed A B C D D C B A between dummies: both pairs on one
 # common centroid, so a gradient moves neither pair's offset.
@@ -228,13 +263,8 @@ nmos d_M3b 3.5 0.7 d_fa xs d_t2
 nmos d_M2b 3.5 0.7 d_fa y2 d_t1
 nmos d_M1b 3.5 0.7 d_fg y1 d_t1
 nmos d_dm2 3.5 0.7 vss vss vss
-# Tails M5/M6 (52u/16u, the gain's spread), halves of 26u in A B B A.
-nmos d_M5a 26 16 d_t1 vbn vss
-nmos d_M6a 26 16 d_t2 vbn vss
-nmos d_M6b 26 16 d_t2 vbn vss
-nmos d_M5b 26 16 d_t1 vbn vss
 # Folding PMOS sources M7/M8 (16u/2u, m = 2 each) in A B B A with dummies, on the pf
-# diode M48 (its unit): their match sets the fold currents.
+# diode M48 (its unit): their match sets the fold currents.  Right beside the pairs' drains.
 pmos d_dp1 16 2 vdd vdd vdd
 pmos d_M7a 16 2 d_fa d_pf d_sfa
 pmos d_M8a 16 2 d_fg d_pf d_sfg
@@ -242,73 +272,55 @@ pmos d_M48 16 2 d_pf d_pf d_spf
 pmos d_M8b 16 2 d_fg d_pf d_sfg
 pmos d_M7b 16 2 d_fa d_pf d_sfa
 pmos d_dp2 16 2 vdd vdd vdd
-# nb mirror (8u/2u): M10 the diode, M47 one unit, M14, M18, M26 two units each, interleaved
-# about the diode with dummies at the ends; each unit on its own degeneration resistor.
-nmos d_dn3 8 2 vss vss vss
-nmos d_M14a 8 2 d_sx d_nb d_rx
-nmos d_M18a 8 2 d_szp d_nb d_rzp
-nmos d_M26a 8 2 d_nzr d_nb d_rzr
-nmos d_M10 8 2 d_nb d_nb d_snb
-nmos d_M47 8 2 d_pf d_nb d_rpf
-nmos d_M26b 8 2 d_nzr d_nb d_rzr
-nmos d_M18b 8 2 d_szp d_nb d_rzp
-nmos d_M14b 8 2 d_sx d_nb d_rx
-nmos d_dn4 8 2 vss vss vss
-# Load mirror M44/M46 (2u/1u) and zm's NMOS mirror M22:M24 (2u/2u, m = 2) in A B B A.
-nmos d_M44 2 1 d_ma d_a d_ra
-nmos d_M46 2 1 d_mg d_a d_rg
-nmos d_M22a 2 2 d_zms d_zmd d_rzi
-nmos d_M24a 2 2 d_zmo d_zmd d_rzo
-nmos d_M24b 2 2 d_zmo d_zmd d_rzo
-nmos d_M22b 2 2 d_zms d_zmd d_rzi
-# vcn's diode (M32); power-down switches.
-nmos d_M32 4 1 d_vcn d_vcn d_vcnr
-nmos d_M36 1 0.45 d_zmd pd vss
-nmos d_M37 1 0.45 d_nb pd vss
-nmos d_M40 0.5 0.45 d_pdb pd vss
-# Folded cascodes M41/M42 (8u/0.5u) side by side.
+# Folded cascodes M41/M42 (8u/0.5u) side by side, next to the fold (fa, fg short).
 pmos d_M41 8 0.5 d_a d_vcf d_fa
 pmos d_M42 8 0.5 d_g d_vcf d_fg
-# Diodes of vcp, vcf and the power-down switches.
-pmos d_M34 2 0.5 d_vcp d_vcp d_vcpr
-pmos d_M50 8 0.5 d_vcf d_vcf d_vcfr
-pmos d_M35 1 0.4 d_g d_pdb vdd
-pmos d_M38 1 0.4 d_pzd d_pdb vdd
-pmos d_M39 0.6 0.4 d_pdb pd vdd
-# The X loop's compensation on g, beside g's devices: Cc (g to cz) and Rz (cz to vdd).
-mim d_Cc 6.5 6.5 d_g d_cz
-res d_Rz 120 d_cz vdd 6
-# NMOS cascodes on vcn (8u/1u).
+# The load mirror's NMOS cascodes M43/M45 (8u/1u, on vcn) and the mirror M44/M46 (2u/1u) side
+# by side, their degeneration R44/R46 right after (ra, rg short).
 nmos d_M43 8 1 d_a d_vcn d_ma
 nmos d_M45 8 1 d_g d_vcn d_mg
-nmos d_M13 8 1 x d_vcn d_sx
-nmos d_M17 8 1 zp d_vcn d_szp
-nmos d_M21 8 1 d_zmd d_vcn d_zms
-nmos d_M23 8 1 zm d_vcn d_zmo
-nmos d_M25 8 1 d_pzd d_vcn d_nzr
+nmos d_M44 2 1 d_ma d_a d_ra
+nmos d_M46 2 1 d_mg d_a d_rg
+res d_R44 150 d_ra vss 6
+res d_R46 150 d_rg vss 6
+# The X loop's compensation on g, beside g's devices: Cc (g to cz) and Rz (cz to vdd); g's
+# power-down pull-up M35.
+pmos d_M35 1 0.4 d_g d_pdb vdd
+mim d_Cc 6 6 d_g d_cz
+res d_Rz 120 d_cz vdd 6
 # Output PMOS copies on g (8u/1u, one unit each for x, zp and zm's branch) between dummies,
-# with their cascodes (4u/0.5u) beside them, at the row's end next to the risers: x, zp, zm
-# stay short.
+# their degeneration R11, R15, R19 just left, their lead MIMs Cl1..3 just right (g short); then
+# the copies' PMOS cascodes (4u/0.5u), and x's and zp's NMOS cascodes (8u/1u) last, at the
+# row's end next to the risers: x, the X loop's second pole (R on it), is kept short.
+res d_R11 20 vdd d_px
+res d_R15 20 vdd d_pzp
+res d_R19 20 vdd d_pzc
 pmos d_dp3 8 1 vdd vdd vdd
 pmos d_M11 8 1 d_dx d_g d_px
 pmos d_M15 8 1 d_dzp d_g d_pzp
 pmos d_M19 8 1 d_dzc d_g d_pzc
 pmos d_dp4 8 1 vdd vdd vdd
-pmos d_M12 4 0.5 x d_vcp d_dx
-pmos d_M16 4 0.5 zp d_vcp d_dzp
+mim d_Cl1 18 18 d_px vdd
+mim d_Cl2 18 18 d_pzp vdd
+mim d_Cl3 18 18 d_pzc vdd
 pmos d_M20 4 0.5 d_zmd d_vcp d_dzc
-# zm's PMOS mirror M28 (diode) : M30, 1:1, and their cascodes M27, M29.
-pmos d_M28 8 1 d_dzd d_pzd d_pzs
-pmos d_M30 8 1 d_dzo d_pzd d_pzo
-pmos d_M27 4 0.5 d_pzd d_vcp d_dzd
-pmos d_M29 4 0.5 zm d_vcp d_dzo
+pmos d_M16 4 0.5 zp d_vcp d_dzp
+pmos d_M12 4 0.5 x d_vcp d_dx
+nmos d_M13 8 1 x d_vcn d_sx
+nmos d_M17 8 1 zp d_vcn d_szp
 
-# Row 2: the rest of the DVCC's bias resistors; the vbn array; the bias's logic; the vbp array
+# Row 2: the rest of the DVCC's bias resistors with their diodes; the vbn array; the bias's logic; the vbp array
 # with the TA; the rppd array of R, R_B and the ready sink; the MIMs.
 row
 
 res d_R33 330 vdd d_vcpr 12
 res d_R49 310 vdd d_vcfr 12
+# The DVCC's cascode-bias diodes beside their resistors (row 1 kept short, so x is): vcp's M34 on
+# R33, vcf's M50 on R49, vcn's M32 on R31.
+pmos d_M34 2 0.5 d_vcp d_vcp d_vcpr
+pmos d_M50 8 0.5 d_vcf d_vcf d_vcfr
+res d_R31 370 d_vcnr vss 14
+nmos d_M32 4 1 d_vcn d_vcn d_vcnr
 
 # vbn sinks (NMOS 8u/2u, the bias's NMOS unit): the diode MN2 and its mirror MN1 (into MP1) at
 # the centre, the ready detector's four sink units M15a..d about them (common centroid), the

@@ -193,9 +193,14 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    drain, the stripe widened and padded outward.
 8. **548 x 133 um at first.**  Cause: tall unsplit resistors all in one row.  Fix: split and spread
    over both rows: 486 x 90 um.
-9. **On the extraction the X loop's margin fell from 58.9 to 48.8 deg at tt** (schematic without
-   wire loads against extracted: the DVCC's fold nodes and copy degeneration nodes carry 90..140
-   fF of wiring).  Being worked (the DVCC's third round).
+9. **On the extraction the X loop's margin fell from 58.9 to 48.8 deg at tt.**  Cause: the layout's
+   channel spread the loop's devices along the row, so their tracks ran 200..430 um: fold nodes
+   64..90 fF, x 43 fF, the copies' degeneration nodes about 135 fF.  Fix (the DVCC's third round,
+   helper): the loop's chain side by side at the row's end, each degeneration resistor beside its
+   devices, g on a short track (48 fF); a lead MIM (18u x 18u) on each copy's degeneration node and
+   C_c 6u: 61.7..65.1 deg, lag at 1 MHz 0.89..1.40 deg on the extraction at the four corners.  A
+   larger R_z lowered the margin (g's wiring makes a pole with it); one reordered placement failed
+   x_loop's operating point with no change of topology (the core's DC point is fragile).
 10. **On the extraction the macro's operating point needs ngspice's transient fallback** (about 60
     s an op with the coupling capacitance, 12 s without), where the schematic converges by gmin
     stepping in 4.6 s.  Not solved: the macro's benches simulate the schematic core in CI
