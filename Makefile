@@ -62,9 +62,10 @@ layout: netlist
 # macro's trim bench (f0, Q) and X loop at tt on the extracted core, beside the schematic's.
 pex: layout
 	@signoff run signoff/core.toml > build/signoff-core.log 2>&1; rc=$$?; cat build/signoff-core.log; exit $$rc
+	@mkdir -p build/pex && sed 's/^# @pex: //' signoff/biquad.toml > build/pex/biquad.toml
 	@for view in extracted schematic; do \
 	  flag=$$([ $$view = schematic ] && echo --schematic); \
-	  signoff sim signoff/biquad.toml trim x_loop --corner tt --samples 0 --at temp=27 --at vdd=3.3 $$flag -D core_layout=build/layout/core.gds \
+	  signoff sim build/pex/biquad.toml trim x_loop --corner tt --samples 0 --at temp=27 --at vdd=3.3 $$flag \
 	    --out build/pex/$$view > build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
 	  echo "== $$view core:"; grep -E '^(trim|x_loop) tt' build/pex-$$view.log; \
 	done

@@ -46,6 +46,6 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | dry run: 158 / 112 / -28.5 / 41.5 mV (tt / ss_cold / ss_hot / ff_hot): missed at ss_hot and ff_hot with the new bias's current (pending headroom); the TA's, bias's and buffer's devices are not in this figure yet |
 | the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | vout stays within 8 mV of vcm until rdy; after rdy it overshoots by 387 (tt) and 657 mV (ss_cold) as the buffer starts (wake.raw of `signoff sim ... wake` at tt and ss_cold on the cells of commit 5bdb52e, with the first-round bias): open (pending wake-glitch) |
 | unselected trim plates float | a pmos pseudo-resistor hold, taken out again | open (pending capbank-hold): the hold made the macro's operating point fail at ff, 2.7 V, -40 C |
-| startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction (`signoff sim signoff/biquad.toml x_loop -D core_layout=build/layout/core.gds`, the DVCC's third round): 62.3 / 64.4 / 65.1 / 61.7 deg at 48.3 / 42.6 / 40.8 / 50.9 MHz, lag 1.07 / 1.34 / 1.40 / 0.89 deg (tt / ss_cold / ss_hot / ff_hot; was 48.8 deg at tt before it); startup.sp still runs on the bias cell alone |
+| startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction (`signoff sim` of x_loop on the extraction (as make pex runs it), the DVCC's third round): 62.3 / 64.4 / 65.1 / 61.7 deg at 48.3 / 42.6 / 40.8 / 50.9 MHz, lag 1.07 / 1.34 / 1.40 / 0.89 deg (tt / ss_cold / ss_hot / ff_hot; was 48.8 deg at tt before it); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
 | pd has no glitch filter; rdy early | not built here: the datasheet (next issue) states the wake time as the user's wait | open |
