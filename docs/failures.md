@@ -213,3 +213,11 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
 6. **Six search runs, not sixteen.**  With every macro operating point at 4.6 s (12 s through the
    fallback), the sixteen-code search took most of CI's time.  Fix: a bisection on f0 (which falls
    with the code, checked), the same choice as the full search.
+7. **modes gave no figure at tt and ss_cold** (`.ci/run` on a clean clone of commit 7057e17): the
+   operating point of its four fixtures at once failed
+   ("Transient op failed, timestep too small"), where one fixture's converges.  Fix: one fixture,
+   set to each mode in turn (benches/modes_one.inc), each mode with its own operating point and
+   bias guard: modes_ok = 4 at tt, ss_hot and ff_hot; at ss_cold the notch's .ac still failed its
+   own operating point, and modes takes rshunt = 1 Gohm (1 nS a node) in its own deck: modes_ok = 4
+   at the four corners.  The same in the trim bench broke the bias's ready detector (its nodes run
+   on nanoamperes) at 7 of 10 mismatch samples: not taken there.
