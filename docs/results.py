@@ -67,7 +67,10 @@ def main(label, values_paths):
             low, high = min(numbers), max(numbers)
             text = f"{low:.4g}" if low == high else f"{low:.4g} .. {high:.4g}"
             cells.append(f"{text} (3 sigma, {row['samples']} samples)" if row.get("statistic") == "3sigma" else text)
-        if not figures[name]:
+        own = {m[1]: m[2] for m in re.finditer(r"(?m)^stretch-(\S+)\s+(.*)$", (ROOT / "signoff/pending").read_text())}
+        if not figures[name] and row.get("stretch") and name in own:
+            status = "stretch, not measured: " + own[name]
+        elif not figures[name]:
             status = "pending: " + pending.get(name, "no figure") if name in pending else "no figure"
         elif row.get("stretch"):
             status = "stretch, missed" if missed else "stretch, met"
