@@ -8,7 +8,12 @@
 * for the search, then leaves code at the chosen one and vdd at the corner's: the deck puts back
 * its own mode and pd0 and resets.  Each run proves the bias runs by its ready output (review
 * D5), else no figure.  Prints code.
+* optran: where gmin and source stepping fail (at -40 C on some mismatch samples), ngspice's
+* last fallback, the transient operating point, runs 20 us in 10 ns steps: its default 100 ns
+* steps ended in 'timestep too small' on 3 of 60 trim samples and 2 of 30 offset samples.  The
+* setting holds for the rest of the run, so the deck's own analyses use it too.
 .control
+optran 1 1 1 10n 20u 0
 set filetype=binary
 let vdd_corner = @vdd[dc]
 alterparam vdd=3.3
