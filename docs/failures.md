@@ -221,3 +221,24 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    own operating point, and modes takes rshunt = 1 Gohm (1 nS a node) in its own deck: modes_ok = 4
    at the four corners.  The same in the trim bench broke the bias's ready detector (its nodes run
    on nanoamperes) at 7 of 10 mismatch samples: not taken there.
+
+### operating point (issue 6, session 4)
+Runs by hand on copies of the trim deck of tt, -40 C, mismatch sample 5 (signoff sim of 5b9f0ee
+failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15.
+1. **The -40 C samples fail all four of ngspice's methods.**  Newton and gmin stepping diverge (the
+   R string's internal nodes past vmax, then NaN on every node); the transient operating point that
+   follows starts from that state and ends in 'timestep too small'.  Seeding every node (.nodeset
+   from a converged run) converges in 1 s, seeding only the bias's, the DVCC's, the TA's, the
+   buffer's or the macro's own nets does not: no single block is at fault.  ngspice's itl1,
+   gminsteps and srcsteps options did not help.
+2. **Attempt 1 (landed, fa35138): the transient operating point in 10 ns steps** (`optran 1 1 1 10n
+   20u 0` in code.inc).  Every -40 C sample of trim at tt and ss_hot (20) converges (signoff sim,
+   trim, -40 C, 10 samples each).  `reset` puts optran's first three flags back, so the chain
+   before it still runs on every operating point.
+3. **Attempt 2 (branch wip-transient-op, not landed): the power-up operating point alone** (`optran
+   0 0 0 10n 10u 0` after every reset, no Newton or stepping first) with ready read from each .ac's
+   own operating point (`option keepopinfo`, the clamp inverter's vgs), so each point is solved
+   once.  The 12 hard decks all converge (10 ns: 12 of 12; 20 ns: 11; 50 ns: 4; ngspice's default
+   100 ns from the zero state: 4 of 12); trim at tt takes 92 s on the schematic and 125 s on the
+   extracted core (was 6.5 min there).  Run only at tt and on the hard decks; not run in CI before
+   the session ended.
