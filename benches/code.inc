@@ -10,8 +10,10 @@
 * D5), else no figure.  Prints code.
 * optran: where gmin and source stepping fail (at -40 C on some mismatch samples), ngspice's
 * last fallback, the transient operating point, runs 20 us in 10 ns steps: its default 100 ns
-* steps ended in 'timestep too small' on 3 of 60 trim samples and 2 of 30 offset samples.  The
-* setting holds for the rest of the run, so the deck's own analyses use it too.
+* steps ended in 'timestep too small' on 3 of 60 trim samples and 2 of 30 offset samples.  Its
+* step and time hold for the rest of the run, so the deck's own analyses use them too (`reset`
+* puts back only its first three flags, here ngspice's defaults: Newton, gmin and source stepping
+* still come first).
 .control
 optran 1 1 1 10n 20u 0
 set filetype=binary
