@@ -13,7 +13,9 @@ Standing currents: one vbp unit feeds a local degenerated nmos line nb; the x an
 a pmos diode mirrored onto zm) all copy nb, so the bias cell's noise and V_ds error cancel at zp and zm (review D1, D2).  Every
 output branch is cascoded (vcn, vcp made here from one unit each; vcf for the fold cascodes).
 pd = 1: g to vdd, the zm mirror gate and nb to vss, the zm standing source's gate to vdd; the bias pulls vbn to vss, vbp to vdd.
-Current at tt (I_U = 6.6 uA): tails 2 x 6.6, fold 2 x 13.2, x, zp, zm copy, zm out, zm reference 5 x 13.2, nb, pf, vcn, vcp, vcf 5 x 6.6 = 129 uA.} -300 -1400 0 0 0.3 0.3 {}
+Current at tt (I_U = 7.5 uA): fold 2 x 15 (the tails' 2 x 7.5 flow in it), x, zp, zm copy, zm out, zm reference 5 x 15, nb, pf, vcn, vcp, vcf 5 x 7.5 = 143 uA.
+Headroom (design review R4, dvcc_dc): the cascode lines and diodes re-derived for I_U = 7.5 uA (they were set at 6.6 uA, and left -25 mV at ss_hot, 43 mV at ff_hot):
+each line is I_U on an rppd (vcn 0.69 V, vcp 0.66 V, vcf 0.60 V from the rails at tt), and the devices that stand between a line and a V_gs-set node are widened; least 122 mV (ss_cold), 125 (ss_hot), 124 (ff_hot), 169 (tt).} -300 -1400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -680 0 0 {name=p1 lab=y1}
 C {devices/ipin.sym} -300 -660 0 0 {name=p2 lab=y2}
 C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=vcm}
@@ -76,13 +78,13 @@ C {devices/lab_pin.sym} 20 320 0 0 {name=l_M8k lab=vdd}
 C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=R8 w=1u l=55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 290 0 0 {name=l_R8a lab=vdd}
 C {devices/lab_pin.sym} 400 350 0 0 {name=l_R8b lab=sfg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=M41 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 320 0 0 {name=M41 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 290 0 0 {name=l_M41a lab=fa}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l_M41g lab=vcf}
 C {devices/lab_pin.sym} 820 350 0 0 {name=l_M41b lab=a}
 C {devices/lab_pin.sym} 820 320 0 0 {name=l_M41k lab=vdd}
-T {fold cascodes 8u/0.5u at vcf: the folded stage gives the X loop its gain (rx 4 ohm, gain 0.9998)} 840 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=M42 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fold cascodes 20u/0.5u at vcf: the folded stage gives the X loop its gain (rx 4 ohm, gain 0.9998). 20u, not 8u: V_dsat 0.19 V at ff_hot (0.24 at 8u), since g sits only a copy's V_sg (1.03 V) plus 0.12 V below vdd there while fg is I_U R49 (0.81 V) below it: M42 keeps 124 mV at ff_hot (43 at 8u); wider puts more on g (UGF 71 MHz at 20u, 79 at 8u)} 840 370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=M42 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l_M42a lab=fg}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=l_M42g lab=vcf}
 C {devices/lab_pin.sym} 1220 350 0 0 {name=l_M42b lab=g}
@@ -92,7 +94,7 @@ C {devices/lab_pin.sym} 1620 290 0 0 {name=l_M43a lab=a}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l_M43g lab=vcn}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l_M43b lab=ma}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l_M43k lab=vss}
-T {fold mirror: one 4u/1u device on 39 kohm rppd (0.26 V) each side, wide-swing cascoded at vcn; the rppd cuts its 1/f noise (13% of the output at 2u/1u on 5 kohm)} 1640 370 0 0 0.15 0.15 {}
+T {fold mirror: one 2u/1u device on 39 kohm rppd (0.30 V) each side, wide-swing cascoded at vcn; the rppd cuts its 1/f noise (13% of the output at 2u/1u on 5 kohm)} 1640 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 290 0 0 {name=l_M44a lab=ma}
 C {devices/lab_pin.sym} 1980 320 0 0 {name=l_M44g lab=a}
@@ -128,21 +130,21 @@ C {devices/lab_pin.sym} 1580 640 0 0 {name=l_M9g lab=vbp}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l_M9b lab=nb}
 C {devices/lab_pin.sym} 1620 640 0 0 {name=l_M9k lab=vdd}
 T {one vbp unit feeds the local nmos line nb: every standing current of x, zp and zm is a copy of nb, so the bias cell noise and its V_ds error cancel at zp and zm (review D1, D2)} 1640 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=M10 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 610 0 0 {name=l_M10a lab=nb}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l_M10g lab=nb}
 C {devices/lab_pin.sym} 2020 670 0 0 {name=l_M10b lab=snb}
 C {devices/lab_pin.sym} 2020 640 0 0 {name=l_M10k lab=vss}
-T {nb diode: the sink unit, 8u/2u on 47 kohm rppd (0.31 V at I_U)} 2040 690 0 0 0.15 0.15 {}
+T {nb diode: the sink unit, 20u/2u on 47 kohm rppd (0.35 V at I_U): V_dsat 0.12 V at ss_cold, 0.16 at tt (8u/2u: 0.16, 0.20), so that the sinks keep 129 mV at ss_cold under a vcn line low enough for the cascodes above them at ss_hot and ff_hot} 2040 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2400 640 0 0 {name=R10 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 610 0 0 {name=l_R10a lab=snb}
 C {devices/lab_pin.sym} 2400 670 0 0 {name=l_R10b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=M47 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=M47 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 610 0 0 {name=l_M47a lab=pf}
 C {devices/lab_pin.sym} 2780 640 0 0 {name=l_M47g lab=nb}
 C {devices/lab_pin.sym} 2820 670 0 0 {name=l_M47b lab=rpf}
 C {devices/lab_pin.sym} 2820 640 0 0 {name=l_M47k lab=vss}
-T {pf: one nb unit into a degenerated pmos diode, the fold sources line} 2840 690 0 0 0.15 0.15 {}
+T {pf: one nb unit (20u/2u) into a degenerated pmos diode, the fold sources line} 2840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R47 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l_R47a lab=rpf}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l_R47b lab=vss}
@@ -173,12 +175,12 @@ C {devices/lab_pin.sym} 2420 930 0 0 {name=l_M13a lab=x}
 C {devices/lab_pin.sym} 2380 960 0 0 {name=l_M13g lab=vcn}
 C {devices/lab_pin.sym} 2420 990 0 0 {name=l_M13b lab=sx}
 C {devices/lab_pin.sym} 2420 960 0 0 {name=l_M13k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 960 0 0 {name=M14 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 960 0 0 {name=M14 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 930 0 0 {name=l_M14a lab=sx}
 C {devices/lab_pin.sym} 2780 960 0 0 {name=l_M14g lab=nb}
 C {devices/lab_pin.sym} 2820 990 0 0 {name=l_M14b lab=rx}
 C {devices/lab_pin.sym} 2820 960 0 0 {name=l_M14k lab=vss}
-T {x sink: two nb units (I_S = 2 I_U = 13.2 uA), 23 kohm rppd (0.31 V): noise near 4kT/R_s, offset set by the rppd} 2840 1010 0 0 0.15 0.15 {}
+T {x sink: two nb units (I_S = 2 I_U = 15 uA), 23 kohm rppd (0.35 V): noise near 4kT/R_s, offset set by the rppd} 2840 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R14 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1250 0 0 {name=l_R14a lab=rx}
 C {devices/lab_pin.sym} 0 1310 0 0 {name=l_R14b lab=vss}
@@ -201,7 +203,7 @@ C {devices/lab_pin.sym} 1620 1250 0 0 {name=l_M17a lab=zp}
 C {devices/lab_pin.sym} 1580 1280 0 0 {name=l_M17g lab=vcn}
 C {devices/lab_pin.sym} 1620 1310 0 0 {name=l_M17b lab=szp}
 C {devices/lab_pin.sym} 1620 1280 0 0 {name=l_M17k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M18 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M18 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1250 0 0 {name=l_M18a lab=szp}
 C {devices/lab_pin.sym} 1980 1280 0 0 {name=l_M18g lab=nb}
 C {devices/lab_pin.sym} 2020 1310 0 0 {name=l_M18b lab=rzp}
@@ -228,7 +230,7 @@ C {devices/lab_pin.sym} 820 1570 0 0 {name=l_M21a lab=zmd}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l_M21g lab=vcn}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l_M21b lab=zms}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l_M21k lab=vss}
-T {zm nmos mirror 1:1, 3u/2u on 12 kohm rppd (it carries I_S + i_x), wide-swing cascoded at vcn: zm sinks I_S + i_x} 840 1650 0 0 0.15 0.15 {}
+T {zm nmos mirror 1:1, 2u/2u m = 2 on 12 kohm rppd (it carries I_S + i_x), wide-swing cascoded at vcn: zm sinks I_S + i_x; M21 keeps 126 mV at ff_hot, M22 127 at ss_cold} 840 1650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M22 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l_M22a lab=zms}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l_M22g lab=zmd}
@@ -255,8 +257,8 @@ C {devices/lab_pin.sym} 20 1890 0 0 {name=l_M25a lab=pzd}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l_M25g lab=vcn}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l_M25b lab=nzr}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l_M25k lab=vss}
-T {zm standing current: two nb units (as the x sink) into a pmos diode mirrored onto zm: zm = I_S - (I_S + i_x) = -i_x (review D1)} 40 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=M26 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {zm standing current: two nb units (as the x sink) into a pmos diode mirrored onto zm: zm = I_S - (I_S + i_x) = -i_x (review D1). M25 sits between nzr (I_U R31) and the diode's gate pzd, a V_sg below vdd - I_S R28: 125 mV at ss_hot (2.7 V)} 40 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=M26 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1890 0 0 {name=l_M26a lab=nzr}
 C {devices/lab_pin.sym} 380 1920 0 0 {name=l_M26g lab=nb}
 C {devices/lab_pin.sym} 420 1950 0 0 {name=l_M26b lab=rzr}
@@ -264,13 +266,13 @@ C {devices/lab_pin.sym} 420 1920 0 0 {name=l_M26k lab=vss}
 C {sg13g2_pr/rppd.sym} 800 1920 0 0 {name=R26 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 1890 0 0 {name=l_R26a lab=rzr}
 C {devices/lab_pin.sym} 800 1950 0 0 {name=l_R26b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1920 0 0 {name=M27 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1920 0 0 {name=M27 l=0.5u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1890 0 0 {name=l_M27a lab=dzd}
 C {devices/lab_pin.sym} 1180 1920 0 0 {name=l_M27g lab=vcp}
 C {devices/lab_pin.sym} 1220 1950 0 0 {name=l_M27b lab=pzd}
 C {devices/lab_pin.sym} 1220 1920 0 0 {name=l_M27k lab=vdd}
-T {pmos diode of the standing source, wide-swing cascoded at vcp} 1240 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=M28 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pmos diode of the standing source, wide-swing cascoded at vcp. M28, M30 13.5u/1u (8u before): V_sg 1.08 V at ss_hot (1.20 at 8u) lifts pzd for M25; M27, M29 6.5u/0.5u (V_dsat 0.31 V at ff_hot, 0.37 at 4u) keep M27 124 mV at ff_hot, where pzd is high; M28, M30 keep 142 mV at ss_cold} 1240 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=M28 l=1u w=13.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1890 0 0 {name=l_M28a lab=pzs}
 C {devices/lab_pin.sym} 1580 1920 0 0 {name=l_M28g lab=pzd}
 C {devices/lab_pin.sym} 1620 1950 0 0 {name=l_M28b lab=dzd}
@@ -278,12 +280,12 @@ C {devices/lab_pin.sym} 1620 1920 0 0 {name=l_M28k lab=vdd}
 C {sg13g2_pr/rppd.sym} 2000 1920 0 0 {name=R28 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 1890 0 0 {name=l_R28a lab=vdd}
 C {devices/lab_pin.sym} 2000 1950 0 0 {name=l_R28b lab=pzs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1920 0 0 {name=M29 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1920 0 0 {name=M29 l=0.5u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1890 0 0 {name=l_M29a lab=dzo}
 C {devices/lab_pin.sym} 2380 1920 0 0 {name=l_M29g lab=vcp}
 C {devices/lab_pin.sym} 2420 1950 0 0 {name=l_M29b lab=zm}
 C {devices/lab_pin.sym} 2420 1920 0 0 {name=l_M29k lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=M30 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=M30 l=1u w=13.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1890 0 0 {name=l_M30a lab=pzo}
 C {devices/lab_pin.sym} 2780 1920 0 0 {name=l_M30g lab=pzd}
 C {devices/lab_pin.sym} 2820 1950 0 0 {name=l_M30b lab=dzo}
@@ -296,14 +298,14 @@ C {devices/lab_pin.sym} 420 2210 0 0 {name=l_M31a lab=vdd}
 C {devices/lab_pin.sym} 380 2240 0 0 {name=l_M31g lab=vbp}
 C {devices/lab_pin.sym} 420 2270 0 0 {name=l_M31b lab=vcn}
 C {devices/lab_pin.sym} 420 2240 0 0 {name=l_M31k lab=vdd}
-T {vcn: one vbp unit into 47 kohm rppd (tracks the sinks 0.31 V) and a 1u/4u diode: sinks get V_ds about 0.45 V} 440 2290 0 0 0.15 0.15 {}
+T {vcn: one vbp unit into 92 kohm rppd (R31 355u, 0.69 V at tt) and a 4u/1u diode: sinks get V_ds 0.34 V at tt (I_U (R31 - 2 R14) tracks their drop); 355u, not 370u: the cascodes under pzd (M25, ss_hot) and zmd (M21, ff_hot) keep 125 mV} 440 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2210 0 0 {name=l_M32a lab=vcn}
 C {devices/lab_pin.sym} 780 2240 0 0 {name=l_M32g lab=vcn}
 C {devices/lab_pin.sym} 820 2270 0 0 {name=l_M32b lab=vcnr}
 C {devices/lab_pin.sym} 820 2240 0 0 {name=l_M32k lab=vss}
 T {vcn diode: the density of the 8u/1u cascodes at 13.2 uA (4u/1u at I_U), its source on R31 so that its body effect is theirs: sx = vcn - V_gs13 = I_U R31} 840 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 2240 0 0 {name=R31 w=1u l=370u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2240 0 0 {name=R31 w=1u l=355u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 2210 0 0 {name=l_R31a lab=vcnr}
 C {devices/lab_pin.sym} 1200 2270 0 0 {name=l_R31b lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2240 0 0 {name=M33 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -311,13 +313,13 @@ C {devices/lab_pin.sym} 1620 2210 0 0 {name=l_M33a lab=vcp}
 C {devices/lab_pin.sym} 1580 2240 0 0 {name=l_M33g lab=vbn}
 C {devices/lab_pin.sym} 1620 2270 0 0 {name=l_M33b lab=vss}
 C {devices/lab_pin.sym} 1620 2240 0 0 {name=l_M33k lab=vss}
-T {vcp: one vbn unit from a 1.5u/2u pmos diode and 42 kohm rppd: pmos copies get V_sd about 0.55 V} 1640 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2240 0 0 {name=M34 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {vcp: one vbn unit from a 3.5u/0.5u pmos diode and 86 kohm rppd (0.66 V at tt): the copies get V_sd 0.52 V at tt, M28, M30 0.42 V} 1640 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2240 0 0 {name=M34 l=0.5u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2210 0 0 {name=l_M34a lab=vcpr}
 C {devices/lab_pin.sym} 1980 2240 0 0 {name=l_M34g lab=vcp}
 C {devices/lab_pin.sym} 2020 2270 0 0 {name=l_M34b lab=vcp}
 C {devices/lab_pin.sym} 2020 2240 0 0 {name=l_M34k lab=vdd}
-T {vcp diode: the density of the 4u/0.5u pmos cascodes at 13.2 uA (2u/0.5u at I_U), source on R33 (body effect as theirs): dx = vdd - I_U R33} 2040 2290 0 0 0.15 0.15 {}
+T {vcp diode, source on R33 (body effect as the cascodes'): 3.5u/0.5u at I_U, near the density of M27, M29 (6.5u/0.5u at 2 I_U), so dzd = vdd - I_U R33; the copies' 4u/0.5u cascodes are denser and sit 60 mV higher (dx), which leaves them 240 mV at ss_hot over vcm and the copies 185 at ss_cold} 2040 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2400 2240 0 0 {name=R33 w=1u l=330u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 2210 0 0 {name=l_R33a lab=vdd}
 C {devices/lab_pin.sym} 2400 2270 0 0 {name=l_R33b lab=vcpr}
@@ -326,14 +328,14 @@ C {devices/lab_pin.sym} 2820 2210 0 0 {name=l_M49a lab=vcf}
 C {devices/lab_pin.sym} 2780 2240 0 0 {name=l_M49g lab=vbn}
 C {devices/lab_pin.sym} 2820 2270 0 0 {name=l_M49b lab=vss}
 C {devices/lab_pin.sym} 2820 2240 0 0 {name=l_M49k lab=vss}
-T {vcf: one vbn unit from a pmos diode and 39 kohm rppd: fold sources V_sd about 0.4 V} 2840 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=M50 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {vcf: one vbn unit from a pmos diode and 77 kohm rppd (R49 296u, 0.60 V at tt): fold sources V_sd 0.38 V at tt, 124 mV headroom at ss_cold, M42 124 at ff_hot} 2840 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=M50 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2530 0 0 {name=l_M50a lab=vcfr}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l_M50g lab=vcf}
 C {devices/lab_pin.sym} 20 2590 0 0 {name=l_M50b lab=vcf}
 C {devices/lab_pin.sym} 20 2560 0 0 {name=l_M50k lab=vdd}
-T {vcf diode: the fold cascodes density (8u/0.5u at I_U), source on R49: fa, fg = vdd - I_U R49} 40 2610 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 2560 0 0 {name=R49 w=1u l=310u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vcf diode: the fold cascodes density (20u/0.5u at I_U), source on R49: fa, fg = vdd - I_U R49} 40 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 2560 0 0 {name=R49 w=1u l=296u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 2530 0 0 {name=l_R49a lab=vdd}
 C {devices/lab_pin.sym} 400 2590 0 0 {name=l_R49b lab=vcfr}
 C {sg13g2_pr/cap_cmim.sym} 800 2560 0 0 {name=Cb1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
