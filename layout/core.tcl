@@ -209,18 +209,18 @@ res d_R18 90 d_rzp vss 4
 res d_R26 90 d_rzr vss 4
 res d_R22 45 d_rzi vss 2
 res d_R24 45 d_rzo vss 2
-# nb mirror (8u/2u): M10 the diode, M47 one unit, M14, M18, M26 two units each, interleaved
+# nb mirror (20u/2u): M10 the diode, M47 one unit, M14, M18, M26 two units each, interleaved
 # about the diode with dummies at the ends; each unit on its own degeneration resistor.
-nmos d_dn3 8 2 vss vss vss
-nmos d_M14a 8 2 d_sx d_nb d_rx
-nmos d_M18a 8 2 d_szp d_nb d_rzp
-nmos d_M26a 8 2 d_nzr d_nb d_rzr
-nmos d_M10 8 2 d_nb d_nb d_snb
-nmos d_M47 8 2 d_pf d_nb d_rpf
-nmos d_M26b 8 2 d_nzr d_nb d_rzr
-nmos d_M18b 8 2 d_szp d_nb d_rzp
-nmos d_M14b 8 2 d_sx d_nb d_rx
-nmos d_dn4 8 2 vss vss vss
+nmos d_dn3 20 2 vss vss vss
+nmos d_M14a 20 2 d_sx d_nb d_rx
+nmos d_M18a 20 2 d_szp d_nb d_rzp
+nmos d_M26a 20 2 d_nzr d_nb d_rzr
+nmos d_M10 20 2 d_nb d_nb d_snb
+nmos d_M47 20 2 d_pf d_nb d_rpf
+nmos d_M26b 20 2 d_nzr d_nb d_rzr
+nmos d_M18b 20 2 d_szp d_nb d_rzp
+nmos d_M14b 20 2 d_sx d_nb d_rx
+nmos d_dn4 20 2 vss vss vss
 # zm's NMOS mirror M22:M24 (2u/2u, m = 2) in A B B A; power-down switches; the NMOS cascodes on
 # vcn (8u/1u) of zm's branches.
 nmos d_M22a 2 2 d_zms d_zmd d_rzi
@@ -234,13 +234,13 @@ nmos d_M25 8 1 d_pzd d_vcn d_nzr
 nmos d_M21 8 1 d_zmd d_vcn d_zms
 nmos d_M23 8 1 zm d_vcn d_zmo
 # zm's PMOS mirror M28 (diode) : M30, 1:1, with its degeneration R28, R30 just left, and its
-# cascodes M27, M29 (4u/0.5u).
+# cascodes M27, M29 (6.5u/0.5u).
 res d_R28 60 vdd d_pzs 3
 res d_R30 60 vdd d_pzo 3
-pmos d_M28 8 1 d_dzd d_pzd d_pzs
-pmos d_M30 8 1 d_dzo d_pzd d_pzo
-pmos d_M27 4 0.5 d_pzd d_vcp d_dzd
-pmos d_M29 4 0.5 zm d_vcp d_dzo
+pmos d_M28 13.5 1 d_dzd d_pzd d_pzs
+pmos d_M30 13.5 1 d_dzo d_pzd d_pzo
+pmos d_M27 6.5 0.5 d_pzd d_vcp d_dzd
+pmos d_M29 6.5 0.5 zm d_vcp d_dzo
 # The fold sources' degeneration (R7, R8) and their diode's (R48).
 res d_R7 55 vdd d_sfa 2
 res d_R8 55 vdd d_sfg 2
@@ -272,9 +272,9 @@ pmos d_M48 16 2 d_pf d_pf d_spf
 pmos d_M8b 16 2 d_fg d_pf d_sfg
 pmos d_M7b 16 2 d_fa d_pf d_sfa
 pmos d_dp2 16 2 vdd vdd vdd
-# Folded cascodes M41/M42 (8u/0.5u) side by side, next to the fold (fa, fg short).
-pmos d_M41 8 0.5 d_a d_vcf d_fa
-pmos d_M42 8 0.5 d_g d_vcf d_fg
+# Folded cascodes M41/M42 (20u/0.5u) side by side, next to the fold (fa, fg short).
+pmos d_M41 20 0.5 d_a d_vcf d_fa
+pmos d_M42 20 0.5 d_g d_vcf d_fg
 # The load mirror's NMOS cascodes M43/M45 (8u/1u, on vcn) and the mirror M44/M46 (2u/1u) side
 # by side, their degeneration R44/R46 right after (ra, rg short).
 nmos d_M43 8 1 d_a d_vcn d_ma
@@ -314,12 +314,12 @@ nmos d_M17 8 1 zp d_vcn d_szp
 row
 
 res d_R33 330 vdd d_vcpr 12
-res d_R49 310 vdd d_vcfr 12
+res d_R49 296 vdd d_vcfr 12
 # The DVCC's cascode-bias diodes beside their resistors (row 1 kept short, so x is): vcp's M34 on
 # R33, vcf's M50 on R49, vcn's M32 on R31.
-pmos d_M34 2 0.5 d_vcp d_vcp d_vcpr
-pmos d_M50 8 0.5 d_vcf d_vcf d_vcfr
-res d_R31 370 d_vcnr vss 14
+pmos d_M34 3.5 0.5 d_vcp d_vcp d_vcpr
+pmos d_M50 20 0.5 d_vcf d_vcf d_vcfr
+res d_R31 355 d_vcnr vss 14
 nmos d_M32 4 1 d_vcn d_vcn d_vcnr
 
 # vbn sinks (NMOS 8u/2u, the bias's NMOS unit): the diode MN2 and its mirror MN1 (into MP1) at
