@@ -1,4 +1,7 @@
-"""Post-processing of benches/wake.sp: wake-up time and start-up kick, on a macro that did wake."""
+"""Post-processing of benches/wake.sp: wake-up time, start-up kick and the output's overshoot, on a
+macro that did wake.  overshoot_mv: after rdy first crosses vdd/2 (the clamps open and the buffer
+starts), the greatest excursion of vout past its final value, on the far side from where vout
+stood at that instant (vcm, the clamp's level), in mV; 0 if vout never passes its final value."""
 import os
 import sys
 from pathlib import Path
@@ -23,6 +26,10 @@ if errors:
     sys.exit("wake: " + "; ".join(errors))
 window = (t >= T_RELEASE) & (t <= T_RELEASE + KICK_WINDOW)
 kick = max(np.max(np.abs(plot["v(xm.xdut.n1)"][window] - cm[window])), np.max(np.abs(plot["v(xm.xdut.n2)"][window] - cm[window])))
+k_rdy = np.argmax(rdy >= VDD / 2)
+side = 1.0 if final >= out[k_rdy] else -1.0
+overshoot = max(0.0, float(np.max(side * (out[k_rdy:] - final))))
 print(f"t_wake_us = {1e6 * settling_time(t, out, T_RELEASE, reference=vcm, tolerance=0.01, final=final):.4f}")
 print(f"kick_mv = {1e3 * kick:.2f}")
+print(f"overshoot_mv = {1e3 * overshoot:.2f}")
 print(f"final_mv = {1e3 * (final - vcm):.2f}")
