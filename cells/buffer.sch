@@ -9,16 +9,25 @@ T {buffer: two-stage Miller op-amp with a class-AB output, wired by the level ab
 Stage 1: PMOS pair M1/M2 (each in its own well, tied to the tail: no body effect, so the input reaches
 vcm + 250 mV at 2.7 V) on an NMOS mirror M3/M4 whose diode side is cascoded (MC3). Output gn.
 Stage 2 (class AB, design review D6): MN (gate gn) pulls down, MP (gate gp) pulls up, each able to give mA;
-gn and gp are joined by the floating pair MAP/MAN, fed by MIP into gp and MIN out of gn; the gate voltages of
-MAP/MAN come from replica stacks (MRN1..3, MRP1..3), so that the loops vss-MN-MAN-vbnab and vdd-MP-MAP-vbpab
-set the quiescent MN = MP current to 3 I_U, and the idle device never turns off.
+gn and gp are joined by the floating pair MAP/MAN, fed by MIP into gp and MIN out of gn; the gates of MAP/MAN
+(fp, fn) come from replica stacks at I_U/2 (MRN1..3, MRP1..3), so that the loops vss-MN-MAN-vbnab and
+vdd-MP-MAP-vbpab set MN = MP = 1.5 I_U nominal (20 uA at tt, 2.7 I_U, from the V_ds errors; 12..30 uA over the
+corners), and the idle device never turns off.
 Sign: inp up -> M2 less current -> gn falls -> MN less, gp falls too (MAN) -> MP more -> out rises (inp non-inverting).
-Currents from vbn only, in I_U: 1 (reference MR/MD) + 7 (tail) + 0.5 (MIP) + 0.5 (MPF) + 2 (replica stacks)
-+ 3 (output, quiescent, by the replicas; about 5 at tt from the loops' V_ds errors) = 14 I_U nominal:
-116 uA at tt (82 at ss_cold, 166 at ff_hot).
-Compensation: Cc = C1 (cap_cmim, 2.8 pF) in series with Rz = R1 (rppd, 3.6 kohm), gn to out.
-pd = 1: pdb from the own inverter M11/M12; M8 opens vbn, M9 pulls vbnl to vss, M10 vbpl to vdd, M13 gn to vss,
-M14 gp to vdd, M15 vbnab and M17 vbnf to vss, M16 vbpab to vdd: every current off, out high-impedance.} -120 -1320 0 0 0.3 0.3 {}
+Currents from vbn only, in I_U: 1 (MR/MD) + 7 (tail) + 0.5 (MIP) + 0.5 (MPF) + 1 (replica stacks) + 0.2 (detector)
++ 2.7 (output) = 13 I_U: 102 uA at tt (68 at ss_cold, 156 at ff_hot); the output's idle current is what was cut
+(127 uA before: replicas at I_U, MN = MP = 5.2 I_U).
+Compensation: Cc = C1 (cap_cmim, 3.75 pF) in series with Rz = R1 (rppd, 3.6 kohm) and MS1, gn to out.
+Start-up order (pd is the bias's rdyb; the buffer's own currents run whenever vbn does, so that it is biased
+before the level above opens its vout clamp):
+  hold (pd = 1, vout clamped): MHN ties gn to rn and MHP gp to rp, the replicas' gates of MN and MP: the output
+    stage idles at its quiescent point into the clamp and Cc is charged to gn - out as in operation;
+  live (pd = 0, detector reads the bias above 40%): the holds open and the loop starts from its own operating
+    point, so vout follows bufin without a slew (before: gn started at vss and vout overshot by 446..758 mV);
+  off (pd = 0 while the detector reads the bias below 40%: the bias's rdy rises early while it still starts):
+    MS3 pulls gn to vss, MS6 and MS8 turn the floating pair off (MIP holds gp at vdd), MS1 opens Cc from gn and
+    MS2 keeps Cc's gn side at rn: vout floats, Cc stays charged for the next hold or live.
+Every switch is static logic of pd and det: the operating point is one state, no latch or timer.} -120 -1600 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -100 -880 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -100 -860 0 0 {name=p3 lab=out}
@@ -26,8 +35,8 @@ C {devices/ipin.sym} -100 -840 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -100 -820 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} -100 -800 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -100 -780 0 0 {name=p7 lab=vss}
-T {tail: 7 pmos units (24u/2u, the bias PMOS unit) = 7 I_U, about 50 uA at tt:
-gm1 for noise (vn_buf 56 uVrms at ss_hot) and a UGB >= 15 MHz at ss_hot} 160 -700 0 0 0.2 0.2 {}
+T {tail: 7 pmos units (24u/2u, the bias PMOS unit) = 7 I_U, about 52 uA at tt:
+gm1 for noise and a UGB of 20..26 MHz over the corners} 160 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -640 0 0 {name=M5 l=2u w=24u ng=1 m=7 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -670 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 -640 0 0 {name=l2 lab=vbpl}
@@ -52,7 +61,7 @@ C {devices/lab_pin.sym} 220 -490 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 180 -460 0 0 {name=l12 lab=inp}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=gn}
 C {devices/lab_pin.sym} 220 -460 0 0 {name=l14 lab=tail}
-T {mirror cascode: nmos 28u/1u, 2 fingers, the density of MRN2 (8u/1u at I_U) at 3.5 I_U, gate vbnab:
+T {mirror cascode: nmos 28u/1u, 2 fingers, the density of MRN2 (4u/1u at I_U/2) at 3.5 I_U, gate vbnab:
 M3's drain sits at Vgs of MRN3, the replica of MN, i.e. at gn's own level, so M3 and M4 see the same V_ds
 (systematic offset; M4 near triode at ff_hot without it)} 560 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MC3 l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -72,7 +81,7 @@ C {devices/lab_pin.sym} 220 -250 0 0 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 180 -220 0 0 {name=l24 lab=d1}
 C {devices/lab_pin.sym} 220 -190 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l26 lab=vss}
-T {output nmos: 120u/0.5u, 8 fingers; weak inversion at 3..5 I_U (gm 0.5..0.8 mS) and mA of pull-down at
+T {output nmos: 120u/0.5u, 8 fingers; weak inversion at 1.5..2.7 I_U (gm about 0.5 mS) and mA of pull-down at
 gn near vdd; l = 0.5u keeps its Cgs on gn small} 1360 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -460 0 0 {name=MN l=0.5u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -490 0 0 {name=l27 lab=out}
@@ -86,14 +95,16 @@ C {devices/lab_pin.sym} 1320 -690 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1280 -660 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 1320 -630 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1320 -660 0 0 {name=l34 lab=vdd}
-T {Rz: rppd 1u x 14u, about 3.6 kohm: puts the zero of Cc in the left half-plane near the UGB; with
-Cc 2.8 pF, pm >= 60 deg into 5 pF at ff_hot (the highest UGB) with UGB >= 15 MHz at ss_hot} 1360 -380 0 0 0.2 0.2 {}
+T {Rz: rppd 1u x 14u, about 3.6 kohm, with MS1 (about 0.3 kohm) in series: the zero of Cc in the left
+half-plane near the UGB; with Cc 3.75 pF, pm 62..69 deg into 5 pF over the corners at the halved output
+current (2.8 pF gave 52 deg at ff_hot, a larger Rz less)} 1360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=R1 w=1u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 -430 0 0 {name=l35 lab=gn}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=l35 lab=gz}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l36 lab=cz}
-T {Cc: cap_cmim 43u x 43u, about 2.8 pF: UGB = gm1/(2 pi Cc) 20..32 MHz over the corners.
-Top plate (c0, Metal3) on cz; bottom plate, with its substrate capacitance, on out} 1360 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C1 model=cap_cmim w=43e-6 l=43e-6 m=1 spiceprefix=X}
+T {Cc: cap_cmim 50u x 50u, about 3.75 pF: UGB = gm1/(2 pi Cc) 20..26 MHz over the corners, under the
+output pole that 1.5 I_U per device leaves. Top plate (c0, Metal3) on cz; bottom plate, with its substrate
+capacitance, on out} 1360 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -290 0 0 {name=l37 lab=cz}
 C {devices/lab_pin.sym} 1200 -230 0 0 {name=l38 lab=out}
 T {class-AB sources: half pmos and nmos units (12u/2u, 4u/2u) = I_U/2 each: least current and noise
@@ -125,25 +136,27 @@ C {sg13g2_pr/cap_cmim.sym} 1100 -820 0 0 {name=CNF model=cap_cmim w=18e-6 l=18e-
 C {devices/lab_pin.sym} 1100 -850 0 0 {name=l55 lab=vbnf}
 C {devices/lab_pin.sym} 1100 -790 0 0 {name=l56 lab=vss}
 T {floating pair: pmos 6u/1u (2 fingers) and nmos 2u/1u, each I_U/4: the densities of MRP2 and MRN2
-(at I_U), so each gate loop reproduces its replica; l = 1u for matching} 760 -560 0 0 0.2 0.2 {}
+(at I_U/2), so each gate loop reproduces its replica; l = 1u for matching. Gates fp, fn: vbpab, vbnab
+through MS7, MS5 (live and hold), held off by MS8, MS6 (off)} 760 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -620 0 0 {name=MAP l=1u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -650 0 0 {name=l57 lab=gp}
-C {devices/lab_pin.sym} 680 -620 0 0 {name=l58 lab=vbpab}
+C {devices/lab_pin.sym} 680 -620 0 0 {name=l58 lab=fp}
 C {devices/lab_pin.sym} 720 -590 0 0 {name=l59 lab=gn}
 C {devices/lab_pin.sym} 720 -620 0 0 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -440 0 0 {name=MAN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l61 lab=gp}
-C {devices/lab_pin.sym} 680 -440 0 0 {name=l62 lab=vbnab}
+C {devices/lab_pin.sym} 680 -440 0 0 {name=l62 lab=fn}
 C {devices/lab_pin.sym} 720 -410 0 0 {name=l63 lab=gn}
 C {devices/lab_pin.sym} 720 -440 0 0 {name=l64 lab=vss}
-T {nmos replica stack: one pmos unit (I_U) into MRN2 (8u/1u, the MAN density) on MRN3 (40u/0.5u,
-2 fingers, MN / 3): vbnab = Vgs(MRN3) + Vgs(MRN2), so MN carries 3 I_U} 1760 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -940 0 0 {name=MRN1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nmos replica stack: a half pmos unit (12u/2u, I_U/2) into MRN2 (4u/1u, the MAN density) on MRN3
+(40u/0.5u, 2 fingers, MN / 3): vbnab = Vgs(MRN3) + Vgs(MRN2), so MN carries 1.5 I_U; rn is MN's gate
+level, which MHN and MS2 hand to gn and Cc outside operation. Half the current of the first cut (I_U)} 1760 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -940 0 0 {name=MRN1 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -970 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1680 -940 0 0 {name=l66 lab=vbpl}
 C {devices/lab_pin.sym} 1720 -910 0 0 {name=l67 lab=vbnab}
 C {devices/lab_pin.sym} 1720 -940 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -820 0 0 {name=MRN2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -820 0 0 {name=MRN2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -850 0 0 {name=l69 lab=vbnab}
 C {devices/lab_pin.sym} 1680 -820 0 0 {name=l70 lab=vbnab}
 C {devices/lab_pin.sym} 1720 -790 0 0 {name=l71 lab=rn}
@@ -153,26 +166,27 @@ C {devices/lab_pin.sym} 1720 -730 0 0 {name=l73 lab=rn}
 C {devices/lab_pin.sym} 1680 -700 0 0 {name=l74 lab=rn}
 C {devices/lab_pin.sym} 1720 -670 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1720 -700 0 0 {name=l76 lab=vss}
-T {pmos replica stack: one nmos unit (8u/2u) at vbnf, not vbnl, sinks I_U through MRP2 (24u/1u, 2 fingers,
-the MAP density) under MRP3 (32u/0.5u, 2 fingers, MP / 3): MP carries 3 I_U. On vbnf, vbpab comes up
-with the pmos side (vbpl), as vbnab does: on vbnl it fell 30 ns early and MAP pulled MP on at wake} 1760 -580 0 0 0.2 0.2 {}
+T {pmos replica stack: a half nmos unit (4u/2u) at vbnf sinks I_U/2 through MRP2 (12u/1u, 2 fingers,
+the MAP density) under MRP3 (32u/0.5u, 2 fingers, MP / 3): MP carries 1.5 I_U; rp is MP's gate level
+(MHP). On vbnf, vbpab comes up with the pmos side (vbpl), as vbnab does} 1760 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MRP3 l=0.5u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -530 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l78 lab=rp}
 C {devices/lab_pin.sym} 1720 -470 0 0 {name=l79 lab=rp}
 C {devices/lab_pin.sym} 1720 -500 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -380 0 0 {name=MRP2 l=1u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -380 0 0 {name=MRP2 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -410 0 0 {name=l81 lab=rp}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l82 lab=vbpab}
 C {devices/lab_pin.sym} 1720 -350 0 0 {name=l83 lab=vbpab}
 C {devices/lab_pin.sym} 1720 -380 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=MRP1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=MRP1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -290 0 0 {name=l85 lab=vbpab}
 C {devices/lab_pin.sym} 1680 -260 0 0 {name=l86 lab=vbnf}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1720 -260 0 0 {name=l88 lab=vss}
-T {PMOS reference: one nmos unit (8u/2u at vbnl) sinks I_U from one pmos unit diode;
-vbpl then gives I_U per pmos unit (the bias convention's vbp, made inside)} 2160 -1000 0 0 0.2 0.2 {}
+T {PMOS reference: one nmos unit (8u/2u) at the bias's vbn sinks I_U from one pmos unit diode;
+vbpl then gives I_U per pmos unit. No pd switches: the buffer runs whenever the bias does
+(vbn at vss in power-down turns every current off)} 2160 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -940 0 0 {name=MD l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -970 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 2080 -940 0 0 {name=l90 lab=vbpl}
@@ -180,99 +194,149 @@ C {devices/lab_pin.sym} 2120 -910 0 0 {name=l91 lab=vbpl}
 C {devices/lab_pin.sym} 2120 -940 0 0 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -820 0 0 {name=MR l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -850 0 0 {name=l93 lab=vbpl}
-C {devices/lab_pin.sym} 2080 -820 0 0 {name=l94 lab=vbnl}
+C {devices/lab_pin.sym} 2080 -820 0 0 {name=l94 lab=vbn}
 C {devices/lab_pin.sym} 2120 -790 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2120 -820 0 0 {name=l96 lab=vss}
-T {power-down switches: least hv sizes; they carry no current when on (gates only).
-M8 passes vbn to the local vbnl (gate pdb); M9 pulls vbnl to vss, M10 vbpl to vdd, M13 gn to vss,
-M14 gp to vdd, M15 vbnab to vss, M16 vbpab to vdd, M17 vbnf to vss: all off, out floats} 2160 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -620 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -650 0 0 {name=l97 lab=vbnl}
-C {devices/lab_pin.sym} 2080 -620 0 0 {name=l98 lab=pdb}
-C {devices/lab_pin.sym} 2120 -590 0 0 {name=l99 lab=vbn}
-C {devices/lab_pin.sym} 2120 -620 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -500 0 0 {name=M9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -530 0 0 {name=l101 lab=vbnl}
-C {devices/lab_pin.sym} 2080 -500 0 0 {name=l102 lab=pd}
-C {devices/lab_pin.sym} 2120 -470 0 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 2120 -500 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -500 0 0 {name=M10 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -530 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 2280 -500 0 0 {name=l106 lab=pdb}
-C {devices/lab_pin.sym} 2320 -470 0 0 {name=l107 lab=vbpl}
-C {devices/lab_pin.sym} 2320 -500 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -380 0 0 {name=M13 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -410 0 0 {name=l109 lab=gn}
-C {devices/lab_pin.sym} 2080 -380 0 0 {name=l110 lab=pd}
-C {devices/lab_pin.sym} 2120 -350 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 2120 -380 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -380 0 0 {name=M14 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -410 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 2280 -380 0 0 {name=l114 lab=pdb}
-C {devices/lab_pin.sym} 2320 -350 0 0 {name=l115 lab=gp}
-C {devices/lab_pin.sym} 2320 -380 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -260 0 0 {name=M15 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -290 0 0 {name=l117 lab=vbnab}
-C {devices/lab_pin.sym} 2080 -260 0 0 {name=l118 lab=pd}
-C {devices/lab_pin.sym} 2120 -230 0 0 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 2120 -260 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -260 0 0 {name=M16 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -290 0 0 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 2280 -260 0 0 {name=l122 lab=pdb}
-C {devices/lab_pin.sym} 2320 -230 0 0 {name=l123 lab=vbpab}
-C {devices/lab_pin.sym} 2320 -260 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -140 0 0 {name=M17 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -170 0 0 {name=l125 lab=vbnf}
-C {devices/lab_pin.sym} 2080 -140 0 0 {name=l126 lab=pd}
-C {devices/lab_pin.sym} 2120 -110 0 0 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 2120 -140 0 0 {name=l128 lab=vss}
-T {inverter pd -> pdb: the least hv sizes; it drives only the switch gates} 2460 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -140 0 0 {name=M11 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -170 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 2480 -140 0 0 {name=l130 lab=pd}
-C {devices/lab_pin.sym} 2520 -110 0 0 {name=l131 lab=pdb}
-C {devices/lab_pin.sym} 2520 -140 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -20 0 0 {name=M12 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -50 0 0 {name=l133 lab=pdb}
-C {devices/lab_pin.sym} 2480 -20 0 0 {name=l134 lab=pd}
-C {devices/lab_pin.sym} 2520 10 0 0 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 2520 -20 0 0 {name=l136 lab=vss}
+T {bias detector: MKP, four quarter pmos units (6u/2u, m = 4, I_U at full bias) at vbpl over RK (rppd 0.5u x 160u,
+about 83 kohm), against MKN, a quarter nmos unit (2u/2u) at vbnf (I_U/4). Low current: the four units win, det high
+(bias low); above 37..42% of I_U (DC sweep at the four corners) RK starves them and MKN pulls det low (bias up).
+Both sides follow MR through the buffer's own mirrors, the sink later (vbnf and its filter), so that while the
+bias starts det reads low. About 1.3 uA at tt} 2760 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -940 0 0 {name=MKP l=2u w=6u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -970 0 0 {name=l97 lab=kd}
+C {devices/lab_pin.sym} 2680 -940 0 0 {name=l98 lab=vbpl}
+C {devices/lab_pin.sym} 2720 -910 0 0 {name=l99 lab=det}
+C {devices/lab_pin.sym} 2720 -940 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2900 -940 0 0 {name=RK w=0.5u l=160u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2900 -970 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 2900 -910 0 0 {name=l102 lab=kd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -820 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -850 0 0 {name=l103 lab=det}
+C {devices/lab_pin.sym} 2680 -820 0 0 {name=l104 lab=vbnf}
+C {devices/lab_pin.sym} 2720 -790 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 2720 -820 0 0 {name=l106 lab=vss}
+T {logic, least hv sizes (gates only): pdb = not pd (MI1, MI2); offb = nand(pdb, det) (MA1..MA4): low only
+in the off state; off = not offb (MI5, MI6)} 2760 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -640 0 0 {name=MI1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -670 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 2680 -640 0 0 {name=l108 lab=pd}
+C {devices/lab_pin.sym} 2720 -610 0 0 {name=l109 lab=pdb}
+C {devices/lab_pin.sym} 2720 -640 0 0 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -520 0 0 {name=MI2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -550 0 0 {name=l111 lab=pdb}
+C {devices/lab_pin.sym} 2680 -520 0 0 {name=l112 lab=pd}
+C {devices/lab_pin.sym} 2720 -490 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 2720 -520 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -640 0 0 {name=MA1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -670 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2880 -640 0 0 {name=l116 lab=pdb}
+C {devices/lab_pin.sym} 2920 -610 0 0 {name=l117 lab=offb}
+C {devices/lab_pin.sym} 2920 -640 0 0 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -640 0 0 {name=MA2 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -670 0 0 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 3080 -640 0 0 {name=l120 lab=det}
+C {devices/lab_pin.sym} 3120 -610 0 0 {name=l121 lab=offb}
+C {devices/lab_pin.sym} 3120 -640 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -520 0 0 {name=MA3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -550 0 0 {name=l123 lab=offb}
+C {devices/lab_pin.sym} 2880 -520 0 0 {name=l124 lab=pdb}
+C {devices/lab_pin.sym} 2920 -490 0 0 {name=l125 lab=na}
+C {devices/lab_pin.sym} 2920 -520 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -400 0 0 {name=MA4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -430 0 0 {name=l127 lab=na}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l128 lab=det}
+C {devices/lab_pin.sym} 2920 -370 0 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 2920 -400 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -640 0 0 {name=MI5 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -670 0 0 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 3280 -640 0 0 {name=l132 lab=offb}
+C {devices/lab_pin.sym} 3320 -610 0 0 {name=l133 lab=off}
+C {devices/lab_pin.sym} 3320 -640 0 0 {name=l134 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -520 0 0 {name=MI6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -550 0 0 {name=l135 lab=off}
+C {devices/lab_pin.sym} 3280 -520 0 0 {name=l136 lab=offb}
+C {devices/lab_pin.sym} 3320 -490 0 0 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 3320 -520 0 0 {name=l138 lab=vss}
+T {hold switches (pd = 1): MHN nmos 2u/0.45u ties gn to rn (about 0.6 V: Vgs 2.7 V at 3.3 V), MHP pmos
+4u/0.4u ties gp to rp (about vdd - 0.65 V); about 1 kohm each, they carry only the replicas' error currents} 2160 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -640 0 0 {name=MHN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -670 0 0 {name=l139 lab=gn}
+C {devices/lab_pin.sym} 2080 -640 0 0 {name=l140 lab=pd}
+C {devices/lab_pin.sym} 2120 -610 0 0 {name=l141 lab=rn}
+C {devices/lab_pin.sym} 2120 -640 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -640 0 0 {name=MHP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -670 0 0 {name=l143 lab=rp}
+C {devices/lab_pin.sym} 2280 -640 0 0 {name=l144 lab=pdb}
+C {devices/lab_pin.sym} 2320 -610 0 0 {name=l145 lab=gp}
+C {devices/lab_pin.sym} 2320 -640 0 0 {name=l146 lab=vdd}
+T {off switches: MS1 nmos 4u/0.45u, gn to Cc's side gz, open only in off (its 0.3 kohm joins Rz); MS2 1u/0.45u
+keeps gz at rn in off; MS3 2u/0.45u pulls gn to vss against the first stage (52 uA: under 50 mV);
+MS5, MS7 pass vbnab, vbpab to fn, fp (nmos 0.5u: fp is 0.8..2.3 V, at least 1.3 V under vdd); MS6, MS8
+hold fn at vss and fp at vdd in off (least sizes)} 2160 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -320 0 0 {name=MS1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -350 0 0 {name=l147 lab=gn}
+C {devices/lab_pin.sym} 2080 -320 0 0 {name=l148 lab=offb}
+C {devices/lab_pin.sym} 2120 -290 0 0 {name=l149 lab=gz}
+C {devices/lab_pin.sym} 2120 -320 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -320 0 0 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -350 0 0 {name=l151 lab=gz}
+C {devices/lab_pin.sym} 2280 -320 0 0 {name=l152 lab=off}
+C {devices/lab_pin.sym} 2320 -290 0 0 {name=l153 lab=rn}
+C {devices/lab_pin.sym} 2320 -320 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -320 0 0 {name=MS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -350 0 0 {name=l155 lab=gn}
+C {devices/lab_pin.sym} 2480 -320 0 0 {name=l156 lab=off}
+C {devices/lab_pin.sym} 2520 -290 0 0 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 2520 -320 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=MS5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -230 0 0 {name=l159 lab=fn}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l160 lab=offb}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l161 lab=vbnab}
+C {devices/lab_pin.sym} 2120 -200 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -200 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -230 0 0 {name=l163 lab=fn}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l164 lab=off}
+C {devices/lab_pin.sym} 2320 -170 0 0 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 2320 -200 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -200 0 0 {name=MS7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -230 0 0 {name=l167 lab=fp}
+C {devices/lab_pin.sym} 2480 -200 0 0 {name=l168 lab=offb}
+C {devices/lab_pin.sym} 2520 -170 0 0 {name=l169 lab=vbpab}
+C {devices/lab_pin.sym} 2520 -200 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -200 0 0 {name=MS8 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -230 0 0 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l172 lab=offb}
+C {devices/lab_pin.sym} 2720 -170 0 0 {name=l173 lab=fp}
+C {devices/lab_pin.sym} 2720 -200 0 0 {name=l174 lab=vdd}
 T {wire loads (cparasitic, estimated from the wiring): out 20f (to the vout pin), gn 10f and gp 10f (the output gates' 8 fingers),
-d1 3f, tail 5f (pair, tail and wells), cz 3f, vbnl 3f and vbpl 5f (gate lines), pdb 1f,
-vbnab 3f, vbpab 3f, vbnf 2f (class-AB gate lines)} 0 -80 0 0 0.2 0.2 {}
+d1 3f, tail 5f (pair, tail and wells), cz 3f, vbpl 5f (gate line), vbnab 3f, vbpab 3f, vbnf 2f (class-AB gate lines)} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l137 lab=out}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l175 lab=out}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 80 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 80 -30 0 0 {name=l139 lab=gn}
-C {devices/lab_pin.sym} 80 30 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 80 -30 0 0 {name=l177 lab=gn}
+C {devices/lab_pin.sym} 80 30 0 0 {name=l178 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 160 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 160 -30 0 0 {name=l141 lab=gp}
-C {devices/lab_pin.sym} 160 30 0 0 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=l179 lab=gp}
+C {devices/lab_pin.sym} 160 30 0 0 {name=l180 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 240 0 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l143 lab=d1}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l181 lab=d1}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l182 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 0 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l145 lab=tail}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l183 lab=tail}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l184 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l147 lab=cz}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 0 {name=l149 lab=vbnl}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 0 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l151 lab=vbpl}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 0 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l153 lab=pdb}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l155 lab=vbnab}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l157 lab=vbpab}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 0 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 880 -30 0 0 {name=l159 lab=vbnf}
-C {devices/lab_pin.sym} 880 30 0 0 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l185 lab=cz}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 0 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 480 -30 0 0 {name=l187 lab=vbpl}
+C {devices/lab_pin.sym} 480 30 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 0 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 560 -30 0 0 {name=l189 lab=vbnab}
+C {devices/lab_pin.sym} 560 30 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 0 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 640 -30 0 0 {name=l191 lab=vbpab}
+C {devices/lab_pin.sym} 640 30 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l193 lab=vbnf}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l194 lab=vss}
