@@ -271,8 +271,9 @@ C {devices/lab_pin.sym} 2320 -610 0 0 {name=l145 lab=gp}
 C {devices/lab_pin.sym} 2320 -640 0 0 {name=l146 lab=vdd}
 T {off switches: MS1 nmos 4u/0.45u, gn to Cc's side gz, open only in off (its 0.3 kohm joins Rz); MS2 1u/0.45u
 keeps gz at rn in off; MS3 2u/0.45u pulls gn to vss against the first stage (52 uA: under 50 mV);
-MS5, MS7 pass vbnab, vbpab to fn, fp (nmos 0.5u: fp is 0.8..2.3 V, at least 1.3 V under vdd); MS6, MS8
-hold fn at vss and fp at vdd in off (least sizes)} 2160 -380 0 0 0.2 0.2 {}
+MS5, MS7 pass vbnab, vbpab to fn, fp (nmos 2u/0.45u: fp is 0.8..2.3 V, at least 1.3 V under vdd; 2u, not 0.5u,
+so that their channel noise on the floating pair's gates stays small: vn_buf 56.2 -> 55.5 uVrms at ss_hot);
+MS6, MS8 hold fn at vss and fp at vdd in off (least sizes)} 2160 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -320 0 0 {name=MS1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -350 0 0 {name=l147 lab=gn}
 C {devices/lab_pin.sym} 2080 -320 0 0 {name=l148 lab=offb}
@@ -288,7 +289,7 @@ C {devices/lab_pin.sym} 2520 -350 0 0 {name=l155 lab=gn}
 C {devices/lab_pin.sym} 2480 -320 0 0 {name=l156 lab=off}
 C {devices/lab_pin.sym} 2520 -290 0 0 {name=l157 lab=vss}
 C {devices/lab_pin.sym} 2520 -320 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=MS5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=MS5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -230 0 0 {name=l159 lab=fn}
 C {devices/lab_pin.sym} 2080 -200 0 0 {name=l160 lab=offb}
 C {devices/lab_pin.sym} 2120 -170 0 0 {name=l161 lab=vbnab}
@@ -298,7 +299,7 @@ C {devices/lab_pin.sym} 2320 -230 0 0 {name=l163 lab=fn}
 C {devices/lab_pin.sym} 2280 -200 0 0 {name=l164 lab=off}
 C {devices/lab_pin.sym} 2320 -170 0 0 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 2320 -200 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -200 0 0 {name=MS7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -200 0 0 {name=MS7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -230 0 0 {name=l167 lab=fp}
 C {devices/lab_pin.sym} 2480 -200 0 0 {name=l168 lab=offb}
 C {devices/lab_pin.sym} 2520 -170 0 0 {name=l169 lab=vbpab}
