@@ -27,7 +27,7 @@ before the level above opens its vout clamp):
   off (pd = 0 while the detector reads the bias below 40%: the bias's rdy rises early while it still starts):
     MS3 pulls gn to vss, MS6 and MS8 turn the floating pair off (MIP holds gp at vdd), MS1 opens Cc from gn and
     MS2 keeps Cc's gn side at rn: vout floats, Cc stays charged for the next hold or live.
-Every switch is static logic of pd and det: the operating point is one state, no latch or timer.} -120 -1600 0 0 0.3 0.3 {}
+Every switch is static logic of pd and det: the operating point is one state, no latch or timer.} -120 -1760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -100 -880 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -100 -860 0 0 {name=p3 lab=out}
@@ -197,118 +197,121 @@ C {devices/lab_pin.sym} 2120 -850 0 0 {name=l93 lab=vbpl}
 C {devices/lab_pin.sym} 2080 -820 0 0 {name=l94 lab=vbn}
 C {devices/lab_pin.sym} 2120 -790 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2120 -820 0 0 {name=l96 lab=vss}
-T {bias detector: MKP, four quarter pmos units (6u/2u, m = 4, I_U at full bias) at vbpl over RK (rppd 0.5u x 160u,
-about 83 kohm), against MKN, a quarter nmos unit (2u/2u) at vbnf (I_U/4). Low current: the four units win, det high
-(bias low); above 37..42% of I_U (DC sweep at the four corners) RK starves them and MKN pulls det low (bias up).
-Both sides follow MR through the buffer's own mirrors, the sink later (vbnf and its filter), so that while the
-bias starts det reads low. About 1.3 uA at tt} 2760 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -940 0 0 {name=MKP l=2u w=6u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -970 0 0 {name=l97 lab=kd}
-C {devices/lab_pin.sym} 2680 -940 0 0 {name=l98 lab=vbpl}
-C {devices/lab_pin.sym} 2720 -910 0 0 {name=l99 lab=det}
-C {devices/lab_pin.sym} 2720 -940 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2900 -940 0 0 {name=RK w=0.5u l=160u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2900 -970 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 2900 -910 0 0 {name=l102 lab=kd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -820 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -850 0 0 {name=l103 lab=det}
-C {devices/lab_pin.sym} 2680 -820 0 0 {name=l104 lab=vbnf}
-C {devices/lab_pin.sym} 2720 -790 0 0 {name=l105 lab=vss}
-C {devices/lab_pin.sym} 2720 -820 0 0 {name=l106 lab=vss}
-T {logic, least hv sizes (gates only): pdb = not pd (MI1, MI2); offb = nand(pdb, det) (MA1..MA4): low only
-in the off state; off = not offb (MI5, MI6)} 2760 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -640 0 0 {name=MI1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -670 0 0 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 2680 -640 0 0 {name=l108 lab=pd}
-C {devices/lab_pin.sym} 2720 -610 0 0 {name=l109 lab=pdb}
-C {devices/lab_pin.sym} 2720 -640 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -520 0 0 {name=MI2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -550 0 0 {name=l111 lab=pdb}
-C {devices/lab_pin.sym} 2680 -520 0 0 {name=l112 lab=pd}
-C {devices/lab_pin.sym} 2720 -490 0 0 {name=l113 lab=vss}
-C {devices/lab_pin.sym} 2720 -520 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -640 0 0 {name=MA1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -670 0 0 {name=l115 lab=vdd}
-C {devices/lab_pin.sym} 2880 -640 0 0 {name=l116 lab=pdb}
-C {devices/lab_pin.sym} 2920 -610 0 0 {name=l117 lab=offb}
-C {devices/lab_pin.sym} 2920 -640 0 0 {name=l118 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -640 0 0 {name=MA2 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -670 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 3080 -640 0 0 {name=l120 lab=det}
-C {devices/lab_pin.sym} 3120 -610 0 0 {name=l121 lab=offb}
-C {devices/lab_pin.sym} 3120 -640 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -520 0 0 {name=MA3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -550 0 0 {name=l123 lab=offb}
-C {devices/lab_pin.sym} 2880 -520 0 0 {name=l124 lab=pdb}
-C {devices/lab_pin.sym} 2920 -490 0 0 {name=l125 lab=na}
-C {devices/lab_pin.sym} 2920 -520 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -400 0 0 {name=MA4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -430 0 0 {name=l127 lab=na}
-C {devices/lab_pin.sym} 2880 -400 0 0 {name=l128 lab=det}
-C {devices/lab_pin.sym} 2920 -370 0 0 {name=l129 lab=vss}
-C {devices/lab_pin.sym} 2920 -400 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -640 0 0 {name=MI5 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -670 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 3280 -640 0 0 {name=l132 lab=offb}
-C {devices/lab_pin.sym} 3320 -610 0 0 {name=l133 lab=off}
-C {devices/lab_pin.sym} 3320 -640 0 0 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -520 0 0 {name=MI6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -550 0 0 {name=l135 lab=off}
-C {devices/lab_pin.sym} 3280 -520 0 0 {name=l136 lab=offb}
-C {devices/lab_pin.sym} 3320 -490 0 0 {name=l137 lab=vss}
-C {devices/lab_pin.sym} 3320 -520 0 0 {name=l138 lab=vss}
-T {hold switches (pd = 1): MHN nmos 2u/0.45u ties gn to rn (about 0.6 V: Vgs 2.7 V at 3.3 V), MHP pmos
-4u/0.4u ties gp to rp (about vdd - 0.65 V); about 1 kohm each, they carry only the replicas' error currents} 2160 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -640 0 0 {name=MHN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -670 0 0 {name=l139 lab=gn}
-C {devices/lab_pin.sym} 2080 -640 0 0 {name=l140 lab=pd}
-C {devices/lab_pin.sym} 2120 -610 0 0 {name=l141 lab=rn}
-C {devices/lab_pin.sym} 2120 -640 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -640 0 0 {name=MHP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -670 0 0 {name=l143 lab=rp}
-C {devices/lab_pin.sym} 2280 -640 0 0 {name=l144 lab=pdb}
-C {devices/lab_pin.sym} 2320 -610 0 0 {name=l145 lab=gp}
-C {devices/lab_pin.sym} 2320 -640 0 0 {name=l146 lab=vdd}
-T {off switches: MS1 nmos 4u/0.45u, gn to Cc's side gz, open only in off (its 0.3 kohm joins Rz); MS2 1u/0.45u
-keeps gz at rn in off; MS3 2u/0.45u pulls gn to vss against the first stage (52 uA: under 50 mV);
-MS5, MS7 pass vbnab, vbpab to fn, fp (nmos 2u/0.45u: fp is 0.8..2.3 V, at least 1.3 V under vdd; 2u, not 0.5u,
-so that their channel noise on the floating pair's gates stays small: vn_buf 56.2 -> 55.5 uVrms at ss_hot);
-MS6, MS8 hold fn at vss and fp at vdd in off (least sizes)} 2160 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -320 0 0 {name=MS1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -350 0 0 {name=l147 lab=gn}
-C {devices/lab_pin.sym} 2080 -320 0 0 {name=l148 lab=offb}
-C {devices/lab_pin.sym} 2120 -290 0 0 {name=l149 lab=gz}
-C {devices/lab_pin.sym} 2120 -320 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -320 0 0 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -350 0 0 {name=l151 lab=gz}
-C {devices/lab_pin.sym} 2280 -320 0 0 {name=l152 lab=off}
-C {devices/lab_pin.sym} 2320 -290 0 0 {name=l153 lab=rn}
-C {devices/lab_pin.sym} 2320 -320 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -320 0 0 {name=MS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -350 0 0 {name=l155 lab=gn}
-C {devices/lab_pin.sym} 2480 -320 0 0 {name=l156 lab=off}
-C {devices/lab_pin.sym} 2520 -290 0 0 {name=l157 lab=vss}
-C {devices/lab_pin.sym} 2520 -320 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=MS5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -230 0 0 {name=l159 lab=fn}
-C {devices/lab_pin.sym} 2080 -200 0 0 {name=l160 lab=offb}
-C {devices/lab_pin.sym} 2120 -170 0 0 {name=l161 lab=vbnab}
-C {devices/lab_pin.sym} 2120 -200 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -200 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -230 0 0 {name=l163 lab=fn}
-C {devices/lab_pin.sym} 2280 -200 0 0 {name=l164 lab=off}
-C {devices/lab_pin.sym} 2320 -170 0 0 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 2320 -200 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -200 0 0 {name=MS7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -230 0 0 {name=l167 lab=fp}
-C {devices/lab_pin.sym} 2480 -200 0 0 {name=l168 lab=offb}
-C {devices/lab_pin.sym} 2520 -170 0 0 {name=l169 lab=vbpab}
-C {devices/lab_pin.sym} 2520 -200 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -200 0 0 {name=MS8 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -230 0 0 {name=l171 lab=vdd}
-C {devices/lab_pin.sym} 2680 -200 0 0 {name=l172 lab=offb}
-C {devices/lab_pin.sym} 2720 -170 0 0 {name=l173 lab=fp}
-C {devices/lab_pin.sym} 2720 -200 0 0 {name=l174 lab=vdd}
+T {bias detector: MKP, four quarter pmos units (6u/2u, m = 4, I_U at full bias) at vbpl
+over RK (rppd 0.5u x 160u, about 83 kohm), against MKN, a quarter nmos unit (2u/2u) at vbnf
+(I_U/4). At low current the four units win: det high (bias low). Above 37..42% of I_U
+(DC sweep at the four corners) RK starves them and MKN pulls det low (bias up). Both sides
+follow MR through the buffer's own mirrors, the sink later (vbnf and its filter), so that
+det reads low current while the bias starts. About 1.3 uA at tt} 3060 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -940 0 0 {name=MKP l=2u w=6u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -970 0 0 {name=l97 lab=kd}
+C {devices/lab_pin.sym} 2980 -940 0 0 {name=l98 lab=vbpl}
+C {devices/lab_pin.sym} 3020 -910 0 0 {name=l99 lab=det}
+C {devices/lab_pin.sym} 3020 -940 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/rppd.sym} 3200 -940 0 0 {name=RK w=0.5u l=160u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3200 -970 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 3200 -910 0 0 {name=l102 lab=kd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -820 0 0 {name=MKN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -850 0 0 {name=l103 lab=det}
+C {devices/lab_pin.sym} 2980 -820 0 0 {name=l104 lab=vbnf}
+C {devices/lab_pin.sym} 3020 -790 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 3020 -820 0 0 {name=l106 lab=vss}
+T {logic, least hv sizes (gates only): pdb = not pd (MI1, MI2);
+offb = nand(pdb, det) (MA1..MA4), low only in the off state; off = not offb (MI5, MI6)} 3060 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -640 0 0 {name=MI1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -670 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 2980 -640 0 0 {name=l108 lab=pd}
+C {devices/lab_pin.sym} 3020 -610 0 0 {name=l109 lab=pdb}
+C {devices/lab_pin.sym} 3020 -640 0 0 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -520 0 0 {name=MI2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -550 0 0 {name=l111 lab=pdb}
+C {devices/lab_pin.sym} 2980 -520 0 0 {name=l112 lab=pd}
+C {devices/lab_pin.sym} 3020 -490 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 3020 -520 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -640 0 0 {name=MA1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -670 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 3180 -640 0 0 {name=l116 lab=pdb}
+C {devices/lab_pin.sym} 3220 -610 0 0 {name=l117 lab=offb}
+C {devices/lab_pin.sym} 3220 -640 0 0 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -640 0 0 {name=MA2 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -670 0 0 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 3380 -640 0 0 {name=l120 lab=det}
+C {devices/lab_pin.sym} 3420 -610 0 0 {name=l121 lab=offb}
+C {devices/lab_pin.sym} 3420 -640 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -520 0 0 {name=MA3 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -550 0 0 {name=l123 lab=offb}
+C {devices/lab_pin.sym} 3180 -520 0 0 {name=l124 lab=pdb}
+C {devices/lab_pin.sym} 3220 -490 0 0 {name=l125 lab=na}
+C {devices/lab_pin.sym} 3220 -520 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -400 0 0 {name=MA4 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -430 0 0 {name=l127 lab=na}
+C {devices/lab_pin.sym} 3180 -400 0 0 {name=l128 lab=det}
+C {devices/lab_pin.sym} 3220 -370 0 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 3220 -400 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -640 0 0 {name=MI5 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -670 0 0 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 3580 -640 0 0 {name=l132 lab=offb}
+C {devices/lab_pin.sym} 3620 -610 0 0 {name=l133 lab=off}
+C {devices/lab_pin.sym} 3620 -640 0 0 {name=l134 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -520 0 0 {name=MI6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -550 0 0 {name=l135 lab=off}
+C {devices/lab_pin.sym} 3580 -520 0 0 {name=l136 lab=offb}
+C {devices/lab_pin.sym} 3620 -490 0 0 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 3620 -520 0 0 {name=l138 lab=vss}
+T {hold switches (pd = 1): MHN nmos 2u/0.45u ties gn to rn (about 0.6 V),
+MHP pmos 4u/0.4u ties gp to rp (about vdd - 0.65 V); about 1 kohm each,
+they carry only the replicas' error currents} 2260 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -640 0 0 {name=MHN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -670 0 0 {name=l139 lab=gn}
+C {devices/lab_pin.sym} 2180 -640 0 0 {name=l140 lab=pd}
+C {devices/lab_pin.sym} 2220 -610 0 0 {name=l141 lab=rn}
+C {devices/lab_pin.sym} 2220 -640 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -640 0 0 {name=MHP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -670 0 0 {name=l143 lab=rp}
+C {devices/lab_pin.sym} 2380 -640 0 0 {name=l144 lab=pdb}
+C {devices/lab_pin.sym} 2420 -610 0 0 {name=l145 lab=gp}
+C {devices/lab_pin.sym} 2420 -640 0 0 {name=l146 lab=vdd}
+T {off switches: MS1 nmos 4u/0.45u joins gn to Cc's side gz, open only in off
+(its 0.3 kohm adds to Rz); MS2 1u/0.45u keeps gz at rn in off; MS3 2u/0.45u pulls gn
+to vss against the first stage (52 uA: under 50 mV). MS5, MS7 pass vbnab, vbpab to fn, fp
+(nmos 2u/0.45u: fp is 0.8..2.3 V, at least 1.3 V under vdd; 2u, not 0.5u, so that their
+channel noise on the floating pair's gates stays small: vn_buf 56.2 -> 55.5 uVrms at
+ss_hot); MS6, MS8 hold fn at vss and fp at vdd in off (least sizes)} 2260 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -260 0 0 {name=MS1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -290 0 0 {name=l147 lab=gn}
+C {devices/lab_pin.sym} 2180 -260 0 0 {name=l148 lab=offb}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l149 lab=gz}
+C {devices/lab_pin.sym} 2220 -260 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -260 0 0 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -290 0 0 {name=l151 lab=gz}
+C {devices/lab_pin.sym} 2380 -260 0 0 {name=l152 lab=off}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l153 lab=rn}
+C {devices/lab_pin.sym} 2420 -260 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -260 0 0 {name=MS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -290 0 0 {name=l155 lab=gn}
+C {devices/lab_pin.sym} 2580 -260 0 0 {name=l156 lab=off}
+C {devices/lab_pin.sym} 2620 -230 0 0 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 2620 -260 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -140 0 0 {name=MS5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -170 0 0 {name=l159 lab=fn}
+C {devices/lab_pin.sym} 2180 -140 0 0 {name=l160 lab=offb}
+C {devices/lab_pin.sym} 2220 -110 0 0 {name=l161 lab=vbnab}
+C {devices/lab_pin.sym} 2220 -140 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -140 0 0 {name=MS6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l163 lab=fn}
+C {devices/lab_pin.sym} 2380 -140 0 0 {name=l164 lab=off}
+C {devices/lab_pin.sym} 2420 -110 0 0 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 2420 -140 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -140 0 0 {name=MS7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -170 0 0 {name=l167 lab=fp}
+C {devices/lab_pin.sym} 2580 -140 0 0 {name=l168 lab=offb}
+C {devices/lab_pin.sym} 2620 -110 0 0 {name=l169 lab=vbpab}
+C {devices/lab_pin.sym} 2620 -140 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -140 0 0 {name=MS8 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -170 0 0 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 2780 -140 0 0 {name=l172 lab=offb}
+C {devices/lab_pin.sym} 2820 -110 0 0 {name=l173 lab=fp}
+C {devices/lab_pin.sym} 2820 -140 0 0 {name=l174 lab=vdd}
 T {wire loads (cparasitic, estimated from the wiring): out 20f (to the vout pin), gn 10f and gp 10f (the output gates' 8 fingers),
 d1 3f, tail 5f (pair, tail and wells), cz 3f, vbpl 5f (gate line), vbnab 3f, vbpab 3f, vbnf 2f (class-AB gate lines)} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
