@@ -36,7 +36,7 @@ C {devices/ipin.sym} -100 -820 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} -100 -800 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -100 -780 0 0 {name=p7 lab=vss}
 T {tail: 7 pmos units (24u/2u, the bias PMOS unit) = 7 I_U, about 52 uA at tt:
-gm1 for noise and a UGB of 20..26 MHz over the corners} 160 -700 0 0 0.2 0.2 {}
+gm1 for noise and a UGB of 18..27 MHz over the corners} 160 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -640 0 0 {name=M5 l=2u w=24u ng=1 m=7 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -670 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 -640 0 0 {name=l2 lab=vbpl}
@@ -96,12 +96,12 @@ C {devices/lab_pin.sym} 1280 -660 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 1320 -630 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1320 -660 0 0 {name=l34 lab=vdd}
 T {Rz: rppd 1u x 14u, about 3.6 kohm, with MS1 (about 0.3 kohm) in series: the zero of Cc in the left
-half-plane near the UGB; with Cc 3.75 pF, pm 62..69 deg into 5 pF over the corners at the halved output
+half-plane near the UGB; with Cc 3.75 pF, pm 62..68 deg into 5 pF over the corners at the halved output
 current (2.8 pF gave 52 deg at ff_hot, a larger Rz less)} 1360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=R1 w=1u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l35 lab=gz}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l36 lab=cz}
-T {Cc: cap_cmim 50u x 50u, about 3.75 pF: UGB = gm1/(2 pi Cc) 20..26 MHz over the corners, under the
+T {Cc: cap_cmim 50u x 50u, about 3.75 pF: UGB = gm1/(2 pi Cc) 18..27 MHz over the corners, under the
 output pole that 1.5 I_U per device leaves. Top plate (c0, Metal3) on cz; bottom plate, with its substrate
 capacitance, on out} 1360 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 2420 -610 0 0 {name=l145 lab=gp}
 C {devices/lab_pin.sym} 2420 -640 0 0 {name=l146 lab=vdd}
 T {off switches: MS1 nmos 4u/0.45u joins gn to Cc's side gz, open only in off
 (its 0.3 kohm adds to Rz); MS2 1u/0.45u keeps gz at rn in off; MS3 2u/0.45u pulls gn
-to vss against the first stage (52 uA: under 50 mV). MS5, MS7 pass vbnab, vbpab to fn, fp
+to vss against the first stage (up to its 52 uA tail). MS5, MS7 pass vbnab, vbpab to fn, fp
 (nmos 2u/0.45u: fp is 0.8..2.3 V, at least 1.3 V under vdd; 2u, not 0.5u, so that their
 channel noise on the floating pair's gates stays small: vn_buf 56.2 -> 55.5 uVrms at
 ss_hot); MS6, MS8 hold fn at vss and fp at vdd in off (least sizes)} 2260 -480 0 0 0.2 0.2 {}
