@@ -1,21 +1,27 @@
 * code.inc: every whole-macro bench runs at the code that the trim picks at 27 C and 3.3 V on its
 * own corner and mismatch sample (design review D4), by the trim bench's rule: the band-pass .ac
-* at a code, then benches/code.py (biquad.trim) says which code to run next (a bisection: codes 0
-* and 15, then the bracket's middle; six runs) or which it chose, and that comes back as a vector.
+* at a code, then benches/code.py (biquad.trim) says which code to run next (codes 0 and 15,
+* then the code that the bracket's ends put at 1.00 MHz by interpolation on 1/f0; about four
+* runs) or which it chose, and that comes back as a vector.
 * The deck, before it includes this: a supply source named vdd at {vdd}; .params code, m1 m2 m3
 * mo (its instances' mode pins) and pd0 (the level of pd before any release, 1 = down); one
 * fixture xm whose output net is out, fed by a source with ac 1.  This sets band-pass and pd0 = 0
 * for the search, then leaves code at the chosen one and vdd at the corner's: the deck puts back
 * its own mode and pd0 and resets.  Each run proves the bias runs by its ready output (review
 * D5), else no figure.  Prints code.
-* optran: where gmin and source stepping fail (at -40 C on some mismatch samples), ngspice's
-* last fallback, the transient operating point, runs 20 us in 10 ns steps: its default 100 ns
-* steps ended in 'timestep too small' on 3 of 60 trim samples and 2 of 30 offset samples.  Its
-* step and time hold for the rest of the run, so the deck's own analyses use them too (`reset`
+* optran: where Newton, gmin and source stepping fail (at -40 C on some mismatch samples),
+* ngspice's last fallback, the transient operating point, runs 20 us in 10 ns steps: its default
+* 100 ns steps ended in 'timestep too small' on 3 of 60 trim samples and 2 of 30 offset samples.
+* Its step and time hold for the rest of the run, so the deck's own analyses use them too (`reset`
 * puts back only its first three flags, here ngspice's defaults: Newton, gmin and source stepping
-* still come first).
+* still come first).  The transient operating point alone (`optran 0 0 0`), tried on the drawn
+* core's extraction, ended in 'timestep too small' at some step sizes and samples even at 27 C
+* (docs/failures.md).  keepopinfo keeps each .ac's own operating point, so ready is read from the
+* analysis that gave the figure (rdyb, the clamps' enable, at the gate of clamp xk1's inverter
+* nmos, whose vgs is v(rdyb)) and the operating point is solved once a code.
 .control
 optran 1 1 1 10n 20u 0
+option keepopinfo
 set filetype=binary
 let vdd_corner = @vdd[dc]
 alterparam vdd=3.3
@@ -29,16 +35,16 @@ repeat 16
   alterparam code=$next_k
   reset
   set temp=27
-  op
-  if v(xm.xdut.rdy) lt 1.65
-    echo "error: the bias did not report ready at code $next_k of the search (review D5)"
-    quit 1
-  end
   set plot_before = $curplot
   ac dec 40 200k 5meg
   strcmp plot_same $curplot $plot_before
   if $plot_same = 0
     echo "error: the band-pass search ran no new analysis at code $next_k"
+    quit 1
+  end
+  let rdyb_op = @n.xm.xdut.xk1.xm4.nsg13_hv_nmos[vgs]
+  if rdyb_op gt 1.65
+    echo "error: the bias did not report ready at code $next_k of the search (review D5)"
     quit 1
   end
   let code_run = real(frequency) * 0 + $next_k

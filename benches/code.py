@@ -2,7 +2,7 @@
 
 Called by ngspice's `shell` in the run's folder after each band-pass run of the search at 27 C
 and 3.3 V (code_K.raw).  Writes code.raw for code.inc to load: next_code, the code to run next
-by the bisection of biquad.trim.next_code, or -1 with trim_code, the code chosen by the trim
+by the search of biquad.trim.next_code, or -1 with trim_code, the code chosen by the trim
 bench's rule (biquad.trim.choose_code).  On a search that is not to be trusted it prints an
 error line and writes nothing, so the deck stops with no figure.
 """

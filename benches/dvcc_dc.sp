@@ -79,6 +79,11 @@ set hmin = 1000
 set hdev = "none"
 foreach d $ndevs
   let h = (@n.xdut.{$d}.nsg13_hv_nmos[vds] - @n.xdut.{$d}.nsg13_hv_nmos[vdss])*1e3
+  let h_num = (h ge -1e6) * (h le 1e6)
+  if h_num eq 0
+    echo "error: headroom of $d at vcm is not a number (its operating point failed)"
+    quit 1
+  end
   echo "note: headroom $d vcm $&h mV"
   if h < $hmin
     set hmin = "$&h"
@@ -87,6 +92,11 @@ foreach d $ndevs
 end
 foreach d $pdevs
   let h = (@n.xdut.{$d}.nsg13_hv_pmos[vds] - @n.xdut.{$d}.nsg13_hv_pmos[vdss])*1e3
+  let h_num = (h ge -1e6) * (h le 1e6)
+  if h_num eq 0
+    echo "error: headroom of $d at vcm is not a number (its operating point failed)"
+    quit 1
+  end
   echo "note: headroom $d vcm $&h mV"
   if h < $hmin
     set hmin = "$&h"
@@ -110,6 +120,11 @@ foreach lev -0.15 0.15
   echo "note: common mode $lev V, x - vcm $&dxv mV"
   foreach d $tdevs
     let h = (@n.xdut.{$d}.nsg13_hv_nmos[vds] - @n.xdut.{$d}.nsg13_hv_nmos[vdss])*1e3
+    let h_num = (h ge -1e6) * (h le 1e6)
+    if h_num eq 0
+      echo "error: headroom of $d at cm$lev is not a number (its operating point failed)"
+      quit 1
+    end
     echo "note: headroom $d cm$lev $&h mV"
     if h < $hmin
       set hmin = "$&h"

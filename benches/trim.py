@@ -2,8 +2,8 @@
 
 On this process corner and mismatch sample (sign-off's $SIGNOFF_HEADER), in one ngspice run:
   1. at 27 C and 3.3 V, the band-pass .ac of the whole macro at codes 0 and 15 and then by
-     bisection, and the choice of the code whose f0 lies nearest 1.00 MHz (benches/code.inc and
-     biquad.trim, the same search that every whole-macro bench runs; chosen once, as the
+     interpolation on 1/f0 between the bracket's ends, and the choice of the code whose f0 lies
+     nearest 1.00 MHz (benches/code.inc and biquad.trim, the same search that every whole-macro bench runs; chosen once, as the
      specification says);
   2. at the corner's own temperature and supply, the band-pass .ac at that code.
 One run keeps its mismatch sample across alterparam and reset.  f0 and Q come from a complex fit
@@ -32,19 +32,20 @@ def deck(header, netlist, temp, vdd):
     supply term at the chosen code.  The corner's supply is the deck's vdd (code.inc returns to it)."""
     search = (ROOT / "benches" / "code.inc").read_text().replace("$ROOT", str(ROOT))
     checked = []
-    for name, setting in (("corner", ""), ("supply_lo", "alterparam vdd=2.7\nreset\nset temp=27"),
+    for name, setting in (("corner", "reset"), ("supply_lo", "alterparam vdd=2.7\nreset\nset temp=27"),
                           ("supply_hi", "alterparam vdd=3.6\nreset\nset temp=27")):
-        checked.append(f"""{setting or 'reset'}
-op
-if v(xm.xdut.rdy) lt v(vdd) / 2
-  echo "error: the bias did not report ready in the {name} run (review D5)"
-  quit 1
-end
+        checked.append(f"""{setting}
 set plot_before = $curplot
 ac dec 60 100k 10meg
 strcmp plot_same $curplot $plot_before
 if $plot_same = 0
   echo "error: the {name} run ran no new analysis"
+  quit 1
+end
+let rdyb_op = @n.xm.xdut.xk1.xm4.nsg13_hv_nmos[vgs]
+let vdd_op = @vdd[dc]
+if rdyb_op gt vdd_op / 2
+  echo "error: the bias did not report ready in the {name} run (review D5)"
   quit 1
 end
 write {name}.raw v(out) v(xm.vin)""")
@@ -78,7 +79,7 @@ def main():
         sys.exit(f"trim: ngspice failed (exit {done.returncode}): {'; '.join(ngspice_errors(done.stdout, done.stderr)[:2])}; see {folder / 'trim.log'}")
     ran = [float(x) for x in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)]
     searched = len(list(folder.glob("code_*.raw")))
-    if ran != [27.0] * (2 * searched) + [temp, temp, 27.0, 27.0, 27.0, 27.0]:
+    if ran != [27.0] * searched + [temp, 27.0, 27.0]:
         sys.exit(f"trim: the runs were not at 27 C (search), {temp:g} C, then 27 C (ngspice reported {ran}); see {folder / 'trim.log'}")
     search = search_fits(folder)
     if next_code(search) is not None:

@@ -4,10 +4,13 @@ process corner and mismatch sample.
 
 The search is benches/code.inc: for each code k it runs the band-pass .ac and writes
 code_k.raw with v(out), v(xm.vin) and code_run, a vector that holds k.  f0 falls as the code
-rises (each code adds capacitance), so the search bisects: codes 0 and 15 first (the trim's
-reach), then the middle of the bracket around 1.00 MHz until two adjacent codes hold it, six
-runs in all instead of sixteen (next_code says which code to run next).  The nearest of the
-codes run is the nearest of all sixteen as long as f0 falls with the code, which is checked.
+rises (each code adds capacitance), so the search narrows a bracket: codes 0 and 15 first (the
+trim's reach), then the code that the bracket's ends put at 1.00 MHz, until two adjacent codes
+hold it (next_code says which code to run next).  Each code adds the same capacitance to C1 and
+to C2, so the period 1/f0 = 2 pi sqrt(R C1 C2 / gm) grows in equal steps with the code and the
+interpolation is on 1/f0: four runs in all at most corners (a bisection took six; each run is an
+operating point and an .ac of the whole macro).  The nearest of the codes run is the nearest of
+all sixteen as long as f0 falls with the code, which is checked.
 A search counts only if each run is an analysis of its own (design review D7): ngspice printed
 no error on either stream, every file is there and whole, each carries its own code, and no two
 hold the same response.  A failed analysis makes ngspice's `write` save the previous plot under
@@ -67,14 +70,14 @@ def search_fits(folder: str | Path, prefix: str = "code", codes=None) -> dict[in
 
 
 def next_code(fits: dict[int, BandPassFit]) -> int | None:
-    """The code the bisection runs next, or None once the codes run bracket the target (or an end
-    of the trim falls short of it).  Replays the bisection from code 0 and 15, so a code run out of
+    """The code the search runs next, or None once the codes run bracket the target (or an end
+    of the trim falls short of it).  Replays the search from code 0 and 15, so a code run out of
     its order, or an f0 that doesn't fall with the code, is an error."""
     f, wanted = {k: fit.f0 for k, fit in fits.items()}, []
 
     def ask(k):
         if sorted(wanted) != sorted(f):
-            raise TrimRunError(f"the search ran codes {sorted(f)}, the bisection asks for {sorted(wanted)}")
+            raise TrimRunError(f"the search ran codes {sorted(f)}, its order asks for {sorted(wanted)}")
         return k
 
     ends = (CODES[0], CODES[-1])
@@ -85,7 +88,9 @@ def next_code(fits: dict[int, BandPassFit]) -> int | None:
     if f[ends[0]] > TARGET_HZ > f[ends[1]]:
         lo, hi = ends
         while hi - lo > 1:
-            mid = (lo + hi) // 2
+            # the period 1/f0 is linear in the code: the code at 1/TARGET_HZ between the ends
+            at = lo + (hi - lo) * (1 / TARGET_HZ - 1 / f[lo]) / (1 / f[hi] - 1 / f[lo])
+            mid = min(max(int(np.floor(at + 0.5)), lo + 1), hi - 1)
             if mid not in f:
                 return ask(mid)
             wanted.append(mid)

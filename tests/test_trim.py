@@ -53,7 +53,7 @@ def test_a_missing_raw_file_fails(tmp_path):
     (tmp_path / "code_15.raw").unlink()
     with pytest.raises(TrimRunError, match="missing"):
         search_fits(tmp_path, codes=range(16))
-    with pytest.raises(TrimRunError, match="bisection asks"):  # fifteen codes and not 15: out of order
+    with pytest.raises(TrimRunError, match="order asks"):  # fifteen codes and not 15: out of order
         next_code(search_fits(tmp_path))
 
 
@@ -96,6 +96,15 @@ def test_bisection_chooses_as_the_full_search(centre):
     assert len(codes) <= 6 and {0, 15} <= set(codes)
 
 
+@pytest.mark.parametrize("centre", [0.3, 4.6, 7.0, 7.5, 11.2, 14.7])
+def test_search_takes_four_runs_on_the_bank_law(centre):
+    """f0 = f(0) / (1 + a k): equal capacitance steps, as the bank makes them (3% of C_min a unit)."""
+    f0_of = lambda k: 1.0e6 * (1 + 0.03 * centre) / (1 + 0.03 * k)  # noqa: E731
+    codes, chosen = run_bisection(f0_of)
+    assert chosen == choose_code(fake_fits(f0_of))
+    assert len(codes) <= 4 and {0, 15} <= set(codes)
+
+
 @pytest.mark.parametrize("f0_of,expected", [(lambda k: 0.9e6 - 1e4 * k, 0), (lambda k: 1.3e6 - 1e4 * k, 15)])
 def test_bisection_stops_at_an_end_out_of_reach(f0_of, expected):
     codes, chosen = run_bisection(f0_of)
@@ -104,7 +113,7 @@ def test_bisection_stops_at_an_end_out_of_reach(f0_of, expected):
 
 def test_bisection_refuses_a_code_out_of_order():
     fits = fake_fits(lambda k: 1.2e6 - 2.5e4 * k)
-    with pytest.raises(TrimRunError, match="bisection asks"):
+    with pytest.raises(TrimRunError, match="order asks"):
         next_code({k: fits[k] for k in (0, 15, 7, 3)})
 
 

@@ -132,7 +132,7 @@ which the other half of each 2:1 mux takes as its enable.
 Plain ngspice decks in `benches/`, each printing `name = number`; `fixture.inc` is the macro as
 the front end sees it (vcm = vdd/2 behind 100 ohm, vin behind 50 ohm, pins through 1 kohm with
 2 ns edges, vout into 5 pF).  Every whole-macro bench first runs the trim search of its own corner
-and mismatch sample (`code.inc`: the band-pass .ac at codes 0 and 15, then a bisection; the choice
+and mismatch sample (`code.inc`: the band-pass .ac at codes 0 and 15, then the code that interpolation on 1/f0 puts at 1.00 MHz, until two adjacent codes bracket it; the choice
 by `biquad.trim`, the trim bench's rule) and works at that code, printing `code` (design review
 D4); every bench that starts from an operating point or a transient proves the bias runs
 (`bias_guard.inc`: the bias current within 10% of a reference bias cell's, else no figure; D5) and
