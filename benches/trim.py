@@ -3,8 +3,8 @@
 On this process corner and mismatch sample (sign-off's $SIGNOFF_HEADER), in one ngspice run:
   1. at 27 C and 3.3 V, the band-pass .ac of the whole macro at codes 0 and 15 and then by
      interpolation on 1/f0 between the bracket's ends, and the choice of the code whose f0 lies
-     nearest 1.00 MHz (benches/code.inc and biquad.trim, the same search that every whole-macro bench runs; chosen once, as the
-     specification says);
+     nearest 1.00 MHz (benches/code.inc and biquad.trim, the same search that every whole-macro
+     bench runs; chosen once, as the specification says);
   2. at the corner's own temperature and supply, the band-pass .ac at that code.
 One run keeps its mismatch sample across alterparam and reset.  f0 and Q come from a complex fit
 of vout/vin (biquad.fit_bandpass), never from -3 dB points.  Prints:
