@@ -242,3 +242,49 @@ failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15
    100 ns from the zero state: 4 of 12); trim at tt takes 92 s on the schematic and 125 s on the
    extracted core (was 6.5 min there).  Run only at tt and on the hard decks; not run in CI before
    the session ended.
+4. **Attempt 3 (session 5): the power-up operating point alone, after the DVCC's and the buffer's
+   new rounds were merged.**  On the extracted core (signoff sim of trim at tt, with a copy of
+   signoff/biquad.toml that takes the core's layout) it ended in 'timestep too small' at code 0 of
+   the search, at 27 C, on 4 of 10 mismatch samples and at the nominal tt point at 125 C, 2.7 V;
+   with either merge alone the nominal point converged.  Runs by hand on one failing deck: 10 ns
+   steps fail, 5, 20 and 50 ns converge, a supply ramp of 100 ns or 1 us fails, and so do
+   `.option itl4=30` or `itl4=100` and `delmin=1e-20`; ngspice names xbuf.vbpab last.  The plain
+   transient from zero (`tran 10n 10u uic`) of the same deck converges in 9 s.  Newton alone before
+   the transient (`optran 1 0 0`) failed at every point tried (the transient then starts from
+   Newton's NaN state).  A retry with another step inside the deck would leave ngspice's error
+   line of the failed try, which voids a sign-off run.  Not landed; the cause is still not found.
+5. **Newton, gmin and source stepping first, then the transient in 10 ns steps** (attempt 1's
+   chain), with ready read from each .ac's own operating point (no second op) and the search
+   interpolated on 1/f0 (about four codes): on the schematic core every one of the 78 trim runs of
+   the locked points and samples converged, 20..50 s a run (signoff sim of trim at tt, ss_hot and
+   ff_hot, -40 and 125 C, 10 samples, 5.6 min on 8 cores; it was about 105 s a run in CI).  On
+   the extracted core the same chain failed at 3 of the first 31 runs ('timestep too small' in the
+   fallback) and took 70..115 s a run.  Landed for the schematic (a6f791e); the macro's benches
+   stay on the schematic core (signoff/pending, core-extracted-macro).
+
+### dvcc headroom (helper, issue 6, session 5; merged from branch helper-dvcc)
+The bias's unit current rose from 6.6 to 7.5 uA and the DVCC's cascode biases, tuned on the first
+bias, left xm25 (zm's standing-current cascode) at -25.5 mV at ss_hot and xm42 at 42.5 mV at
+ff_hot.  Landed: R31 355u, R49 296u, the nb units M10/M47/M14/M18/M26 20u/2u, M28/M30 13.5u/1u,
+M27/M29 6.5u/0.5u, M34 3.5u/0.5u, M41/M42/M50 20u/0.5u: headroom_min_mv 169/122/125/124 at
+tt/ss_cold/ss_hot/ff_hot (the helper's dvcc_dc runs).  Attempts that failed, from its report:
+1. **Widening only M28/M30** put xm27 in triode at ff_hot.
+2. **Moving the vcp line alone**: with vcp fixed, xm25 and xm27 share about 215 mV, not enough
+   for both at every corner.
+3. **A lighter M34** cost the copies' headroom and gain_yx_300.
+4. **A wider M12** cost 1..1.65 deg of X-loop margin.
+5. **R49 alone** could not satisfy xm42 at ff_hot and xm7/xm8 at ss_cold together.
+6. **R31 = 333u** made the operating point at vcm - 150 mV fail at ss_cold (dvcc_dc left that
+   NaN out of headroom_min_mv instead of failing: the bench now exits 1 there).
+
+### buffer idle current and start-up (helper, issue 6, session 5; merged from branch helper-buffer)
+Landed: replica stacks at half a unit, output devices at 1.5 I_U, Cc 3.75 pF; a static start-up
+order (held at the replica levels under the vout clamp while pd is high, live once pd is low and
+its own bias detector sees over 40% of the unit current, off with vout floating and Cc kept
+charged while the bias's ready comes early), in place of the old pd switches.  Idle current 288.5
+uA at tt (was 313.9), vout's overshoot after ready 29.6..30.6 mV at the four corners (was
+446..758), buffer_pm 62.4..67.9 deg (the helper's runs on the schematic).  The helper's report
+listed nine failed attempts; the report was not kept after the session that received it, so they
+are not recorded here one by one.  Known from the previous session's notes: a start-up sequencer
+with a latch and timer cut the overshoot to 38..52 mV but made the macro's operating point fail
+at some trim codes (signoff/pending then, wake-glitch).
