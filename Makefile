@@ -59,15 +59,20 @@ layout: netlist
 	$(PYTHON_EXE) -c 'import sys, pya; ly = pya.Layout(); ly.read(sys.argv[1]); p, s, e = ly.layer(14, 0), ly.layer(28, 0), ly.layer(111, 0); [c.shapes(e).insert(pya.Region(c.shapes(p)).interacting(pya.Region(c.shapes(s)))) for c in ly.each_cell()]; ly.write(sys.argv[1])' build/layout/core.gds
 
 # DRC, LVS, extraction (capacitance only) and the core's own row, on the drawn core; then the
-# macro's trim bench (f0, Q) and X loop at tt on the extracted core, beside the schematic's.
+# macro's trim bench at every point of the rows f0_trimmed and q (tt, ss_cold, ff_hot; -40 and
+# 125 C at 2.7 and 3.6 V, and each corner's own point) and the X loop at tt, on the extracted core
+# beside the schematic.  Not part of CI (signoff/pending, core-extracted-macro).
+PEX_J ?= $(shell nproc)
 pex: layout
 	@signoff run signoff/core.toml > build/signoff-core.log 2>&1; rc=$$?; cat build/signoff-core.log; exit $$rc
 	@mkdir -p build/pex && sed 's/^# @pex: //' signoff/biquad.toml > build/pex/biquad.toml
 	@for view in extracted schematic; do \
 	  flag=$$([ $$view = schematic ] && echo --schematic); \
-	  signoff sim build/pex/biquad.toml trim x_loop --corner tt --samples 0 --at temp=27 --at vdd=3.3 $$flag \
-	    --out build/pex/$$view > build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
-	  echo "== $$view core:"; grep -E '^(trim|x_loop) tt' build/pex-$$view.log; \
+	  signoff sim build/pex/biquad.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j $(PEX_J) $$flag \
+	    --out build/pex/$$view-trim > build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
+	  signoff sim build/pex/biquad.toml x_loop --corner tt -j 1 $$flag \
+	    --out build/pex/$$view-x_loop >> build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
+	  echo "== $$view core:"; grep -E '^(trim|x_loop) |^row (f0_trimmed|q|supply_term|x_loop_pm)' build/pex-$$view.log; \
 	done
 
 pytest:

@@ -43,8 +43,8 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | D5 benches don't prove the bias runs | `benches/bias_guard.inc` (op and transient benches: the bias current within 10% of a reference bias cell's, else an error and no figure; prints ib_ratio); the trim search and the trim bench check the ready output after every op | shown on a copy with the start-up injector (M11, M11B) taken out, at tt: offset gave no figure ("the bias did not report ready at code 15 of the search"); x_loop's op still landed in the started state there (ib_ratio 1.0001, a figure as it should) |
 | D6 a real sampling load | `benches/sample.sp`: the ADC's 5 pF switched onto vout through kit MOS, reset to vss and vdd, 300 ns track; project row sample_settle (+/-0.5 LSB of 12 bits); the buffer's class-AB output | dry run: err_lsb 0.004 / -0.012 / 0.014 / 0.013 LSB (was 2.4..3.1 LSB); kick_mv on the filter node 14..20 mV (was about 30) |
 | D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (17 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
-| R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | dry run: 158 / 112 / -28.5 / 41.5 mV (tt / ss_cold / ss_hot / ff_hot): missed at ss_hot and ff_hot with the new bias's current (pending headroom); the TA's, bias's and buffer's devices are not in this figure yet |
-| the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | vout stays within 8 mV of vcm until rdy; after rdy it overshoots by 387 (tt) and 657 mV (ss_cold) as the buffer starts (wake.raw of `signoff sim ... wake` at tt and ss_cold on the cells of commit 5bdb52e, with the first-round bias): open (pending wake-glitch) |
+| R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | met: 169.4 / 122.2 / 125.1 / 123.8 mV (tt / ss_cold / ss_hot / ff_hot; `signoff sim signoff/biquad.toml dvcc_dc` at the four corners on the cells of b91e870, schematic), after the DVCC's cascode and copy sizes were re-derived for the 7.5 uA unit (docs/failures.md); the bench now exits 1 on a headroom that is not a number (a failed operating point) |
+| the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | met: the buffer's static start-up order (held under the clamp, live once pd is low and its own bias detector sees 40% of the unit) leaves vout's overshoot after ready at 29.8 / 30.6 / 30.5 / 29.8 mV (wake overshoot_mv, tt / ss_cold / ss_hot / ff_hot; `signoff sim ... wake` on the cells of b91e870, schematic; was 387..758 mV) |
 | unselected trim plates float | a pmos pseudo-resistor hold, taken out again | open (pending capbank-hold): the hold made the macro's operating point fail at ff, 2.7 V, -40 C |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction (`signoff sim` of x_loop on the extraction (as make pex runs it), the DVCC's third round): 62.3 / 64.4 / 65.1 / 61.7 deg at 48.3 / 42.6 / 40.8 / 50.9 MHz, lag 1.07 / 1.34 / 1.40 / 0.89 deg (tt / ss_cold / ss_hot / ff_hot; was 48.8 deg at tt before it); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
