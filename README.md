@@ -74,19 +74,34 @@ Figures from `.ci/run` (make test: `signoff run` on signoff/biquad.toml and sign
 | gmr | 0.95 .. 1.05 | 1.006 | 1.007 | 1.008 | 0.9993 | layout | met |
 <!-- end of results -->
 
-The drawn core on its extraction against its schematic, at tt (the DVCC's third round, helper
-runs of `signoff sim` on the extraction as `make pex` runs it): X loop 62.3 deg at 48.3 MHz, lag
-at 1 MHz 1.07 deg (schematic 66.6 deg, 78.8 MHz, 0.60 deg); at ss_hot 65.1 deg, 40.8 MHz, 1.40 deg.
-The core is 528.9 x 86.7 um (45,864 um2, core.area_um2 of the CI run); `docs/core_layout.png`
-(written by `docs/core_png.py`).
+The drawn core on its extraction against its schematic (`make pex PEX_J=2` at commit 0a8940f,
+2026-12-24, outside CI: `signoff sim` of trim at every point of the rows f0_trimmed and q, and of
+x_loop at tt, once on the extracted core and once on the schematic; its log names every row "on
+the schematic" in both views, but the extracted view's netlist is the core's extraction):
+
+| figure | extracted core | schematic core |
+|---|---|---|
+| f0_trimmed, tt / ss_cold / ff_hot over -40, 125 C and 2.7, 3.6 V (MHz) | 0.981..1.010 / 0.984..1.013 / 1.007..1.037 | 0.972..1.000 / 0.973..1.002 / 0.998..1.027 |
+| f0_trimmed, all 12 points and the three corners' own (limit 0.92..1.08) | 0.981..1.037, met | 0.972..1.027, met |
+| q, all 15 points (limit 0.85..1.15) | 1.006..1.029, met | 1.011..1.034, met |
+| supply_term (limit +/-1%) | 0.122..0.142% | 0.133..0.154% |
+| code chosen (tt / ss_cold / ff_hot) | 7 / 0 / 15 | 7 / 0 / 15 |
+| f0 at code 0 and 15, tt, 27 C, 3.3 V (MHz) | 1.209 / 0.838 | 1.195 / 0.831 |
+| X loop at tt: margin, ugf, lag at 1 MHz | 61.9 deg, 44.5 MHz, 1.12 deg | 67.0 deg, 71.0 MHz, 0.64 deg |
+
+The macro's benches in CI simulate the schematic core: on the extraction the operating point is
+not yet robust (signoff/pending, core-extracted-macro; docs/failures.md).  The core is 528.9 x
+86.7 um (45,864 um2, core.area_um2 of the same run's core sign-off, SIGNOFF PASS);
+`docs/core_layout.png` (written by `docs/core_png.py`).
 
 ## Use
 
     make typ      # netlist the leaf cells; band-pass trim search with f0 and Q, and the wake-up transient, at tt
     make test     # netlist, layout, pytest, then `signoff run` on every configuration in signoff/; prints signoff/pending
     make layout   # draw the core (layout/core.tcl, Magic) into build/layout/core.gds
-    make pex      # the core's DRC, LVS, extraction and row (signoff/core.toml), then the trim and X-loop
-                  # benches at tt on the extracted core beside the schematic's
+    make pex      # the core's DRC, LVS, extraction and row (signoff/core.toml), then trim at every point
+                  # of f0_trimmed and q, and x_loop at tt, on the extracted core beside the schematic's
+                  # (PEX_J=N cores; about 15 minutes on 2)
     make corners  # the trim bench over 45 process, resistor and capacitor corners at nine supply and
                   # temperature points: docs/corners.md (about 400 runs; not in CI)
 
