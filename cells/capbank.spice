@@ -15,9 +15,9 @@
 * R_on C is that of the MSB: tgate m = 9 a unit, MSB m = 72, the input mux's size, so that the row
 * ron_series (benches/tgate_ron.sp, m = 72) is the MSB's too: 88 ohm at ss, 2.7 V, 125 C, under the
 * 100 ohm budget of the review (R2, R6).  (At m = 5 a unit, MSB m = 40, it was 158 ohm there.)
-* Hold (second review, issue 6 item 9): an open unit's bottom plate would float (junction leakage
-* of its open switch, 0.31 nA on an m = 40 switch at ff, 3.6 V, 125 C, took it to 3.4 V), and switching the
-* bit while running would then dump 1.6 V x its capacitance into the node.  Each unit's plate is
+* Hold (second review, issue 6 item 9): an open unit's bottom plate would float (the junction
+* leakage of its open switch, 0.31 nA on an m = 40 switch at ff, 3.6 V, 125 C, took it to 3.4 V),
+* and switching the bit while running would then dump 1.6 V x its capacitance into the node.  Each unit's plate is
 * tied to top by a small tgate while its bit is open (enabled by the series switch's own enb), so
 * the open unit holds no charge and sees no signal across it, and the bit switches at the plate's
 * DC level (top and bot both sit at vcm).  An rppd to bot, as the review suggested, loads the node
