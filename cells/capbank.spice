@@ -17,10 +17,10 @@
 * 100 ohm budget of the review (R2, R6).  (At m = 5 a unit, MSB m = 40, it was 158 ohm there.)
 * Hold (second review, issue 6 item 9): an open unit's bottom plate would float (the junction
 * leakage of its open switch, 0.31 nA on an m = 40 switch at ff, 3.6 V, 125 C, took it to 3.4 V),
-* and switching the bit while running would then dump 1.6 V x its capacitance into the node.  Each unit's plate is
-* tied to top by a small tgate while its bit is open (enabled by the series switch's own enb), so
-* the open unit holds no charge and sees no signal across it, and the bit switches at the plate's
-* DC level (top and bot both sit at vcm).  An rppd to bot, as the review suggested, loads the node
+* and switching the bit while running would then dump 1.6 V x its capacitance into the node.
+* Each unit's plate is tied to top by a small tgate while its bit is open (enabled by the series
+* switch's own enb), so the open unit holds no charge and sees no signal across it, and the bit
+* switches at the plate's DC level (top and bot both sit at vcm).  An rppd to bot, as the review suggested, loads the node
 * with about 1/R whenever the bit is open (the unit's 1/(wC) is only 80..620 kohm at 1 MHz): in a
 * scratch run (tt, ideal R) 7 Mohm a unit cost 1.3% of Q at code 0 and 0.7% at code 6, 1 Mohm 10%
 * and 5%; 7 Mohm is 27,000 squares, about 7,000 um2 of rppd each, 56,000 um2 for the eight.  The
