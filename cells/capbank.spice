@@ -20,12 +20,13 @@
 * and switching the bit while running would then dump 1.6 V x its capacitance into the node.
 * Each unit's plate is tied to top by a small tgate while its bit is open (enabled by the series
 * switch's own enb), so the open unit holds no charge and sees no signal across it, and the bit
-* switches at the plate's DC level (top and bot both sit at vcm).  An rppd to bot, as the review suggested, loads the node
-* with about 1/R whenever the bit is open (the unit's 1/(wC) is only 80..620 kohm at 1 MHz): in a
-* scratch run (tt, ideal R) 7 Mohm a unit cost 1.3% of Q at code 0 and 0.7% at code 6, 1 Mohm 10%
-* and 5%; 7 Mohm is 27,000 squares, about 7,000 um2 of rppd each, 56,000 um2 for the eight.  The
-* tgate's loss is R_on in series with the open switch's junctions (about 2 fF a switch unit,
-* 0.15 pF on the MSB): (wCj)^2 R_on, about 5 nS on the MSB, 0.01% of the node's wC (53 uS).
+* switches at the plate's DC level (top and bot both sit at vcm).  An rppd to bot, as the review
+* suggested, loads the node with about 1/R whenever the bit is open (the unit's 1/(wC) is only
+* 80..620 kohm at 1 MHz): in a scratch run (tt, ideal R) 7 Mohm a unit cost 1.3% of Q at code 0
+* and 0.7% at code 6, 1 Mohm 10% and 5%; 7 Mohm is 27,000 squares, about 7,000 um2 of rppd each,
+* 56,000 um2 for the eight.  The tgate's loss is R_on in series with the open switch's junctions
+* (about 2 fF a switch unit, 0.15 pF on the MSB): (wCj)^2 R_on, about 5 nS on the MSB, 0.01% of
+* the node's wC (53 uS).
 .subckt capbank top bot trim0 trim1 trim2 trim3 vdd vss
 * fixed part: 30.073 units
 xcf  top bot cap_cmim w=13.3u l=13.3u m=30
