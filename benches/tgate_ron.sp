@@ -1,7 +1,8 @@
 * tgate_ron: on-resistance of the transmission gates as the macro uses them (architecture section 3,
 * design review R6), with the signal at vcm = vdd/2, enable driven high through 1 kohm, 10 uA
 * drawn through the switch; largest of vcm - 150 mV, vcm and vcm + 150 mV.
-*   ron_series_ohm  m = 72: the in2, in3 muxes in series with C1, C2 (budget 100 ohm)
+*   ron_series_ohm  m = 72: the in2, in3 muxes in series with C1, C2, and the trim bank's MSB switch
+*                   (cells/capbank.spice, m = 9 a unit; budget 100 ohm)
 *   ron_mux_ohm     m = 8: the output mux, n1 or n2 to the buffer (budget 1 kohm)
 *   ron_clamp_ohm   m = 7: the power-down clamps on n1, n2 (budget 1 kohm)
 .include ../build/netlist/tgate.spice

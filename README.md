@@ -131,7 +131,7 @@ Tools the project needs:
 | buffer | `cells/buffer.sch` | inp inn out vbn pd vdd vss | two-stage Miller op-amp (PMOS pair) with a class-AB push-pull output on replica biases, a unity follower in the macro (inn tied to out), powered by the bias's rdyb |
 | tgate | `cells/tgate.sch` | a b en enb vdd vss | transmission gate and its inverter, one unit sized per use by m |
 | core | `cells/core.sch` | y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss | dvcc + ta + bias + R: the drawn block (`layout/core.tcl`); x and xs are joined at the level above |
-| capbank | `cells/capbank.spice` | top bot trim0..3 vdd vss | 31.82 fixed units and 1, 2, 4, 8 trim units of one MIM geometry, switches on the driven plate |
+| capbank | `cells/capbank.spice` | top bot trim0..3 vdd vss | 30.073 fixed units and 1, 2, 4, 8 trim units of one MIM geometry (13.3u square), series switches on the driven plate (m = 9 a unit), each open unit's plates held together by an m = 1 tgate |
 | biquad | `cells/biquad.spice` | vin vout vcm sel1 sel2 sel3 selo trim0..3 pd vdd vss | the macro |
 
 Ports that differ from the plan's block table, and why: dvcc has `xs`, the X loop's sense input,

@@ -288,3 +288,21 @@ listed nine failed attempts; the report was not kept after the session that rece
 are not recorded here one by one.  Known from the previous session's notes: a start-up sequencer
 with a latch and timer cut the overshoot to 38..52 mV but made the macro's operating point fail
 at some trim codes (signoff/pending then, wake-glitch).
+
+### capbank (helper, issue 6, session 5; merged from branch helper-capbank)
+1. **Hold by rppd to the driven side (the review's proposal): not built.**  Cause: an open unit's
+   1/(wC) is only 80..620 kohm at 1 MHz, so the rppd shows as a 1/R loss: at 7 Mohm each, Q falls
+   1.3% at code 0 (ideal resistor, scratch run at tt) and the eight resistors take about 56,000 um2
+   of rppd; at 1 Mohm Q falls 10%.  Fix: an m = 1 tgate ties each open unit's plate to the node
+   (top): plate within 0.3 mV of bot at ff_hot, no Q loss, and the ff, 2.7 V, -40 C operating
+   point converges.
+2. **The bank's series switches were over their R_on budget.**  The MSB at m = 40 measured 158 ohm
+   at ss, 2.7 V, 125 C against 100; no row saw it, since ron_series measures m = 72, the input mux.
+   Fix: m = 9 a unit (MSB 72, 88 ohm); tgate_ron's comment now says its m = 72 covers the MSB too.
+3. **Cutting the unscaled capacitance does not widen a binary bank's reach**: the span is 1 + 15
+   times the largest step, capped by the 3% step limit near 1.45.  The bank was re-centred instead
+   (both ends 1.05% and 1.08% from 1.00 MHz).
+4. **The first re-centre overshot the span** (1.447, first steps 2.90% and 2.92%).  Cause: an open
+   unit's leftover capacitance estimated at 20 fF by scaling with the switch; measured 17.5 fF, as
+   the hold switch's share does not scale.  Fix: sizes refitted from that run (unit 13.3u, fixed
+   part 30.073 units).

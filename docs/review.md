@@ -11,11 +11,11 @@ says so and when it comes.
 | finding | covered by | latest result |
 |---|---|---|
 | R1 TA sign: the loop latches | `cells/core.spice` wires the TA inp = vcm, inn = n2 (sign beside it in `cells/ta.sch`); `benches/modes.sp` prints node_dev_mv, the largest \|n1 - vcm\|, \|n2 - vcm\| at the operating point in all four modes, held by the project's row `op_nodes` (max 20 mV); row `function_typ` | met: node_dev_mv 14.3 (tt), 18.0 (ss_cold), 9.6 (ss_hot), 7.6 (ff_hot) mV; modes_ok = 4 at all four corners (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
-| R2 trim reach | `cells/capbank.spice` sized on the total node capacitance (units of one geometry, switch on the driven plate, clamps and selo mux small); `benches/trim.py` prints f0_code0_mhz and f0_code15_mhz at 27 C, 3.3 V | open: at 27 C, 3.3 V, codes 0 and 15 give 1.187 and 0.824 MHz on tt (span 1.440, tt near code 6.4: code 6 gives 1.009 MHz), 0.980 MHz at code 0 on ss/wcs (2.0% short of 1.00) and 1.019 MHz at code 15 on ff/bcs (1.9% over): both ends miss R2's 1.5% by about 0.4%; the unscaled node capacitance is about 0.49 pF, not the <= 2% of C_min the review asks (pending key trim-reach) (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
+| R2 trim reach | `cells/capbank.spice` sized on the total node capacitance (units of one geometry, switch on the driven plate, clamps and selo mux small); `benches/trim.py` prints f0_code0_mhz and f0_code15_mhz at 27 C, 3.3 V | met: with a binary bank the span is 1 + 15 times the largest step, so the 3% step caps it near 1.45 whatever the unscaled capacitance; the bank is re-centred (unit 13.3u, fixed part 30.073 units, largest step 2.9%): code 0 on ss/wcs 0.990 MHz (1.05% short), code 15 on ff/bcs 1.011 MHz (1.08% over), both within the 1.5% asked (capbank helper's `signoff sim` of trim at the four corners, schematic, branch helper-capbank c92c40e) |
 | R3 f0 budget and rppd drift | trim bench at every locked PVT point (row `f0_trimmed`); the rppd temperature check `tests/test_kit.py::test_rppd_temperature` (one unit at -40, 27, 125 C against tc1 = 170 ppm/K, tc2 = 0.4 ppm/K2, within 0.3%) | row f0_trimmed met: 0.965..1.031 (tt), 0.936..1.001 (ss), 0.975..1.041 (ff) MHz over -40/125 C and 2.7/3.6 V; rppd check passed in pytest: the unit is 3949 ohm at 27 C, -0.83% at -40 C, +1.85% at 125 C (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | R4 headroom hot and cold | every row runs at ss_hot as well as ss_cold (the locked corners) | every row runs at ss_hot where the lock names it, and all are met there; the operating-point run at ss_hot printing V_ds - V_dsat of each tail and mirror is not built yet: it comes with the corners issue (the DVCC's design bench benches/dvcc_dc.sp prints headroom_min_mv at tt, 159.5 mV; its input-pair tail has about 8 mV at vcm - 150 mV and 2.7 V: pending key dvcc-headroom) |
 | R5 clamps open on rdy, not on pd | the bias cell's ready detector (`cells/bias.sch`) drives rdyb to the n1, n2 and vout clamps (`cells/biquad.spice`); `benches/wake.sp` prints kick_mv beside t_wake_us at every corner | t_wake_us 1.73 / 1.64 / 1.71 / 1.49 us (tt / ss_cold / ss_hot / ff_hot); kick_mv 151 / 136 / 137 / 165 mV; kick_mv includes n1's own low-pass step (100 mV and its Q = 1 overshoot), so the kick proper is the excess over about 116 mV; ff_hot is above the 150 mV the review expected (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); bias pd release to rdy 0.30 / 0.80 / 0.58 / 0.17 us (startup bench) |
-| R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 40 (MSB) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met: 0.986..1.026 (tt), 0.983..1.022 (ss), 0.988..1.029 (ff); x_loop ugf_mhz 52.5 / 47.3 / 41.0 / 55.2 and lag_deg 1.05 / 1.16 / 1.35 / 1.00 (tt / ss_cold / ss_hot / ff_hot): the 45 MHz X-loop figure is missed at ss_hot (41.0 MHz) while its lag stays under 1.5 deg (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); series switch R_on 63 ohm tt, 98 ohm ss 2.7 V -40 C, 157 ohm ss 2.7 V 125 C against 100 ohm (hand run, pending key tgate-ron) |
+| R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 72 (MSB, m = 9 a unit; the MSB at m = 40 measured 158 ohm at ss, 2.7 V, 125 C, found by the capbank helper) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met: 0.986..1.026 (tt), 0.983..1.022 (ss), 0.988..1.029 (ff); x_loop ugf_mhz 52.5 / 47.3 / 41.0 / 55.2 and lag_deg 1.05 / 1.16 / 1.35 / 1.00 (tt / ss_cold / ss_hot / ff_hot): the 45 MHz X-loop figure is missed at ss_hot (41.0 MHz) while its lag stays under 1.5 deg (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); series switch R_on 63 ohm tt, 98 ohm ss 2.7 V -40 C, 157 ohm ss 2.7 V 125 C against 100 ohm (hand run, pending key tgate-ron) |
 | R7 noise density and 125 C | `benches/noise.sp` at every corner prints vn_uvrms and the buffer's share vn_buf_uvrms; `tests/test_kit.py::test_rppd_thermal_noise` (one rppd unit against 4kTR in .noise, within 3%) | vn_uvrms 209 / 178 / 238 / 253 uVrms (tt / ss_cold / ss_hot / ff_hot), stretch row missed; the buffer's share vn_buf_uvrms 40 / 37 / 54 / 45 uVrms, within its 60 uVrms; the filter core's share is over its 100 uVrms (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); rppd 4kTR check passed in pytest (within 3%) |
 
 ## The second review (issue 4)
@@ -45,7 +45,7 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (17 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
 | R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | met: 169.4 / 122.2 / 125.1 / 123.8 mV (tt / ss_cold / ss_hot / ff_hot; `signoff sim signoff/biquad.toml dvcc_dc` at the four corners on the cells of b91e870, schematic), after the DVCC's cascode and copy sizes were re-derived for the 7.5 uA unit (docs/failures.md); the bench now exits 1 on a headroom that is not a number (a failed operating point) |
 | the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | met: the buffer's static start-up order (held under the clamp, live once pd is low and its own bias detector sees 40% of the unit) leaves vout's overshoot after ready at 29.8 / 30.6 / 30.5 / 29.8 mV (wake overshoot_mv, tt / ss_cold / ss_hot / ff_hot; `signoff sim ... wake` on the cells of b91e870, schematic; was 387..758 mV) |
-| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | open (pending capbank-hold): the hold made the macro's operating point fail at ff, 2.7 V, -40 C |
+| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by an m = 1 tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (capbank helper's runs, schematic) |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction (`signoff sim` of x_loop on the extraction (as make pex runs it), the DVCC's third round): 62.3 / 64.4 / 65.1 / 61.7 deg at 48.3 / 42.6 / 40.8 / 50.9 MHz, lag 1.07 / 1.34 / 1.40 / 0.89 deg (tt / ss_cold / ss_hot / ff_hot; was 48.8 deg at tt before it); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
 | pd has no glitch filter; rdy early | not built here: the datasheet (next issue) states the wake time as the user's wait | open |
