@@ -306,3 +306,23 @@ at some trim codes (signoff/pending then, wake-glitch).
    unit's leftover capacitance estimated at 20 fF by scaling with the switch; measured 17.5 fF, as
    the hold switch's share does not scale.  Fix: sizes refitted from that run (unit 13.3u, fixed
    part 30.073 units).
+
+### bias ready detector (helper, issue 6, session 5; branch helper-bias 522d4c8, not merged)
+The helper's cut: det pulled up by a replica of the core's own equation (seven PMOS units at vbp
+under R_D = R_B, cascoded at vpc) against one NMOS unit at vbn (cascoded at vcn), so ready comes
+only once vbn's current passes 0.877 I_U (0.875..0.878 over the corners); det held high in pd;
+CDET (5u x 5u MIM, det to vdd).  On the schematic (the helper's runs): kick_mv 5.6 / 4.4 / 7.5 /
+129 at tt / ss_cold / ss_hot / ff_hot (was 386 at tt; at ff_hot the window holds n1's own step),
+t_wake_us 2.91 / 3.96 / 3.06 / 2.39 (was 2.27 / 3.19 / 2.50 / 2.01), startup ratios within
+0.9999..1.000, idd_ua 289.1 at tt, the core's sign-off PASS with the planted layout fault's patch
+regenerated (the rppd array's lines moved).  Failed attempts, from its report:
+1. **The uncascoded replica's threshold spread 0.82..0.96 I_U** (its devices' V_ds differed from
+   the core's).  Fix: cascodes at vpc and vcn.
+2. **rdy rose at vdd 0.85..1.2 V on a power-up ramp with pd = 0** (det starts at 0, now the ready
+   side).  Fix: CDET; a 96 fF one cost 0.45 us of wake, 38 fF taken.
+3. **The macro's operating point no longer converges by gmin stepping**: rdy switches along the
+   gmin path (with det held by a source, gmin converges).  Removing the cascodes, 6 or 5 replica
+   units, or an inverter before the Schmitt did not help.  Every operating point then goes through
+   the transient fallback: 7 of 7 in a trim run, 75..126 s a run against 20..50 s (signoff sim of
+   trim on main with the branch merged, 16 runs, shared machine), which would take CI well over
+   30 minutes.  Not merged for that reason; ready-early stays on signoff/pending.
