@@ -74,19 +74,19 @@ Figures from `.ci/run` (make test: `signoff run` on signoff/biquad.toml and sign
 | gmr | 0.95 .. 1.05 | 1.006 | 1.007 | 1.008 | 0.9993 | layout | met |
 <!-- end of results -->
 
-The drawn core on its extraction against its schematic (`make pex PEX_J=2` at commit 0a8940f,
+The drawn core on its extraction against its schematic (`make pex PEX_J=4` at commit a05f236,
 2026-12-24, outside CI: `signoff sim` of trim at every point of the rows f0_trimmed and q, and of
 x_loop at tt, once on the extracted core and once on the schematic; its log names every row "on
 the schematic" in both views, but the extracted view's netlist is the core's extraction):
 
 | figure | extracted core | schematic core |
 |---|---|---|
-| f0_trimmed, tt / ss_cold / ff_hot over -40, 125 C and 2.7, 3.6 V (MHz) | 0.981..1.010 / 0.984..1.013 / 1.007..1.037 | 0.972..1.000 / 0.973..1.002 / 0.998..1.027 |
-| f0_trimmed, all 12 points and the three corners' own (limit 0.92..1.08) | 0.981..1.037, met | 0.972..1.027, met |
-| q, all 15 points (limit 0.85..1.15) | 1.006..1.029, met | 1.011..1.034, met |
-| supply_term (limit +/-1%) | 0.122..0.142% | 0.133..0.154% |
-| code chosen (tt / ss_cold / ff_hot) | 7 / 0 / 15 | 7 / 0 / 15 |
-| f0 at code 0 and 15, tt, 27 C, 3.3 V (MHz) | 1.209 / 0.838 | 1.195 / 0.831 |
+| f0_trimmed, tt / ss_cold / ff_hot over -40, 125 C and 2.7, 3.6 V and the corner's own point (MHz) | 0.975..1.004 / 0.979..1.008 / 0.999..1.029 | 0.989..1.019 / 0.969..0.997 / 0.990..1.019 |
+| f0_trimmed, all 15 points (limit 0.92..1.08) | 0.975..1.029, met | 0.969..1.019, met |
+| q, all 15 points (limit 0.85..1.15) | 1.006..1.029, met | 1.011..1.035, met |
+| supply_term (limit +/-1%) | 0.128..0.190% | 0.136..0.200% |
+| code chosen (tt / ss_cold / ff_hot) | 7 / 0 / 15 | 6 / 0 / 15 |
+| f0 at code 0 and 15, tt, 27 C, 3.3 V (MHz) | 1.202 / 0.831 | 1.188 / 0.824 |
 | X loop at tt: margin, ugf, lag at 1 MHz | 61.9 deg, 44.5 MHz, 1.12 deg | 67.0 deg, 71.0 MHz, 0.64 deg |
 
 The macro's benches in CI simulate the schematic core: on the extraction the operating point is
