@@ -38,7 +38,7 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 |---|---|---|
 | D1 noise set by the DVCC's copies and the bias | `benches/noise.sp` prints share_BLOCK_pct from the devices' noise generators (`benches/noise_post.py`, which checks they add up to the total within 2%); the DVCC's standing currents are all copies of one local reference (zm's through a PMOS diode), its copies and sinks degenerated with rppd; the noise row at every corner | dry run: vn_uvrms 115 / 106 / 142 / 128 uVrms (tt / ss_cold / ss_hot / ff_hot), the stretch row met (was 178..253); DVCC 70..71% of the power, bias 0.06..0.10% (was 20%) |
 | D2 offset in the wrong mode; zm's DC error | `benches/offset.sp` measures band-pass (vos_mv) with low-pass beside it (vos_lp_mv), 30 fixed-seed samples; zm's standing current from the DVCC's own reference (`dvcc_dc` prints zm_offset_ua with no mismatch); op_nodes | zm_offset_ua -0.0014 uA at tt with no mismatch (was +0.83 uA, +14 mV on n2); the spread: zp, zm error currents sigma 0.16, 0.20 uA (dvcc_dc, 10 samples, the DVCC's second round; more degeneration cost X-loop bandwidth, docs/failures.md dvcc 8), left as they are since the item's target is met: the offset row's 3 sigma -16.0..11.1 mV over all 30 samples and op_nodes 0.9..2.0 mV (`.ci/run` of d81adb2, schematic; README's table has the latest) |
-| D3 f0 on slow parts, supply term, mismatch | the TA a PMOS pair in a well on its source (V_sb = 0) with a cascoded mirror, its gm reference the bias's PMOS unit with its well on its source; `benches/trim.py` prints supply_pct (project row supply_term, within +/-1%); `benches/gm_track.sp` prints gm_ratio; the lock's f0_mismatch and q_mismatch rows at -40 and 125 C on tt, ss_hot, ff_hot | supply_pct 0.20 (tt), 0.24 (ss), 0.17 (ff) % (was 2.1..2.9); gm_ratio 0.998..1.002 at the four corners (bias helper, gm_track); f0 over the mismatch samples 0.965..1.048 MHz in the dry run (samples whose operating point failed there gave no figure: the reason for rshunt, pending op-fallback) |
+| D3 f0 on slow parts, supply term, mismatch | the TA a PMOS pair in a well on its source (V_sb = 0) with a cascoded mirror, its gm reference the bias's PMOS unit with its well on its source; `benches/trim.py` prints supply_pct (project row supply_term, within +/-1%); `benches/gm_track.sp` prints gm_ratio; the lock's f0_mismatch and q_mismatch rows at -40 and 125 C on tt, ss_hot, ff_hot | met (`.ci/run` of 6f212e8, schematic): f0_trimmed 0.969..1.019 MHz over the 12 locked points and the corners' own (target 0.95..1.05), every f0_mismatch sample 0.957..1.038 MHz and q_mismatch 0.994..1.051 (60 of 60 samples give figures), supply_pct 0.175 / 0.200 / 0.136 % (tt / ss_cold / ff_hot; was 2.1..2.9); gm_ratio 0.998..1.002 at the four corners (bias helper, gm_track); on the extracted core f0_trimmed 0.975..1.029 MHz (`make pex`, README) |
 | D4 benches at the typical code | `benches/code.inc`: every whole-macro bench runs the trim search of its own corner and sample (biquad.trim's rule: codes 0 and 15, then interpolation on 1/f0) and prints `code` | dry run: code 7 at tt, 0 at ss_cold and ss_hot, 15 at ff_hot in modes, thd, iq, wake, noise, sample, offset |
 | D5 benches don't prove the bias runs | `benches/bias_guard.inc` (op and transient benches: the bias current within 10% of a reference bias cell's, else an error and no figure; prints ib_ratio); the trim search and the trim bench check the ready output after every op | shown on a copy with the start-up injector (M11, M11B) taken out, at tt: offset gave no figure ("the bias did not report ready at code 15 of the search"); x_loop's op still landed in the started state there (ib_ratio 1.0001, a figure as it should) |
 | D6 a real sampling load | `benches/sample.sp`: the ADC's 5 pF switched onto vout through kit MOS, reset to vss and vdd, 300 ns track; project row sample_settle (+/-0.5 LSB of 12 bits); the buffer's class-AB output | dry run: err_lsb 0.004 / -0.012 / 0.014 / 0.013 LSB (was 2.4..3.1 LSB); kick_mv on the filter node 14..20 mV (was about 30) |
