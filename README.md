@@ -89,6 +89,11 @@ the schematic" in both views, but the extracted view's netlist is the core's ext
 | f0 at code 0 and 15, tt, 27 C, 3.3 V (MHz) | 1.202 / 0.831 | 1.188 / 0.824 |
 | X loop at tt: margin, ugf, lag at 1 MHz | 61.9 deg, 44.5 MHz, 1.12 deg | 67.0 deg, 71.0 MHz, 0.64 deg |
 
+Beyond CI, `make corners` at commit 9b3d9e3 (`docs/corners.md`, schematic, 405 trim runs: every
+process tt/ss/ff/sf/fs with every resistor and capacitor corner, at -40/27/125 C and 2.7/3.3/3.6 V)
+gives f0 and Q within the specification's limits at all 45 corners and every point, with no failed
+run.
+
 The macro's benches in CI simulate the schematic core: on the extraction the operating point is
 not yet robust (signoff/pending, core-extracted-macro; docs/failures.md).  The core is 528.9 x
 86.7 um (45,864 um2, core.area_um2 of the same run's core sign-off, SIGNOFF PASS);
