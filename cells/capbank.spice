@@ -2,7 +2,7 @@
 * top: the filter node n1 or n2 (MIM top plate, PLUS).  bot: the driven side (in2 or in3, the muxes).
 * Units: cap_cmim 13.3u x 13.3u, 267.5 fF each (1.5 fF/um2 plus 40 aF/um of edge), one geometry
 * for the fixed part and every trim unit, so ratios hold at every cap corner.  Sizing (design
-* review R2, issue 6 item A1), on the total node capacitance, f0 = K / C(k) with
+* review R2), on the total node capacitance, f0 = K / C(k) with
 *   C(k) = C(0) + k d,  d = one unit less what an open unit still puts on the node (17.5 fF),
 * so the span f0(0)/f0(15) is 1 + 15 d/C(0) and the largest step is the first, d/C(0): the bank
 * is sized for that step at 2.9% (under the 3% of R2), span 1.441, and centred so that the trim
@@ -15,7 +15,7 @@
 * R_on C is that of the MSB: tgate m = 9 a unit, MSB m = 72, the input mux's size, so that the row
 * ron_series (benches/tgate_ron.sp, m = 72) is the MSB's too: 88 ohm at ss, 2.7 V, 125 C, under the
 * 100 ohm budget of the review (R2, R6).  (At m = 5 a unit, MSB m = 40, it was 158 ohm there.)
-* Hold (second review, issue 6 item 9): an open unit's bottom plate would float (the junction
+* Hold (the review of the first landing, lesser finding): an open unit's bottom plate would float (the junction
 * leakage of its open switch, 0.31 nA on an m = 40 switch at ff, 3.6 V, 125 C, took it to 3.4 V),
 * and switching the bit while running would then dump 1.6 V x its capacitance into the node.
 * Each unit's plate is tied to top by a small tgate while its bit is open (enabled by the series

@@ -31,7 +31,7 @@ selo 0; band-pass 0,1,0, selo 1; high-pass 0,1,0, selo 0; notch 1,1,1, selo 0.
 
 ## Results
 
-Every row of the locked limits (`signoff/biquad.limits.toml`, a byte copy of the lead's lock),
+Every row of the locked limits (`signoff/biquad.limits.toml`, a byte copy of the locked limits),
 the project's own rows (`signoff/biquad.toml`) and the drawn core's row (`signoff/core.toml`),
 with its figure at each corner.  Corners: tt 3.3 V 27 C; ss_cold ss 2.7 V -40 C and ss_hot ss
 2.7 V 125 C, res/cap/hbt wcs; ff_hot ff 3.6 V 125 C, bcs.  Schematic: the cells' xschem
@@ -189,4 +189,4 @@ prints `ib_ratio`.  `trim.py` is the command bench that searches the code; `thd_
                core_png.py (writes core_layout.png)
 
 Not built yet, and on `signoff/pending`: the error model and its row, the model's planted fault,
-`make model`, `make datasheet` (the next issue's), and the open items listed there with figures.
+`make model`, `make datasheet`, and the open items listed there with figures.

@@ -4,9 +4,9 @@ Each failure met while building tupelo-biquad: what went wrong, why, and the fix
 from the schematic at tt (3.3 V, 27 C) unless a corner is named; those of the dvcc, buffer and
 bias come from the block benches run by hand while the blocks were designed (benches/x_loop.sp,
 benches/dvcc_dc.sp, benches/buffer_loop.sp, benches/startup.sp and scratch variants of them, not
-kept), the others from the sign-off runs they name.  Newest issue last.
+kept), the others from the sign-off runs they name.  Newest stage last.
 
-## Issue 2: the first cut of the whole macro
+## The first cut of the whole macro
 
 ### dvcc
 1. **X loop at 50 deg of phase margin, 76 MHz.**  Cause: no set dominant pole; the crossing sat near
@@ -70,10 +70,10 @@ kept), the others from the sign-off runs they name.  Newest issue last.
    non-zero unless ngspice reports 27 C for the sixteen search runs and the corner's temperature
    for the sixteen measuring runs.
 
-## Issue 6: corners and mismatch closed with margin, then the core drawn
+## Corners and mismatch closed with margin, then the core drawn
 
 Figures are from the schematic; the block figures from `signoff sim signoff/biquad.toml BENCH
---corner C` on the cut named (the dvcc's from its two helper rounds, run in their worktrees).
+--corner C` on the cut named (the dvcc's from its two design rounds, run on their branches).
 
 ### ta
 1. **f0 moved 2.5% from 2.7 to 3.6 V at tt, 27 C (review D3).**  Cause: gm(TA) rose 4.7% with the
@@ -84,7 +84,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    (V_sb = 0), tail from vbp: 1.73% (`signoff sim ... trim --corner tt --at vdd=2.7,3.6 --at
    temp=27`, supply_pct).  The second part is the bias cell's (below).
 
-### dvcc (two helper rounds)
+### dvcc (two design rounds)
 1. **Loop gain about 30 after degenerating the x stage** (gain 0.969, rx 490 ohm).  Cause: the x
    PMOS's gain into R must stay near 0.5 for noise, and a mirror-loaded first stage gives only about
    100.  Fix: a folded-cascode first stage: rx 6 ohm, gain 0.9996.
@@ -141,7 +141,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    at zero current is about zero); without them ngspice's transient fallback still converged
    there.  Fix: the holds taken out; the finding is open again (signoff/pending, capbank-hold).
 
-### bias (two helper rounds)
+### bias (two design rounds)
 1. **Start-up deadlock.**  Cause: the cascode branch vpc was biased from vbn, so its cascode stayed
    off while the injector held vbp low: the core stuck at vbn = 0 with 90 uA in MP1.  Fix: that
    branch gated from a node fed from vbp.
@@ -162,7 +162,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
 7. **Without hysteresis the ready detector has a half-way DC state in the macro** (rdyb about 1.6 V):
    the buffer's pd switches then draw from vbn (1 uA there costs 16% of I_U).  Kept the hysteresis.
 
-### buffer (helper)
+### buffer (second round)
 1. **Class-AB source and sink from different unit types differed by 1 uA at ff_hot** (-6..-10 mV of
    offset).  Fix: the sink mirrored from a PMOS unit.
 2. **Cascoding that PMOS reference made a zero-current loop** (two bias nodes each waiting for the
@@ -177,7 +177,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    start from off threw vout 387 mV (tt) and 657 mV (ss_cold) past its final value within 200 ns of
    rdy: a second round on the buffer's start-up order (see below or signoff/pending).
 
-### layout (helper, two rounds)
+### layout (two rounds)
 1. **Pins 0.5 um off; x, zp and zm shorted to half the DVCC.**  Cause: Tcl's integer division on
    whole-number coordinates.  Fix: divide by 2.0, use double().
 2. **Resistors missing from LVS.**  Cause: Magic writes rppd without EXTBlock (111/0).  Fix: added
@@ -195,8 +195,8 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    over both rows: 486 x 90 um.
 9. **On the extraction the X loop's margin fell from 58.9 to 48.8 deg at tt.**  Cause: the layout's
    channel spread the loop's devices along the row, so their tracks ran 200..430 um: fold nodes
-   64..90 fF, x 43 fF, the copies' degeneration nodes about 135 fF.  Fix (the DVCC's third round,
-   helper): the loop's chain side by side at the row's end, each degeneration resistor beside its
+   64..90 fF, x 43 fF, the copies' degeneration nodes about 135 fF.  Fix (the DVCC's third
+   round): the loop's chain side by side at the row's end, each degeneration resistor beside its
    devices, g on a short track (48 fF); a lead MIM (18u x 18u) on each copy's degeneration node and
    C_c 6u: 61.7..65.1 deg, lag at 1 MHz 0.89..1.40 deg on the extraction at the four corners.  A
    larger R_z lowered the margin (g's wiring makes a pole with it); one reordered placement failed
@@ -222,7 +222,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    at the four corners.  The same in the trim bench broke the bias's ready detector (its nodes run
    on nanoamperes) at 7 of 10 mismatch samples: not taken there.
 
-### operating point (issue 6, session 4)
+### operating point
 Runs by hand on copies of the trim deck of tt, -40 C, mismatch sample 5 (signoff sim of 5b9f0ee
 failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15.
 1. **The -40 C samples fail all four of ngspice's methods.**  Newton and gmin stepping diverge (the
@@ -241,8 +241,8 @@ failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15
    once.  The 12 hard decks all converge (10 ns: 12 of 12; 20 ns: 11; 50 ns: 4; ngspice's default
    100 ns from the zero state: 4 of 12); trim at tt takes 92 s on the schematic and 125 s on the
    extracted core (was 6.5 min there).  Run only at tt and on the hard decks; not run in CI before
-   the session ended.
-4. **Attempt 3 (session 5): the power-up operating point alone, after the DVCC's and the buffer's
+   it was set aside.
+4. **Attempt 3: the power-up operating point alone, after the DVCC's and the buffer's
    new rounds were merged.**  On the extracted core (signoff sim of trim at tt, with a copy of
    signoff/biquad.toml that takes the core's layout) it ended in 'timestep too small' at code 0 of
    the search, at 27 C, on 4 of 10 mismatch samples and at the nominal tt point at 125 C, 2.7 V;
@@ -262,12 +262,12 @@ failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15
    fallback) and took 70..115 s a run.  Landed for the schematic (a6f791e); the macro's benches
    stay on the schematic core (signoff/pending, core-extracted-macro).
 
-### dvcc headroom (helper, issue 6, session 5; merged from branch helper-dvcc)
+### dvcc headroom (merged at 77dfe74)
 The bias's unit current rose from 6.6 to 7.5 uA and the DVCC's cascode biases, tuned on the first
 bias, left xm25 (zm's standing-current cascode) at -25.5 mV at ss_hot and xm42 at 42.5 mV at
 ff_hot.  Landed: R31 355u, R49 296u, the nb units M10/M47/M14/M18/M26 20u/2u, M28/M30 13.5u/1u,
 M27/M29 6.5u/0.5u, M34 3.5u/0.5u, M41/M42/M50 20u/0.5u: headroom_min_mv 169/122/125/124 at
-tt/ss_cold/ss_hot/ff_hot (the helper's dvcc_dc runs).  Attempts that failed, from its report:
+tt/ss_cold/ss_hot/ff_hot (dvcc_dc runs on that branch).  Attempts that failed, from the branch's record:
 1. **Widening only M28/M30** put xm27 in triode at ff_hot.
 2. **Moving the vcp line alone**: with vcp fixed, xm25 and xm27 share about 215 mV, not enough
    for both at every corner.
@@ -277,19 +277,19 @@ tt/ss_cold/ss_hot/ff_hot (the helper's dvcc_dc runs).  Attempts that failed, fro
 6. **R31 = 333u** made the operating point at vcm - 150 mV fail at ss_cold (dvcc_dc left that
    NaN out of headroom_min_mv instead of failing: the bench now exits 1 there).
 
-### buffer idle current and start-up (helper, issue 6, session 5; merged from branch helper-buffer)
+### buffer idle current and start-up (merged at 5cbedbc)
 Landed: replica stacks at half a unit, output devices at 1.5 I_U, Cc 3.75 pF; a static start-up
 order (held at the replica levels under the vout clamp while pd is high, live once pd is low and
 its own bias detector sees over 40% of the unit current, off with vout floating and Cc kept
 charged while the bias's ready comes early), in place of the old pd switches.  Idle current 288.5
 uA at tt (was 313.9), vout's overshoot after ready 29.6..30.6 mV at the four corners (was
-446..758), buffer_pm 62.4..67.9 deg (the helper's runs on the schematic).  The helper's report
-listed nine failed attempts; the report was not kept after the session that received it, so they
-are not recorded here one by one.  Known from the previous session's notes: a start-up sequencer
+446..758), buffer_pm 62.4..67.9 deg (runs on that branch, schematic).  Nine failed attempts were reported
+for that round, but their record was not kept, so they are not listed here one by one.  Known
+from the notes kept: a start-up sequencer
 with a latch and timer cut the overshoot to 38..52 mV but made the macro's operating point fail
 at some trim codes (signoff/pending then, wake-glitch).
 
-### capbank (helper, issue 6, session 5; merged from branch helper-capbank)
+### capbank (merged at 7039efe)
 1. **Hold by rppd to the driven side (the review's proposal): not built.**  Cause: an open unit's
    1/(wC) is only 80..620 kohm at 1 MHz, so the rppd shows as a 1/R loss: at 7 Mohm each, Q falls
    1.3% at code 0 (ideal resistor, scratch run at tt) and the eight resistors take about 56,000 um2
@@ -307,15 +307,15 @@ at some trim codes (signoff/pending then, wake-glitch).
    the hold switch's share does not scale.  Fix: sizes refitted from that run (unit 13.3u, fixed
    part 30.073 units).
 
-### bias ready detector (helper, issue 6, session 5; branch helper-bias 522d4c8, not merged)
-The helper's cut: det pulled up by a replica of the core's own equation (seven PMOS units at vbp
+### bias ready detector (a branch at 522d4c8, not merged and since lost)
+The branch's cut: det pulled up by a replica of the core's own equation (seven PMOS units at vbp
 under R_D = R_B, cascoded at vpc) against one NMOS unit at vbn (cascoded at vcn), so ready comes
 only once vbn's current passes 0.877 I_U (0.875..0.878 over the corners); det held high in pd;
-CDET (5u x 5u MIM, det to vdd).  On the schematic (the helper's runs): kick_mv 5.6 / 4.4 / 7.5 /
+CDET (5u x 5u MIM, det to vdd).  On the schematic (runs on that branch): kick_mv 5.6 / 4.4 / 7.5 /
 129 at tt / ss_cold / ss_hot / ff_hot (was 386 at tt; at ff_hot the window holds n1's own step),
 t_wake_us 2.91 / 3.96 / 3.06 / 2.39 (was 2.27 / 3.19 / 2.50 / 2.01), startup ratios within
 0.9999..1.000, idd_ua 289.1 at tt, the core's sign-off PASS with the planted layout fault's patch
-regenerated (the rppd array's lines moved).  Failed attempts, from its report:
+regenerated (the rppd array's lines moved).  Failed attempts, from the branch's record:
 1. **The uncascoded replica's threshold spread 0.82..0.96 I_U** (its devices' V_ds differed from
    the core's).  Fix: cascodes at vpc and vcn.
 2. **rdy rose at vdd 0.85..1.2 V on a power-up ramp with pd = 0** (det starts at 0, now the ready

@@ -1,10 +1,9 @@
 # Review table
 
 One line for each finding of the design review of the plan (`design-review.md` of the shared
-plan, R1..R7) and each case of the second review (issue 4), with the bench, test or run that
+plan, R1..R7) and each case of the second review, with the bench, test or run that
 covers it and its latest result.  "Schematic" means the leaf cells' xschem schematics with
-estimated wire loads; nothing here is extracted yet.  Where a check can't run in this issue, it
-says so and when it comes.
+estimated wire loads unless a row says extracted.  Where a check can't run yet, it says so.
 
 ## The design review of the plan
 
@@ -18,7 +17,7 @@ says so and when it comes.
 | R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 72 (MSB, m = 9 a unit; the MSB at m = 40 measured 158 ohm at ss, 2.7 V, 125 C, found by the capbank helper) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met on the extracted core at every point of the row: 1.006..1.029 (`make pex` at a05f236, outside CI; the schematic 1.011..1.035); X loop on the extraction at tt 61.9 deg, 44.5 MHz, lag at 1 MHz 1.12 deg (same run; the DVCC's headroom round lowered the ugf from 48.3 MHz): the 45 MHz figure is missed while the lag, what Q sees, stays under 1.5 deg (1.40 deg at ss_hot in the DVCC's third round); the bank's MSB switch at m = 72 (88 ohm at ss, 2.7 V, 125 C; was 158 at m = 40, capbank helper's run), the input muxes 87.8 ohm there (ron_series, CI of d81adb2) |
 | R7 noise density and 125 C | `benches/noise.sp` at every corner prints vn_uvrms and the buffer's share vn_buf_uvrms; `tests/test_kit.py::test_rppd_thermal_noise` (one rppd unit against 4kTR in .noise, within 3%) | vn_uvrms 209 / 178 / 238 / 253 uVrms (tt / ss_cold / ss_hot / ff_hot), stretch row missed; the buffer's share vn_buf_uvrms 40 / 37 / 54 / 45 uVrms, within its 60 uVrms; the filter core's share is over its 100 uVrms (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); rppd 4kTR check passed in pytest (within 3%) |
 
-## The second review (issue 4)
+## The second review
 
 | case | covered by | latest result |
 |---|---|---|
@@ -26,7 +25,7 @@ says so and when it comes.
 | 2 a macro that never wakes | the bias starts on pd release with vdd up (`benches/startup.sp` prints ibias_ratio_pd); `benches/wake_post.py` exits non-zero, with no figure, unless rdy is high at the end and the final vout is within 30 mV of vcm + 100 mV; the project's row `wake_final` holds final_mv at 70..130 mV | fixed: final_mv 97.7 / 98.4 / 97.0 / 95.3 mV, rdy high at every corner, startup ibias_ratio_pd = 1 at every corner (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | 3 the model's f0 error must be a magnitude | not built yet: the error model and its bench are on `signoff/pending` (keys `error-model`, `biquad:spec:model_f0`), with the rule that f0_err_pct = 100 abs(f0_model - f0_transistor) / f0_transistor and a pytest case of a model 10% low | not built yet |
 
-## The review of the first landing (issue 6)
+## The review of the first landing
 
 Rows D1..D7 and the lesser findings of `design-review.md`'s "Review of the first landing".  Figures
 are from the schematic (the cells' xschem schematics; the drawn blocks dvcc, ta, bias and core
@@ -48,4 +47,4 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by an m = 1 tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (capbank helper's runs, schematic) |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (`make pex` at 0a8940f): 61.9 deg at 44.5 MHz, lag 1.12 deg (schematic 67.0 deg, 71.0 MHz, 0.64 deg); at the other corners the DVCC's third round's runs (before the headroom round): 64.4 / 65.1 / 61.7 deg at 42.6 / 40.8 / 50.9 MHz (ss_cold / ss_hot / ff_hot); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
-| pd has no glitch filter; rdy early | not built here: the datasheet (next issue) states the wake time as the user's wait | open (pending ready-early): ready comes 75..160 ns after pd with vbn near 0, kick_mv 386 mV at tt (wake, signoff sim at b91e870, schematic); a replica detector on branch helper-bias cuts it to 4..8 mV but puts every operating point on the transient fallback (docs/failures.md); no glitch filter on pd: the datasheet (next issue) states the wait |
+| pd has no glitch filter; rdy early | not built here: the datasheet, when it is written, states the wake time as the user's wait | open (pending ready-early): ready comes 75..160 ns after pd with vbn near 0, kick_mv 386 mV at tt (wake, signoff sim at b91e870, schematic); a replica detector on branch helper-bias cuts it to 4..8 mV but puts every operating point on the transient fallback (docs/failures.md); no glitch filter on pd: the datasheet (next issue) states the wait |
