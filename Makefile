@@ -37,8 +37,8 @@ build/spice/.spiceinit:
 
 # The band-pass .ac (trim search, then f0 and Q at the chosen code) and the wake-up transient at
 # typical (tt, 27 C, 3.3 V), through the sign-off command's one-bench runner, which supplies the
-# kit's tt models.
-typ: netlist
+# kit's tt models and the drawn core's extraction.
+typ: netlist layout
 	signoff sim signoff/biquad.toml trim --corner tt --samples 0 --at temp=27 --at vdd=3.3
 	signoff sim signoff/biquad.toml wake --corner tt
 
@@ -60,17 +60,17 @@ layout: netlist
 
 # DRC, LVS, extraction (capacitance only) and the core's own row, on the drawn core; then the
 # macro's trim bench at every point of the rows f0_trimmed and q (tt, ss_cold, ff_hot; -40 and
-# 125 C at 2.7 and 3.6 V, and each corner's own point) and the X loop at tt, on the extracted core
-# beside the schematic.  Not part of CI (signoff/pending, core-extracted-macro).
+# 125 C at 2.7 and 3.6 V, and each corner's own point) and the X loop at tt, once on the core's
+# extraction (as in CI) and once on its schematic (--schematic), side by side.
 PEX_J ?= $(shell nproc)
 pex: layout
 	@signoff run signoff/core.toml > build/signoff-core.log 2>&1; rc=$$?; cat build/signoff-core.log; exit $$rc
-	@mkdir -p build/pex && sed 's/^# @pex: //' signoff/biquad.toml > build/pex/biquad.toml
+	@mkdir -p build/pex
 	@for view in extracted schematic; do \
 	  flag=$$([ $$view = schematic ] && echo --schematic); \
-	  signoff sim build/pex/biquad.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j $(PEX_J) $$flag \
+	  signoff sim signoff/biquad.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j $(PEX_J) $$flag \
 	    --out build/pex/$$view-trim > build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
-	  signoff sim build/pex/biquad.toml x_loop --corner tt -j 1 $$flag \
+	  signoff sim signoff/biquad.toml x_loop --corner tt -j 1 $$flag \
 	    --out build/pex/$$view-x_loop >> build/pex-$$view.log 2>&1 || { cat build/pex-$$view.log; exit 1; }; \
 	  echo "== $$view core:"; grep -E '^(trim|x_loop) |^row (f0_trimmed|q|supply_term|x_loop_pm)' build/pex-$$view.log; \
 	done
