@@ -16,20 +16,19 @@ buffer_loop: loop gain of the output buffer as a unity follower into 5 pF (Tian 
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+.include supply.inc
 * vcm = vdd/2 through 100 ohm; 1 kohm stands for the selo mux's R_on
-Vcm vcms 0 {vdd/2}
+Vcm vcms vss {vdd/2}
 Rcm vcms vcm 100
 Rmux vcm inp 1k
 
 * bias: the macro's own bias cell, on a supply of its own so that Vdd feeds the buffer alone
-Vbs vbs 0 {vdd}
-Vbpd bpd 0 0
+Vbs vbs vss {vdd}
+Vbpd bpd vss 0
 Xbias vbn vbp rdy rdyb bpd vbs vss bias
 
 * pd = 0 through 1 kohm
-Vpd pds 0 0
+Vpd pds vss 0
 Rpd pds pd 1k
 
 X1 inp inn out vbn pd vdd vss buffer
@@ -37,7 +36,7 @@ CL out vss 5p
 
 * Tian probe
 Vi inn out dc 0 ac 1
-Ii 0 inn dc 0 ac 0
+Ii vss inn dc 0 ac 0
 
 .control
 save vdd#branch vi#branch out inn inp

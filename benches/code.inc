@@ -3,24 +3,16 @@
 * at a code, then benches/code.py (biquad.trim) says which code to run next (codes 0 and 15,
 * then the code that the bracket's ends put at 1.00 MHz by interpolation on 1/f0; about four
 * runs) or which it chose, and that comes back as a vector.
-* The deck, before it includes this: a supply source named vdd at {vdd}; .params code, m1 m2 m3
+* The deck, before it includes this: supply.inc (the source vdd at {vdd}); .params code, m1 m2 m3
 * mo (its instances' mode pins) and pd0 (the level of pd before any release, 1 = down); one
 * fixture xm whose output net is out, fed by a source with ac 1.  This sets band-pass and pd0 = 0
 * for the search, then leaves code at the chosen one and vdd at the corner's: the deck puts back
 * its own mode and pd0 and resets.  Each run proves the bias runs by its ready output (review
 * D5), else no figure.  Prints code.
-* optran: where Newton, gmin and source stepping fail (at -40 C on some mismatch samples),
-* ngspice's last fallback, the transient operating point, runs 20 us in 10 ns steps: its default
-* 100 ns steps ended in 'timestep too small' on 3 of 60 trim samples and 2 of 30 offset samples.
-* Its step and time hold for the rest of the run, so the deck's own analyses use them too (`reset`
-* puts back only its first three flags, here ngspice's defaults: Newton, gmin and source stepping
-* still come first).  The transient operating point alone (`optran 0 0 0`), tried on the drawn
-* core's extraction, ended in 'timestep too small' at some step sizes and samples even at 27 C
-* (docs/failures.md).  keepopinfo keeps each .ac's own operating point, so ready is read from the
-* analysis that gave the figure (rdyb, the clamps' enable, at the gate of clamp xk1's inverter
-* nmos, whose vgs is v(rdyb)) and the operating point is solved once a code.
+* keepopinfo keeps each .ac's own operating point, so ready is read from the analysis that gave
+* the figure (rdyb, the clamps' enable, at the gate of clamp xk1's inverter nmos, whose vgs is
+* v(rdyb) against vss) and the operating point is solved once a code.
 .control
-optran 1 1 1 10n 20u 0
 option keepopinfo
 set filetype=binary
 let vdd_corner = @vdd[dc]

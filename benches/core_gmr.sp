@@ -11,10 +11,9 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+.include supply.inc
 * vcm: mid-supply behind 100 ohm, as the macro's pin sees it
-vcms vcms 0 {vdd/2}
+vcms vcms vss {vdd/2}
 rcm vcms vcm 100
 vy1 y1 vcm dc 0 ac 1
 vy2 y2 vcm dc 0
@@ -23,11 +22,11 @@ vzp zp vcm dc 0 ac 1
 vto to vcm dc 0
 vzm zm vcm dc 0
 * pd low through 1 kohm
-vpd pds 0 0
+vpd pds vss 0
 rpd pds pd 1k
 * rdy, rdyb: each into a clamp gate's worth of load
-crdy rdy 0 10f
-crdyb rdyb 0 10f
+crdy rdy vss 10f
+crdyb rdyb vss 10f
 
 xdut y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss core
 
@@ -38,13 +37,15 @@ xdut y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss core
 set num_threads=1
 op
 * no figure unless the bias runs: vbn over 0.5 V (it is 0 V in the zero-current state)
-if v(vbn) lt 0.5
-  echo "error: the bias is not running (vbn = $&v(vbn) V)"
+let vbn_v = v(vbn) - v(vss)
+if vbn_v lt 0.5
+  echo "error: the bias is not running (vbn = $&vbn_v V)"
   quit 1
 end
 * and rdy high: the ready detector saw the bias current within about 20% of its value
-if v(rdy) lt v(vdd) / 2
-  echo "error: rdy is low at the operating point (rdy = $&v(rdy) V)"
+let rdy_v = v(rdy) - v(vss)
+if rdy_v lt (v(vdd) - v(vss)) / 2
+  echo "error: rdy is low at the operating point (rdy = $&rdy_v V)"
   quit 1
 end
 ac lin 1 1k 1k

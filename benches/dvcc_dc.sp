@@ -11,25 +11,24 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcms vcms 0 {vdd/2}
+.include supply.inc
+vcms vcms vss {vdd/2}
 rcm vcms vcm 100
-vy1 y1s 0 {vdd/2} ac 0
+vy1 y1s vss {vdd/2} ac 0
 ry1 y1s y1 50
-vy2 y2s 0 {vdd/2}
+vy2 y2s vss {vdd/2}
 ry2 y2s y2 50
-vpd pds 0 0
+vpd pds vss 0
 rpd pds pd 1k
 
 * bias: the macro's own bias cell, on a supply of its own so that idd is the DVCC's alone
-vddb vddb 0 {vdd}
-vbpd bpd 0 0
-xbias vbn vbp rdy rdyb bpd vddb 0 bias
+vddb vddb vss {vdd}
+vbpd bpd vss 0
+xbias vbn vbp rdy rdyb bpd vddb vss bias
 
 * xs joined to x at R's terminal (Kelvin); ix injects a test current into x
 xdut y1 y2 vcm x x zp zm vbn vbp pd vdd vss dvcc
-ix 0 x dc 0
+ix vss x dc 0
 vmr x xr 0
 xr1 xr r1 vss rppd w=1u l=15.1u b=0 m=1
 xr2 r1 r2 vss rppd w=1u l=15.1u b=0 m=1
@@ -37,7 +36,7 @@ xr3 r2 r3 vss rppd w=1u l=15.1u b=0 m=1
 xr4 r3 vcm vss rppd w=1u l=15.1u b=0 m=1
 * zp, zm held by ammeters (the filter's loop holds n1, n2 near vcm); vzp, vzm also carry the
 * .ac test voltage of the node-capacitance runs
-vhold hold 0 {vdd/2}
+vhold hold vss {vdd/2}
 vzp zp hold 0 ac 0
 vzm zm hold 0 ac 0
 
@@ -53,9 +52,9 @@ if $cres = 0
   echo "error: operating point failed"
   quit 1
 end
-let vc = v(vcms)
+let vc = v(vcms) - v(vss)
 set vcs = "$&vc"
-let vdv = v(vdd)
+let vdv = v(vdd) - v(vss)
 set vdds = "$&vdv"
 let idd = -i(vdd)*1e6
 let ezp = (i(vzp) - i(vmr))*1e6

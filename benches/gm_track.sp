@@ -14,31 +14,31 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-vdd vdd 0 {vdd}
-vpd pd 0 0
-xb vbn vbp rdy rdyb pd vdd 0 bias
+.include supply.inc
+vpd pd vss 0
+xb vbn vbp rdy rdyb pd vdd vss bias
 * the bias's other users on the core: the DVCC's 13 NMOS units at vbn and 5 PMOS units at vbp, the buffer's
 * NMOS unit at vbn, fed from their own supply (their gate loads and junctions; the current is not the cell's)
-vddl vddl 0 {vdd}
-xln vddl vbn 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=14
-xlp 0 vbp vddl vddl sg13_hv_pmos w=24u l=2u ng=1 m=5
+vddl vddl vss {vdd}
+xln vddl vbn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=14
+xlp vss vbp vddl vddl sg13_hv_pmos w=24u l=2u ng=1 m=5
 * vcm: mid-supply behind 100 ohm, as the fixture drives it
-vcms vcms 0 {vdd/2}
+vcms vcms vss {vdd/2}
 rcm vcms vcm 100
 * TA: inp = vcm, inn = vcm + the test signal, out held at vcm
 vin inn vcm dc 0 ac 1
 vout out vcm dc 0
-xta vcm inn out vbp vdd 0 ta
+xta vcm inn out vbp vdd vss ta
 * R: four filter units at vcm (body at vss, as in the core), its own .ac current from a separate vcm copy
-vcmr vcmr 0 {vdd/2}
+vcmr vcmr vss {vdd/2}
 vr ra vcmr dc 0 ac 1
-xr1 ra r1 0 rppd w=1u l=15.1u b=0 m=1
-xr2 r1 r2 0 rppd w=1u l=15.1u b=0 m=1
-xr3 r2 r3 0 rppd w=1u l=15.1u b=0 m=1
-xr4 r3 vcmr 0 rppd w=1u l=15.1u b=0 m=1
+xr1 ra r1 vss rppd w=1u l=15.1u b=0 m=1
+xr2 r1 r2 vss rppd w=1u l=15.1u b=0 m=1
+xr3 r2 r3 vss rppd w=1u l=15.1u b=0 m=1
+xr4 r3 vcmr vss rppd w=1u l=15.1u b=0 m=1
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(xb.rbl) v(vbp) v(vbn) v(rdy) v(inn) v(vcm) i(vout) i(vr)
+.save v(vdd) v(vss) v(xb.rbl) v(vbp) v(vbn) v(rdy) v(inn) v(vcm) i(vout) i(vr)
 .save @n.xta.xm1.nsg13_hv_pmos[gm] @n.xta.xm2.nsg13_hv_pmos[gm] @n.xb.xmp1.nsg13_hv_pmos[gm]
 
 .control
@@ -46,8 +46,8 @@ set bad = 0
 * The start-up injects whenever the core is off, so the operating point has no zero-current solution;
 * rdy must be high there (the detector saw the current within about 20% of its value).
 op
-let rdyv = v(rdy)
-let vh = v(vdd) / 2
+let rdyv = v(rdy) - v(vss)
+let vh = (v(vdd) - v(vss)) / 2
 if rdyv < vh
   echo "ERROR: rdy is low at the operating point: the bias is not running"
   set bad = 1

@@ -12,13 +12,13 @@
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
 .param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=1
-vdd vdd 0 {vdd}
-vpd pds 0 pwl(0 {vdd*pd0} 10u {vdd*pd0} 10.002u 0 40u 0 40.002u {vdd*pd0})
-vsig sig 0 dc {vdd/2} ac 1
-xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+.include supply.inc
+vpd pds vss pwl(0 {vdd*pd0} 10u {vdd*pd0} 10.002u 0 40u 0 40.002u {vdd*pd0})
+vsig sig vss dc {vdd/2} ac 1
+xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
 * the reference bias of bias_guard.inc, on a supply of its own so that i(vdd) is the macro's
-vddr vddr 0 {vdd}
-xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vddr 0 bias
+vddr vddr vss {vdd}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vddr vss bias
 .include core_nets.inc
 .include code.inc
 .control

@@ -12,17 +12,17 @@
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
 .param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=0
-vdd vdd 0 {vdd}
-vpd pds 0 {vdd*pd0}
-vsig sig 0 dc {vdd/2} ac 1
-xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+.include supply.inc
+vpd pds vss {vdd*pd0}
+vsig sig vss dc {vdd/2} ac 1
+xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
 * the buffer alone, on the reference bias cell
-vbcm bcms 0 dc {vdd/2} ac 1
+vbcm bcms vss dc {vdd/2} ac 1
 rbcm bcms bcm 100
-xbin bcm bin vdd u2 vdd 0 tgate m=4
-xref vbn2 vbp2 rdy2 rdyb2 0 vdd 0 bias
-xbuf bin bout bout vbn2 0 vdd 0 buffer
-cbl bout 0 5p
+xbin bcm bin vdd u2 vdd vss tgate m=4
+xref vbn2 vbp2 rdy2 rdyb2 vss vdd vss bias
+xbuf bin bout bout vbn2 vss vdd vss buffer
+cbl bout vss 5p
 .include core_nets.inc
 .include code.inc
 .control

@@ -10,11 +10,11 @@
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
 .param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=0
-vdd vdd 0 {vdd}
-vpd pds 0 {vdd*pd0}
-vsig sig 0 dc {vdd/2} ac 1
-xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
-xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include supply.inc
+vpd pds vss {vdd*pd0}
+vsig sig vss dc {vdd/2} ac 1
+xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
+xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vdd vss bias
 .include core_nets.inc
 .include code.inc
 .control

@@ -28,27 +28,27 @@ sample: the ADC's sampling load on vout (design review D6): a switched 5 pF, res
 .param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=1
 .param ttrack=300n
 .param tedge=2n
-vdd vdd 0 {vdd}
-vpd pds 0 pwl(0 {vdd*pd0} 1u {vdd*pd0} 1.002u 0)
-vsig sig 0 dc {vdd/2+0.1} ac 1
-xm sig pds out cm vdd 0 fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code} cl=1f
-xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+.include supply.inc
+vpd pds vss pwl(0 {vdd*pd0} 1u {vdd*pd0} 1.002u 0)
+vsig sig vss dc {vdd/2+0.1} ac 1
+xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code} cl=1f
+xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vdd vss bias
 
 * sampling switch, out -> cs; phi (nmos gate) and phib (pmos gate) through 100 ohm
-xswn out phi cs 0 sg13_hv_nmos w=30u l=0.45u ng=6 m=1
+xswn out phi cs vss sg13_hv_nmos w=30u l=0.45u ng=6 m=1
 xswp out phib cs vdd sg13_hv_pmos w=60u l=0.4u ng=12 m=1
-cs cs 0 5p
+cs cs vss 5p
 .param t0=8u
 .param ton=110n
-vphi phis 0 pulse(0 {vdd} {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
-vphib phibs 0 pulse({vdd} 0 {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
+vphi phis vss pulse(0 {vdd} {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
+vphib phibs vss pulse({vdd} 0 {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
 rphi phis phi 100
 rphib phibs phib 100
 * reset to vss before cycles 0 and 2, to vdd before cycles 1 and 3
-xrn cs rn 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 m=1
+xrn cs rn vss vss sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 xrp cs rp vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8 m=1
-vrn rns 0 pulse(0 {vdd} {t0} {tedge} {tedge} {100n-tedge} 2u 2)
-vrp rps 0 pulse({vdd} 0 {t0+1u} {tedge} {tedge} {100n-tedge} 2u 2)
+vrn rns vss pulse(0 {vdd} {t0} {tedge} {tedge} {100n-tedge} 2u 2)
+vrp rps vss pulse({vdd} 0 {t0+1u} {tedge} {tedge} {100n-tedge} 2u 2)
 rrn rns rn 100
 rrp rps rp 100
 
@@ -64,7 +64,7 @@ alterparam m3=1
 alterparam mo=0
 alterparam pd0=1
 reset
-save out cs vdd cm xm.xdut.n1 xref.rbl xm.xdut.$core_rbl
+save out cs vdd vss cm xm.xdut.n1 xref.rbl xm.xdut.$core_rbl
 set biased = ( xm.xdut )
 set guard_from = 11u
 set guard_to = 12u
@@ -72,7 +72,7 @@ tran 0.5n 12u 0 0.5n
 .endc
 .include bias_guard.inc
 .control
-let lsb = v(vdd)[0]/4096
+let lsb = (v(vdd) - v(vss))[0]/4096
 meas tran vset avg v(out) from=7.5u to=8u
 meas tran n1set avg v(xm.xdut.n1) from=7.5u to=8u
 meas tran vend find v(out) at=11.95u

@@ -54,10 +54,10 @@ write {name}.raw v(out) v(xm.vin)""")
 .include "{netlist}"
 .include "{ROOT}/benches/fixture.inc"
 .param vdd={vdd:g} code=6 m1=0 m2=1 m3=0 mo=1 pd0=0
-vdd vdd 0 {{vdd}}
-vpd pds 0 {{vdd*pd0}}
-vsig sig 0 dc {{vdd/2}} ac 1
-xm sig pds out cm vdd 0 fixture sel1={{m1}} sel2={{m2}} sel3={{m3}} selo={{mo}} code={{code}}
+.include "{ROOT}/benches/supply.inc"
+vpd pds vss {{vdd*pd0}}
+vsig sig vss dc {{vdd/2}} ac 1
+xm sig pds out cm vdd vss fixture sel1={{m1}} sel2={{m2}} sel3={{m3}} selo={{mo}} code={{code}}
 {search}
 .control
 save out xm.vin

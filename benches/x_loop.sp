@@ -10,17 +10,16 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+.include supply.inc
 * vcm: mid-supply behind 100 ohm; y1, y2: sources at vcm level behind 50 ohm
-vcms vcms 0 {vdd/2}
+vcms vcms vss {vdd/2}
 rcm vcms vcm 100
-vy1 y1s 0 {vdd/2} ac 0
+vy1 y1s vss {vdd/2} ac 0
 ry1 y1s y1 50
-vy2 y2s 0 {vdd/2}
+vy2 y2s vss {vdd/2}
 ry2 y2s y2 50
 * pd low through 1 kohm
-vpd pds 0 0
+vpd pds vss 0
 rpd pds pd 1k
 
 * the core inside one level, as in the macro, so that its nets are named alike (core_nets.inc)
@@ -28,13 +27,13 @@ rpd pds pd 1k
 xcore y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss core
 .ends
 xdut y1 y2 vcm xs pd x zn2 zn1 zn1 vbn rdy rdyb vdd vss xwrap
-xref ref_vbn ref_vbp ref_rdy ref_rdyb 0 vdd 0 bias
+xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vdd vss bias
 
 * Tian probe at the Kelvin point: vt in series (x to xs), it shunt into x
 vt xs x dc 0 ac 0
-it 0 x dc 0 ac 0
+it vss x dc 0 ac 0
 * filter nodes: 10 pF to vcm, DC held at vcm through 100 kohm
-vhold hold 0 {vdd/2}
+vhold hold vss {vdd/2}
 cn2 zn2 vcm 10p
 rn2 zn2 hold 100k
 cn1 zn1 vcm 10p

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: constant-gm (beta-multiplier) reference built on the TA's own pair device, a start-up that restarts, and a ready detector.
+T {bias: constant-gm (beta-multiplier) reference built on the TA's own pair device, a start-up that restarts, a vbn booster and a ready detector.
 gm reference MP1: one pmos 24u/2u unit, diode, well on its source (vdd), at I_U: the TA pair device at the same current and V_sb = 0.
 MP2a..i: K = 9 units, well on their source rbl, R_B = six filter-R units (23.9 kohm = 1.5 R) from vdd to rbl: gm(MP1) R = 1.007 with R four units.
 R_B's upper end is vdd, its lower end the net rbl: I_U = (v(vdd) - v(rbl)) / R_B from nets.  Any PMOS unit at vbp sources I_U, any NMOS unit (8u/2u) at vbn sinks I_U.
@@ -13,10 +13,14 @@ and MP2 sees V_sd = V_sg as the diode MP1: gm(MP1) R_B moves 0.03% from 2.7 to 3
 Start-up: s is pulled up by MPW (gate at vcn: some uA while the core is off, under 1 uA once it runs) into the diode MND; M11 mirrors it 10 times out
 of vbp and M11B pulls vpc down.  The sense MNS (a quarter NMOS unit at vbn) takes the pull-up current once the core runs: s falls, the injector stops.
 It senses the core, so a core that collapses with pd = 0 restarts; it draws only the pull-up current (0.4 uA at tt) once started.
-pd = 1: vbn at vss, vbp at vdd, s, vcn and det held low, the pull-up cut: nothing drawn (2e-5 uA at tt).
-rdy: a PMOS replica unit at vbp against a sink of four NMOS units over four R units at vbn: static crossing 0.64..0.76 I_U; no start-up term in det or rdy: M13 (s holds det low) and M27 (s holds rdy low) removed, they made rdy fall and rise again along the macro operating point's gmin path (failures.md).
-Schmitt stage, then a -> rdy -> rdyb, every pull-up long (l = 2u..10u): wake peak 42 uA of the cell, 16 uA above its settled current (tt).
-At tt, 3.3 V, 27 C: I_U 7.5 uA, 26 uA in all, pd release to rdy 0.23 us.} 0 -472 0 0 0.3 0.3 {}
+Ready: det takes the replica of the core's own equation (MR1..7, seven units under R_D = R_B: 0.877 I_U) against one NMOS unit at vbn (MDN);
+the excess e flows into the diode MDD, and p compares 4 e with a sixteenth of a vbp unit.  rdy rises once vbn's unit carries about 0.87 I_U.
+MP1 carries MN1's copy of vbn's current, and MDN's cascode sits at vcn (from vbp), so the vbp side is then at least as far.
+No static hysteresis: p has one DC state at every input (a Schmitt here folded the macro's operating point on ngspice's gmin path); CF speeds the edge.
+Booster: MBM copies e, MBX takes half a vbp unit from it, MBO1/2 source 8 times the rest into vbn.  The DVCC's tails put 1712 um2 of gate on vbn,
+which the core alone charged with a few uA (vbn at 95% 1.2 us after release at ss_cold); the booster fades near 0.47 I_U, so vbn does not overshoot.
+pd = 1: vbn at vss, vbp at vdd, s, vcn, det and p held low, the pull-up cut: nothing drawn.
+Then p -> a -> rdy -> rdyb, every pull-up long (l = 2u..8u).} 0 -472 0 0 0.3 0.3 {}
 C {devices/opin.sym} -200 -100 0 0 {name=p1 lab=vbn}
 C {devices/opin.sym} -200 -80 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -200 -60 0 0 {name=p3 lab=rdy}
@@ -240,115 +244,181 @@ C {devices/lab_pin.sym} 980 1900 0 1 {name=l138 lab=s}
 C {devices/lab_pin.sym} 1020 1930 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1020 1900 0 0 {name=l140 lab=vss}
 T {M11B: second leg (2 times), pulls vpc down so MPC2 passes MP2 current into vbn early: faster start at ss_hot} 1050 1850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2050 0 0 {name=M13P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 2020 0 0 {name=l145 lab=det}
-C {devices/lab_pin.sym} 80 2050 0 1 {name=l146 lab=pd}
-C {devices/lab_pin.sym} 120 2080 0 0 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 120 2050 0 0 {name=l148 lab=vss}
-T {M13P: det low in pd} 150 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2050 0 0 {name=M14 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2020 0 0 {name=l153 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1900 0 0 {name=MR1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1870 0 0 {name=l141 lab=rd}
+C {devices/lab_pin.sym} 1880 1900 0 1 {name=l142 lab=vbp}
+C {devices/lab_pin.sym} 1920 1930 0 0 {name=l143 lab=det}
+C {devices/lab_pin.sym} 1920 1900 0 0 {name=l144 lab=rd}
+T {MR1..7: replica of the equation, seven PMOS units at vbp under R_D = R_B (well on rd): 0.877 I_U where the core's nine give I_U} 1950 1850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2050 0 0 {name=MR2 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 2020 0 0 {name=l145 lab=rd}
+C {devices/lab_pin.sym} 80 2050 0 1 {name=l146 lab=vbp}
+C {devices/lab_pin.sym} 120 2080 0 0 {name=l147 lab=det}
+C {devices/lab_pin.sym} 120 2050 0 0 {name=l148 lab=rd}
+T {replica unit} 150 2000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2050 0 0 {name=MR3 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2020 0 0 {name=l149 lab=rd}
+C {devices/lab_pin.sym} 980 2050 0 1 {name=l150 lab=vbp}
+C {devices/lab_pin.sym} 1020 2080 0 0 {name=l151 lab=det}
+C {devices/lab_pin.sym} 1020 2050 0 0 {name=l152 lab=rd}
+T {replica unit} 1050 2000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2050 0 0 {name=MR4 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2020 0 0 {name=l153 lab=rd}
 C {devices/lab_pin.sym} 1880 2050 0 1 {name=l154 lab=vbp}
 C {devices/lab_pin.sym} 1920 2080 0 0 {name=l155 lab=det}
-C {devices/lab_pin.sym} 1920 2050 0 0 {name=l156 lab=vdd}
-T {M14: replica, one PMOS unit at vbp: I_U} 1950 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2200 0 0 {name=M15a l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 2170 0 0 {name=l157 lab=det}
-C {devices/lab_pin.sym} 80 2200 0 1 {name=l158 lab=vbn}
-C {devices/lab_pin.sym} 120 2230 0 0 {name=l159 lab=nd}
-C {devices/lab_pin.sym} 120 2200 0 0 {name=l160 lab=vss}
-T {M15a..d + R5..R8: sink, four NMOS units over four R units: above the replica at low current, below it near the bias point; static crossing 0.64..0.76 I_U over the corners} 150 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2200 0 0 {name=M15b l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2170 0 0 {name=l161 lab=det}
-C {devices/lab_pin.sym} 980 2200 0 1 {name=l162 lab=vbn}
-C {devices/lab_pin.sym} 1020 2230 0 0 {name=l163 lab=nd}
-C {devices/lab_pin.sym} 1020 2200 0 0 {name=l164 lab=vss}
-T {sink unit} 1050 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2200 0 0 {name=M15c l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2170 0 0 {name=l165 lab=det}
-C {devices/lab_pin.sym} 1880 2200 0 1 {name=l166 lab=vbn}
-C {devices/lab_pin.sym} 1920 2230 0 0 {name=l167 lab=nd}
-C {devices/lab_pin.sym} 1920 2200 0 0 {name=l168 lab=vss}
-T {sink unit} 1950 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2350 0 0 {name=M15d l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 2320 0 0 {name=l169 lab=det}
-C {devices/lab_pin.sym} 80 2350 0 1 {name=l170 lab=vbn}
-C {devices/lab_pin.sym} 120 2380 0 0 {name=l171 lab=nd}
-C {devices/lab_pin.sym} 120 2350 0 0 {name=l172 lab=vss}
-T {sink unit} 150 2300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 2350 0 0 {name=R5 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 2320 0 0 {name=l173 lab=nd}
-C {devices/lab_pin.sym} 1000 2380 0 0 {name=l174 lab=q1}
-T {R5..R8: sink resistor, four filter-R units} 1050 2300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1900 2350 0 0 {name=R6 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1900 2320 0 0 {name=l175 lab=q1}
-C {devices/lab_pin.sym} 1900 2380 0 0 {name=l176 lab=q2}
-T {sink R unit} 1950 2300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 2500 0 0 {name=R7 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 100 2470 0 0 {name=l177 lab=q2}
-C {devices/lab_pin.sym} 100 2530 0 0 {name=l178 lab=q3}
-T {sink R unit} 150 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1000 2500 0 0 {name=R8 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 2470 0 0 {name=l179 lab=q3}
-C {devices/lab_pin.sym} 1000 2530 0 0 {name=l180 lab=vss}
-T {sink R unit} 1050 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2500 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2470 0 0 {name=l181 lab=vdd}
-C {devices/lab_pin.sym} 1880 2500 0 1 {name=l182 lab=det}
-C {devices/lab_pin.sym} 1920 2530 0 0 {name=l183 lab=pm}
-C {devices/lab_pin.sym} 1920 2500 0 0 {name=l184 lab=vdd}
-T {M16, M17, M20 / M21, M22, M23: Schmitt det -> a, small and long: no crowbar above 10 uA} 1950 2450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 2650 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 2620 0 0 {name=l185 lab=pm}
-C {devices/lab_pin.sym} 80 2650 0 1 {name=l186 lab=det}
-C {devices/lab_pin.sym} 120 2680 0 0 {name=l187 lab=a}
-C {devices/lab_pin.sym} 120 2650 0 0 {name=l188 lab=vdd}
-T {M17: Schmitt pmos} 150 2600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2650 0 0 {name=M20 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2620 0 0 {name=l189 lab=vss}
-C {devices/lab_pin.sym} 980 2650 0 1 {name=l190 lab=a}
-C {devices/lab_pin.sym} 1020 2680 0 0 {name=l191 lab=pm}
-C {devices/lab_pin.sym} 1020 2650 0 0 {name=l192 lab=vdd}
-T {M20: hysteresis, lower threshold} 1050 2600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2650 0 0 {name=M21 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2620 0 0 {name=l193 lab=nm}
-C {devices/lab_pin.sym} 1880 2650 0 1 {name=l194 lab=det}
-C {devices/lab_pin.sym} 1920 2680 0 0 {name=l195 lab=vss}
-C {devices/lab_pin.sym} 1920 2650 0 0 {name=l196 lab=vss}
-T {M21: Schmitt nmos} 1950 2600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2800 0 0 {name=M22 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 2770 0 0 {name=l197 lab=a}
-C {devices/lab_pin.sym} 80 2800 0 1 {name=l198 lab=det}
-C {devices/lab_pin.sym} 120 2830 0 0 {name=l199 lab=nm}
-C {devices/lab_pin.sym} 120 2800 0 0 {name=l200 lab=vss}
-T {M22: Schmitt nmos} 150 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2800 0 0 {name=M23 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2770 0 0 {name=l201 lab=nm}
-C {devices/lab_pin.sym} 980 2800 0 1 {name=l202 lab=a}
-C {devices/lab_pin.sym} 1020 2830 0 0 {name=l203 lab=vdd}
-C {devices/lab_pin.sym} 1020 2800 0 0 {name=l204 lab=vss}
-T {M23: hysteresis, upper threshold; l = 10u limits its current while det crosses} 1050 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2800 0 0 {name=M18 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2770 0 0 {name=l205 lab=vdd}
-C {devices/lab_pin.sym} 1880 2800 0 1 {name=l206 lab=a}
-C {devices/lab_pin.sym} 1920 2830 0 0 {name=l207 lab=rdy}
-C {devices/lab_pin.sym} 1920 2800 0 0 {name=l208 lab=vdd}
-T {M18, M19: a -> rdy; l = 8u: charges rdy with under 15 uA} 1950 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 2950 0 0 {name=M19 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 2920 0 0 {name=l209 lab=rdy}
-C {devices/lab_pin.sym} 80 2950 0 1 {name=l210 lab=a}
-C {devices/lab_pin.sym} 120 2980 0 0 {name=l211 lab=vss}
-C {devices/lab_pin.sym} 120 2950 0 0 {name=l212 lab=vss}
-T {M19: rdy nmos} 150 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2950 0 0 {name=M28 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2920 0 0 {name=l213 lab=vdd}
-C {devices/lab_pin.sym} 980 2950 0 1 {name=l214 lab=rdy}
-C {devices/lab_pin.sym} 1020 2980 0 0 {name=l215 lab=rdyb}
-C {devices/lab_pin.sym} 1020 2950 0 0 {name=l216 lab=vdd}
-T {M28, M29: rdy -> rdyb (60 fF of clamp enables): M29 pulls down in 3 ns, M28 (long) rises in about 20 ns on pd} 1050 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2950 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2920 0 0 {name=l217 lab=rdyb}
-C {devices/lab_pin.sym} 1880 2950 0 1 {name=l218 lab=rdy}
-C {devices/lab_pin.sym} 1920 2980 0 0 {name=l219 lab=vss}
-C {devices/lab_pin.sym} 1920 2950 0 0 {name=l220 lab=vss}
-T {M29: rdyb nmos} 1950 2900 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1920 2050 0 0 {name=l156 lab=rd}
+T {replica unit} 1950 2000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2200 0 0 {name=MR5 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 2170 0 0 {name=l157 lab=rd}
+C {devices/lab_pin.sym} 80 2200 0 1 {name=l158 lab=vbp}
+C {devices/lab_pin.sym} 120 2230 0 0 {name=l159 lab=det}
+C {devices/lab_pin.sym} 120 2200 0 0 {name=l160 lab=rd}
+T {replica unit} 150 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2200 0 0 {name=MR6 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2170 0 0 {name=l161 lab=rd}
+C {devices/lab_pin.sym} 980 2200 0 1 {name=l162 lab=vbp}
+C {devices/lab_pin.sym} 1020 2230 0 0 {name=l163 lab=det}
+C {devices/lab_pin.sym} 1020 2200 0 0 {name=l164 lab=rd}
+T {replica unit} 1050 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2200 0 0 {name=MR7 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2170 0 0 {name=l165 lab=rd}
+C {devices/lab_pin.sym} 1880 2200 0 1 {name=l166 lab=vbp}
+C {devices/lab_pin.sym} 1920 2230 0 0 {name=l167 lab=det}
+C {devices/lab_pin.sym} 1920 2200 0 0 {name=l168 lab=rd}
+T {replica unit} 1950 2150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 2350 0 0 {name=RD1 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 2320 0 0 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 100 2380 0 0 {name=l170 lab=rd1}
+T {RD1..RD6: R_D, six filter-R units in series, as R_B} 150 2300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 2350 0 0 {name=RD2 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 2320 0 0 {name=l171 lab=rd1}
+C {devices/lab_pin.sym} 1000 2380 0 0 {name=l172 lab=rd2}
+T {R_D unit} 1050 2300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1900 2350 0 0 {name=RD3 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 2320 0 0 {name=l173 lab=rd2}
+C {devices/lab_pin.sym} 1900 2380 0 0 {name=l174 lab=rd3}
+T {R_D unit} 1950 2300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 2500 0 0 {name=RD4 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 2470 0 0 {name=l175 lab=rd3}
+C {devices/lab_pin.sym} 100 2530 0 0 {name=l176 lab=rd4}
+T {R_D unit} 150 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 2500 0 0 {name=RD5 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 2470 0 0 {name=l177 lab=rd4}
+C {devices/lab_pin.sym} 1000 2530 0 0 {name=l178 lab=rd5}
+T {R_D unit} 1050 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1900 2500 0 0 {name=RD6 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 2470 0 0 {name=l179 lab=rd5}
+C {devices/lab_pin.sym} 1900 2530 0 0 {name=l180 lab=rd}
+T {R_D unit} 1950 2450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2650 0 0 {name=MDN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 2620 0 0 {name=l181 lab=dn}
+C {devices/lab_pin.sym} 80 2650 0 1 {name=l182 lab=vbn}
+C {devices/lab_pin.sym} 120 2680 0 0 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 120 2650 0 0 {name=l184 lab=vss}
+T {MDN: one NMOS unit at vbn, the vbn side's current against the replica} 150 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2650 0 0 {name=MDC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2620 0 0 {name=l185 lab=det}
+C {devices/lab_pin.sym} 980 2650 0 1 {name=l186 lab=vcn}
+C {devices/lab_pin.sym} 1020 2680 0 0 {name=l187 lab=dn}
+C {devices/lab_pin.sym} 1020 2650 0 0 {name=l188 lab=vss}
+T {MDC: cascode at vcn, which comes from vbp: with the vbp side off, MDN can't pull det down} 1050 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2650 0 0 {name=MDD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2620 0 0 {name=l189 lab=det}
+C {devices/lab_pin.sym} 1880 2650 0 1 {name=l190 lab=det}
+C {devices/lab_pin.sym} 1920 2680 0 0 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 1920 2650 0 0 {name=l192 lab=vss}
+T {MDD: diode, takes the replica's excess e over MDN (det is then a V_gs, low and fast); off once MDN wins} 1950 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2800 0 0 {name=M13P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 2770 0 0 {name=l193 lab=det}
+C {devices/lab_pin.sym} 80 2800 0 1 {name=l194 lab=pd}
+C {devices/lab_pin.sym} 120 2830 0 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 120 2800 0 0 {name=l196 lab=vss}
+T {M13P: det low in pd (e = 0)} 150 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2800 0 0 {name=MBM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2770 0 0 {name=l197 lab=bp}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l198 lab=det}
+C {devices/lab_pin.sym} 1020 2830 0 0 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 1020 2800 0 0 {name=l200 lab=vss}
+T {MBM: booster, copy of e out of bp} 1050 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2800 0 0 {name=MBX l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2770 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 1880 2800 0 1 {name=l202 lab=vbp}
+C {devices/lab_pin.sym} 1920 2830 0 0 {name=l203 lab=bp}
+C {devices/lab_pin.sym} 1920 2800 0 0 {name=l204 lab=vdd}
+T {MBX: half a PMOS unit at vbp into bp: MBD takes e - I_P/2, so the booster fades once vbn carries about 0.47 I_U, far from an overshoot} 1950 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2950 0 0 {name=MBD l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 2920 0 0 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 80 2950 0 1 {name=l206 lab=bp}
+C {devices/lab_pin.sym} 120 2980 0 0 {name=l207 lab=bp}
+C {devices/lab_pin.sym} 120 2950 0 0 {name=l208 lab=vdd}
+T {MBD: quarter PMOS unit, diode of the booster mirror} 150 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2950 0 0 {name=MBO1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2920 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 980 2950 0 1 {name=l210 lab=bp}
+C {devices/lab_pin.sym} 1020 2980 0 0 {name=l211 lab=vbn}
+C {devices/lab_pin.sym} 1020 2950 0 0 {name=l212 lab=vdd}
+T {MBO1, MBO2: booster into vbn, 8 (e - I_P/2): 30..90 uA on release, the DVCC's 52u/16u tails charge in about 0.1 us} 1050 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2950 0 0 {name=MBO2 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2920 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 1880 2950 0 1 {name=l214 lab=bp}
+C {devices/lab_pin.sym} 1920 2980 0 0 {name=l215 lab=vbn}
+C {devices/lab_pin.sym} 1920 2950 0 0 {name=l216 lab=vdd}
+T {booster unit} 1950 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3100 0 0 {name=MCP l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 3070 0 0 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 80 3100 0 1 {name=l218 lab=vbp}
+C {devices/lab_pin.sym} 120 3130 0 0 {name=l219 lab=p}
+C {devices/lab_pin.sym} 120 3100 0 0 {name=l220 lab=vdd}
+T {MCP: a sixteenth of a PMOS unit at vbp, pull-up of p: p stays low while the vbp side is off} 150 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3100 0 0 {name=MCN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3070 0 0 {name=l221 lab=p}
+C {devices/lab_pin.sym} 980 3100 0 1 {name=l222 lab=det}
+C {devices/lab_pin.sym} 1020 3130 0 0 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1020 3100 0 0 {name=l224 lab=vss}
+T {MCN: 4 e out of p: p rises once e < I_P / 64, vbn's unit at about 0.87 I_U} 1050 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3100 0 0 {name=MCD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3070 0 0 {name=l225 lab=p}
+C {devices/lab_pin.sym} 1880 3100 0 1 {name=l226 lab=pd}
+C {devices/lab_pin.sym} 1920 3130 0 0 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 1920 3100 0 0 {name=l228 lab=vss}
+T {MCD: p low in pd} 1950 3050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 100 3250 0 0 {name=CF model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 3220 0 0 {name=l229 lab=rdy}
+C {devices/lab_pin.sym} 100 3280 0 0 {name=l230 lab=p}
+T {CF: rdy to p, speeds p's edge; no static hysteresis, so the detector has one DC state at every input} 150 3200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3250 0 0 {name=MAP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3220 0 0 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 980 3250 0 1 {name=l232 lab=p}
+C {devices/lab_pin.sym} 1020 3280 0 0 {name=l233 lab=a}
+C {devices/lab_pin.sym} 1020 3250 0 0 {name=l234 lab=vdd}
+T {MAP, MAN: p -> a, long: crowbar under 1 uA while p crosses} 1050 3200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3250 0 0 {name=MAN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3220 0 0 {name=l235 lab=a}
+C {devices/lab_pin.sym} 1880 3250 0 1 {name=l236 lab=p}
+C {devices/lab_pin.sym} 1920 3280 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 1920 3250 0 0 {name=l238 lab=vss}
+T {MAN: p -> a nmos} 1950 3200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3400 0 0 {name=M18 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 3370 0 0 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 80 3400 0 1 {name=l240 lab=a}
+C {devices/lab_pin.sym} 120 3430 0 0 {name=l241 lab=rdy}
+C {devices/lab_pin.sym} 120 3400 0 0 {name=l242 lab=vdd}
+T {M18, M19: a -> rdy; l = 8u: charges rdy with under 15 uA} 150 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3400 0 0 {name=M19 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3370 0 0 {name=l243 lab=rdy}
+C {devices/lab_pin.sym} 980 3400 0 1 {name=l244 lab=a}
+C {devices/lab_pin.sym} 1020 3430 0 0 {name=l245 lab=vss}
+C {devices/lab_pin.sym} 1020 3400 0 0 {name=l246 lab=vss}
+T {M19: rdy nmos} 1050 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3400 0 0 {name=M28 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 3370 0 0 {name=l247 lab=vdd}
+C {devices/lab_pin.sym} 1880 3400 0 1 {name=l248 lab=rdy}
+C {devices/lab_pin.sym} 1920 3430 0 0 {name=l249 lab=rdyb}
+C {devices/lab_pin.sym} 1920 3400 0 0 {name=l250 lab=vdd}
+T {M28, M29: rdy -> rdyb (60 fF of clamp enables): M29 pulls down in 3 ns, M28 (long) rises in about 20 ns on pd} 1950 3350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3550 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 3520 0 0 {name=l251 lab=rdyb}
+C {devices/lab_pin.sym} 80 3550 0 1 {name=l252 lab=rdy}
+C {devices/lab_pin.sym} 120 3580 0 0 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 120 3550 0 0 {name=l254 lab=vss}
+T {M29: rdyb nmos} 150 3500 0 0 0.15 0.15 {}
