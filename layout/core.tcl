@@ -310,7 +310,7 @@ nmos d_M13 8 1 x d_vcn d_sx
 nmos d_M17 8 1 zp d_vcn d_szp
 
 # Row 2: the rest of the DVCC's bias resistors with their diodes; the vbn array; the bias's logic; the vbp array
-# with the TA; the rppd array of R, R_B and the ready sink; the MIMs.
+# with the TA; the rppd array of R, R_B and R_D; the MIMs.
 row
 
 res d_R33 330 vdd d_vcpr 12
@@ -322,22 +322,21 @@ pmos d_M50 20 0.5 d_vcf d_vcf d_vcfr
 res d_R31 355 d_vcnr vss 14
 nmos d_M32 4 1 d_vcn d_vcn d_vcnr
 
-# vbn sinks (NMOS 8u/2u, the bias's NMOS unit): the diode MN2 and its mirror MN1 (into MP1) at
-# the centre, the ready detector's four sink units M15a..d about them (common centroid), the
-# DVCC's vcp and vcf sinks beside, dummies at both ends.
+# vbn sinks (NMOS 8u/2u, the bias's NMOS unit): the diode MN2 at the centre between its mirror
+# MN1 (into MP1) and the ready detector's sink MDN, the DVCC's vcp and vcf sinks beside, dummies
+# at both ends.  MDN is weighed against MN1's copy in MP1, so the two sit symmetric about MN2.
 nmos n_d1 8 2 vss vss vss
-nmos b_M15a 8 2 b_det vbn b_nd
-nmos b_M15b 8 2 b_det vbn b_nd
 nmos d_M33 8 2 d_vcp vbn vss
 nmos b_MN1 8 2 b_dn1 vbn vss
 nmos b_MN2 8 2 vbn vbn vss
+nmos b_MDN 8 2 b_dn vbn vss
 nmos d_M49 8 2 d_vcf vbn vss
-nmos b_M15c 8 2 b_det vbn b_nd
-nmos b_M15d 8 2 b_det vbn b_nd
 nmos n_d2 8 2 vss vss vss
-# The bias's cascodes: MNC1 (8u/2u) on MN1, and the quarter units of its cascode biases
-# (2u/2u NMOS, 6u/2u PMOS), with the TA's own cascode bias MB, MBC, MBD of the same units.
+# The bias's cascodes: MNC1 and MDC (8u/2u, at vcn) on MN1 and MDN, and the quarter units of
+# their cascode biases (2u/2u NMOS, 6u/2u PMOS), with the TA's own cascode bias MB, MBC, MBD of
+# the same units.
 nmos b_MNC1 8 2 vbp b_vcn b_dn1
+nmos b_MDC 8 2 b_det b_vcn b_dn
 nmos b_MNC3 2 2 b_vcn b_vcn b_c3
 nmos b_MN3 2 2 b_c3 b_c3 vss
 nmos b_MN4 2 2 b_vpc b_c3 vss
@@ -356,45 +355,64 @@ nmos b_M11B 0.5 4 b_vpc b_s vss
 nmos b_MNP 0.5 0.45 b_s pd vss
 nmos b_MNV 0.5 0.45 b_vcn pd vss
 nmos b_M13P 0.5 0.45 b_det pd vss
+nmos b_MCD 0.5 0.45 b_p pd vss
 nmos b_MNI 0.5 0.45 b_pdb pd vss
 nmos b_M7 1 0.45 vbn pd vss
-# Ready detector's Schmitt stage and output inverters (NMOS).
-nmos b_M21 0.5 1 b_nm b_det vss
-nmos b_M22 0.5 1 b_a b_det b_nm
-nmos b_M23 0.5 10 b_nm b_a vdd
-nmos b_M19 0.5 0.45 rdy b_a vss
-nmos b_M29 1 0.45 rdyb rdy vss
 pmos b_MPI 0.5 4 b_pdb pd vdd
 pmos b_M8 2.4 0.4 vbp b_pdb vdd
 pmos b_MPU 0.5 0.4 b_u1 pd vdd
 pmos b_MPW 0.3 10 b_s b_vcn b_u1
-pmos b_M16 0.5 2 b_pm b_det vdd
-pmos b_M17 0.5 2 b_a b_det b_pm
-pmos b_M20 0.5 2 b_pm b_a vss
+
+# Ready detector: the excess diode MDD with the booster's copy MBM and the comparator MCN on det,
+# then p -> a -> rdy -> rdyb (NMOS, then PMOS), and CF from rdy back to p.
+nmos b_MDD 2 2 b_det b_det vss
+nmos b_MBM 2 2 b_bp b_det vss
+nmos b_MCN 8 2 b_p b_det vss
+nmos b_MAN 0.5 2 b_a b_p vss
+nmos b_M19 0.5 0.45 rdy b_a vss
+nmos b_M29 1 0.45 rdyb rdy vss
+pmos b_MCP 1.5 2 b_p vbp vdd
+pmos b_MAP 0.5 2 b_a b_p vdd
 pmos b_M18 0.5 8 rdy b_a vdd
 pmos b_M28 0.5 4 rdyb rdy vdd
+mim b_CF 3 3 rdy b_p
+
+# vbn booster: MBX and the diode MBD on bp, the diode between the two outputs MBO1, MBO2.
+pmos b_MBX 12 2 b_bp vbp vdd
+pmos b_MBO1 24 2 vbn b_bp vdd
+pmos b_MBD 6 2 b_bp b_bp vdd
+pmos b_MBO2 24 2 vbn b_bp vdd
 
 # vbp sources (PMOS 24u/2u, the gm reference's unit), one array with dummies at both ends: the
-# bias's K = 9 units MP2a..i (wells on rbl) in two groups about the gm reference MP1 (well on vdd,
-# centroid 7.7 units against MP1's 8), with the vdd-well copies on vbp beside MP1 (the TA's tail
-# sources M5/M6, the DVCC's M9 and M31, the ready replica M14); then the TA pair M1/M2 (inp = vcm,
-# inn = zp) of the same unit in halves of 12u, A B B A in its own well on the tail, between dummies.
-pmos b_dp1 24 2 b_rbl b_rbl b_rbl b_rbl
+# bias's K = 9 units MP2a..i (wells on rbl) and the ready replica's seven MR1..7 (wells on rd) on
+# both sides of the gm reference MP1 (well on vdd), with the vdd-well copies on vbp beside MP1
+# (the TA's tail sources M5/M6, the DVCC's M9 and M31); then the TA pair M1/M2 (inp = vcm, inn =
+# zp) of the same unit in halves of 12u, A B B A in its own well on the tail, between dummies.
+# Every change of well adds a 2.5 um gap, so the order of MP2 and MR is chosen on their centroids
+# in um, not in places: MP2's falls on MP1, MR's 0.36 um from it.
+pmos b_dl 24 2 b_rd b_rd b_rd b_rd
+pmos b_MR1 24 2 b_det vbp b_rd b_rd
+pmos b_MR2 24 2 b_det vbp b_rd b_rd
 pmos b_MP2a 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2b 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2c 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2d 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2e 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MR3 24 2 b_det vbp b_rd b_rd
 pmos d_M9 24 2 d_nb vbp vdd
 pmos t_M5 24 2 t_tail vbp vdd
 pmos b_MP1 24 2 vbp vbp vdd
 pmos t_M6 24 2 t_tail vbp vdd
 pmos d_M31 24 2 d_vcn vbp vdd
-pmos b_M14 24 2 b_det vbp vdd
 pmos b_MP2f 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MR4 24 2 b_det vbp b_rd b_rd
+pmos b_MR5 24 2 b_det vbp b_rd b_rd
+pmos b_MR6 24 2 b_det vbp b_rd b_rd
+pmos b_MR7 24 2 b_det vbp b_rd b_rd
 pmos b_MP2g 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2h 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2i 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_dr 24 2 b_rbl b_rbl b_rbl b_rbl
 pmos t_dl 12 2 t_tail t_tail t_tail t_tail
 pmos t_M1a 12 2 t_mir vcm t_tail t_tail
 pmos t_M2a 12 2 to zp t_tail t_tail
@@ -412,25 +430,26 @@ nmos t_MC3 8 2 t_mir t_vcn t_d3
 nmos t_MC4 8 2 to t_vcn t_d4
 
 # One array of identical rppd units (1u x 15.1u): the filter resistor R (x -> r1 -> r2 -> r3 ->
-# vcm, R), the bias's R_B (vdd -> rb1 .. rb5 -> rbl, B) and the ready detector's sink resistor
-# (nd -> q1 -> q2 -> q3 -> vss, Q) interleaved B R Q B R B Q Q B R B Q R B, a common centroid for
-# all three, so that gm R (Q of the filter) is a ratio of like units; a dummy unit (on vss) at
-# each end.
+# vcm, R), the bias's R_B (vdd -> rb1 .. rb5 -> rbl, B) and the ready replica's R_D (vdd -> rd1
+# .. rd5 -> rd, D) interleaved D B R D B R B D D B R B D R B D, a common centroid for all three,
+# so that gm R (Q of the filter) is a ratio of like units; a dummy unit (on vss) at each end.
 res r_d1 15.1 vss vss
+res b_RD1 15.1 vdd b_rd1
 res b_RB1 15.1 vdd b_rb1
 res R_1 15.1 x r1
-res b_R5 15.1 b_nd b_q1
+res b_RD2 15.1 b_rd1 b_rd2
 res b_RB2 15.1 b_rb1 b_rb2
 res R_2 15.1 r1 r2
 res b_RB3 15.1 b_rb2 b_rb3
-res b_R6 15.1 b_q1 b_q2
-res b_R7 15.1 b_q2 b_q3
+res b_RD3 15.1 b_rd2 b_rd3
+res b_RD4 15.1 b_rd3 b_rd4
 res b_RB4 15.1 b_rb3 b_rb4
 res R_3 15.1 r2 r3
 res b_RB5 15.1 b_rb4 b_rb5
-res b_R8 15.1 b_q3 vss
+res b_RD5 15.1 b_rd4 b_rd5
 res R_4 15.1 r3 vcm
 res b_RB6 15.1 b_rb5 b_rbl
+res b_RD6 15.1 b_rd5 b_rd
 res r_d2 15.1 vss vss
 
 # MIMs: the DVCC's bias-node decoupling.
