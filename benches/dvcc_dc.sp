@@ -18,12 +18,12 @@ vy1 y1s vss {vdd/2} ac 0
 ry1 y1s y1 50
 vy2 y2s vss {vdd/2}
 ry2 y2s y2 50
-vpd pds vss 0
+vpd pds vss pwl(0 0 0.1u 0 0.102u {vdd})
 rpd pds pd 1k
 
 * bias: the macro's own bias cell, on a supply of its own so that idd is the DVCC's alone
 vddb vddb vss {vdd}
-vbpd bpd vss 0
+vbpd bpd vss pwl(0 0 0.1u 0 0.102u {vdd})
 xbias vbn vbp rdy rdyb bpd vddb vss bias
 
 * xs joined to x at R's terminal (Kelvin); ix injects a test current into x
@@ -309,19 +309,30 @@ end
 set f_czm = "$&czm"
 alter vzm acmag = 0
 
-* power-down: pd = 1 at the DVCC and the bias (vbn to vss, vbp to vdd); zp, zm still at vcm
-alter vpd dc = $vdds
-alter vbpd dc = $vdds
+* power-down: pd raised at 0.1 us at the DVCC and the bias (vbn to vss, vbp to vdd), zp and zm
+* still at vcm; read over 4..5 us.  A transient from the running state, not an operating point
+* asleep: asleep, the tails and cascode nets are held by junction leakage alone, and at -40 C
+* ngspice's gmin path finds no DC solution for them.
 set prev = $curplot
-op
+tran 10n 5u
 strcmp cres $curplot $prev
-if $cres = 0
-  echo "error: power-down operating point failed"
+if $cres = 1
+  echo "error: power-down transient failed"
   quit 1
 end
-let lzp = abs(i(vzp))*1e6
-let lzm = abs(i(vzm))*1e6
-let ipd = -i(vdd)*1e6
+let lzp = 1e99
+let lzm = 1e99
+let ipdv = 1e99
+meas tran lzp avg i(vzp) from=4u to=5u
+meas tran lzm avg i(vzm) from=4u to=5u
+meas tran ipdv avg i(vdd) from=4u to=5u
+if (lzp > 1e98) | (lzm > 1e98) | (ipdv > 1e98)
+  echo "error: power-down measure failed"
+  quit 1
+end
+let lzp = abs(lzp)*1e6
+let lzm = abs(lzm)*1e6
+let ipd = -ipdv*1e6
 set f_lzp = "$&lzp"
 set f_lzm = "$&lzm"
 set f_ipd = "$&ipd"

@@ -1,6 +1,7 @@
 sample: the ADC's sampling load on vout (design review D6): a switched 5 pF, reset to a rail, then track
 * The whole macro through the fixture in low-pass mode with its fixed load gone (cl = 1f); vin
-* held at vcm + 100 mV.  pd is released at 1 us and the filter settles until 8 us; then four
+* held at vcm + 100 mV.  Running at the start, pd is raised at 0.1 us and released at 1 us, and
+* the filter settles until 8 us; then four
 * conversions at 1 MS/s, each a reset of the 5 pF (cs) to vss, vdd, vss, vdd, then a track phase
 * of ttrack through the sampling switch, then hold.
 *   Sampling switch: a transmission gate of kit MOS as an ADC's would be (nmos 30u/0.45u, pmos
@@ -29,7 +30,7 @@ sample: the ADC's sampling load on vout (design review D6): a switched 5 pF, res
 .param ttrack=300n
 .param tedge=2n
 .include supply.inc
-vpd pds vss pwl(0 {vdd*pd0} 1u {vdd*pd0} 1.002u 0)
+vpd pds vss pwl(0 0 0.1u 0 0.102u {vdd*pd0} 1u {vdd*pd0} 1.002u 0)
 vsig sig vss dc {vdd/2+0.1} ac 1
 xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code} cl=1f
 xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vdd vss bias

@@ -21,11 +21,17 @@ vdd vdd 0 PWL(0 0 {tr} {vdd})
 vpd pdsrc 0 PWL(0 0 {tr} {vdd*pdrun} {tpd} {vdd*pdrun} {tpd+2n} 0)
 rpd pdsrc pd 1k
 x1 vbn vbp rdy rdyb pd vdd 0 bias
-* 20 NMOS units on vbn and 20 PMOS units on vbp (the macro's current sources), fed from
-* their own supply vddl with the same ramp, so that i(vdd) is the cell's current alone.
-vddl vddl 0 PWL(0 0 {tr} {vdd})
-xln vddl vbn 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=20
-xlp 0 vbp vddl vddl sg13_hv_pmos w=24u l=2u ng=1 m=20
+* The macro's loads on vbn and vbp (its next stages), fed from their own supply vddl with the same
+* ramp, so that i(vdd) is the cell's current alone.  vbn: the DVCC's tails (two 52u/16u, 1664 um2
+* of gate) and three NMOS units (its vcp and vcf sinks, the buffer's reference); vbp: four PMOS
+* units (the DVCC's M9 and M31, the TA's tail halves M5 and M6) and the TA's quarter unit MB.
+* i(vddn) is the vbn side's current into its loads, i(vddp) the vbp side's.
+vddn vddn 0 PWL(0 0 {tr} {vdd})
+vddp vddp 0 PWL(0 0 {tr} {vdd})
+xlt vddn vbn 0 0 sg13_hv_nmos w=52u l=16u ng=1 m=2
+xln vddn vbn 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=3
+xlp 0 vbp vddp vddp sg13_hv_pmos w=24u l=2u ng=1 m=4
+xlq 0 vbp vddp vddp sg13_hv_pmos w=6u l=2u ng=1 m=1
 * Macro routing of vbn, vbp (a few hundred um each).
 cwn vbn 0 40f
 cwp vbp 0 40f
@@ -48,15 +54,17 @@ vddr vddr 0 {vdd}
 xr vbnr vbpr rdyr rdybr 0 vddr 0 bias
 ikick vbpr vbnr PWL(0 10u 1u 10u 1.1u 0)
 vddlr vddlr 0 {vdd}
-xlnr vddlr vbnr 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=20
-xlpr 0 vbpr vddlr vddlr sg13_hv_pmos w=24u l=2u ng=1 m=20
+xltr vddlr vbnr 0 0 sg13_hv_nmos w=52u l=16u ng=1 m=2
+xlnr vddlr vbnr 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=3
+xlpr 0 vbpr vddlr vddlr sg13_hv_pmos w=24u l=2u ng=1 m=4
+xlqr 0 vbpr vddlr vddlr sg13_hv_pmos w=6u l=2u ng=1 m=1
 cwnr vbnr 0 40f
 cwpr vbpr 0 40f
 crdybr rdybr 0 60f
 crdyr rdyr 0 10f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(pd) v(rdy) v(rdyb) v(vbn) v(vbp) i(vdd) v(x1.rbl)
+.save v(vdd) v(pd) v(rdy) v(rdyb) v(vbn) v(vbp) i(vdd) v(x1.rbl) i(vddn) i(vddp)
 .save v(vddr) v(xr.rbl) i(vddr)
 
 .control
@@ -107,6 +115,13 @@ else
   let ibias_ratio_fast = i2 / r2
   echo "ibias_ratio_fast = $&ibias_ratio_fast"
 end
+* the ramp with pd low: rdy's rising edges through half the final supply (one, and not before the bias)
+let vh2 = v(vdd)[length(v(vdd)) - 1] / 2
+let hi = v(rdy) gt vh2
+let n = length(hi)
+let rise = (hi[1,n-1] - hi[0,n-2]) gt 0.5
+let rdy_edges_ramp = mean(rise) * (n - 1)
+echo "rdy_edges_ramp = $&rdy_edges_ramp"
 
 * ---- run 3: vdd ramped in 1 us with pd = 1, pd released at 10 us; read at 19 us ----
 alterparam tr=1u
@@ -129,26 +144,53 @@ else
   let ibias_ratio_pd = i3 / r3
   echo "ibias_ratio_pd = $&ibias_ratio_pd"
 end
-* pd release (pd pin falling through vdd/2) to rdy rising through vdd/2, searched after 9 us
-let trdy = 1e99
-meas tran trdy trig v(pd) val=$&vh td=9u fall=1 targ v(rdy) val=$&vh td=9u rise=1
-if trdy > 1e98
-  echo "ERROR: t_rdy_us measure failed"
+* rdy's rising edges through vdd/2 after 9 us (one for a detector that waits for the bias); the
+* ready delay runs from pd's release to the last of them; there the bias current and the currents
+* of vbn's and vbp's loads must each be within 15% of final, else no figure
+let hi = v(rdy) gt vh
+let n = length(hi)
+let rise = (hi[1,n-1] - hi[0,n-2]) gt 0.5
+let tnext = time[1,n-1]
+let edge = rise * (tnext gt 9u)
+let rdy_edges = mean(edge) * (n - 1)
+echo "rdy_edges = $&rdy_edges"
+let trdya = 1e99
+if rdy_edges > 0.5
+  let trdya = vecmax(edge * tnext)
+end
+let tpdf = 1e99
+meas tran tpdf when v(pd)=$&vh td=9u fall=1
+if (trdya > 1e98) | (tpdf > 1e98)
+  echo "ERROR: t_rdy_us measure failed: rdy never rose after the release"
   set bad = 1
 else
-  let t_rdy_us = trdy * 1e6
-  echo "t_rdy_us = $&t_rdy_us"
-  * the bias current when rdy rises, over its final value (rdy must wait for the last 20% or so)
-  let trdya = 1e99
   let vrdy = 1e99
-  meas tran trdya when v(rdy)=$&vh td=9u rise=1
-  meas tran vrdy find vb1 when v(rdy)=$&vh td=9u rise=1
-  if (trdya > 1e98) | (vrdy > 1e98)
+  let inrdy = 1e99
+  let inend = 1e99
+  let iprdy = 1e99
+  let ipend = 1e99
+  meas tran vrdy find vb1 at=$&trdya
+  meas tran inrdy find i(vddn) at=$&trdya
+  meas tran inend find i(vddn) at=19u
+  meas tran iprdy find i(vddp) at=$&trdya
+  meas tran ipend find i(vddp) at=19u
+  if (vrdy > 1e98) | (inrdy > 1e98) | (inend > 1e98) | (iprdy > 1e98) | (ipend > 1e98)
     echo "ERROR: rdy_at_ratio measure failed"
     set bad = 1
   else
     let rdy_at_ratio = vrdy / i3
+    let rdy_at_ratio_vbn = inrdy / inend
+    let rdy_at_ratio_vbp = iprdy / ipend
     echo "rdy_at_ratio = $&rdy_at_ratio"
+    echo "rdy_at_ratio_vbn = $&rdy_at_ratio_vbn"
+    echo "rdy_at_ratio_vbp = $&rdy_at_ratio_vbp"
+    if (abs(rdy_at_ratio - 1) > 0.15) | (abs(rdy_at_ratio_vbn - 1) > 0.15) | (abs(rdy_at_ratio_vbp - 1) > 0.15)
+      echo "ERROR: at rdy's rise the bias carries $&rdy_at_ratio, vbn's loads $&rdy_at_ratio_vbn, vbp's $&rdy_at_ratio_vbp of their final currents: no t_rdy_us"
+      set bad = 1
+    else
+      let t_rdy_us = (trdya - tpdf) * 1e6
+      echo "t_rdy_us = $&t_rdy_us"
+    end
   end
 end
 * rdyb falling edge, 90% to 10% of vdd
