@@ -13,9 +13,9 @@ and MP2 sees V_sd = V_sg as the diode MP1: gm(MP1) R_B moves 0.03% from 2.7 to 3
 Start-up: s is pulled up by MPW (gate at vcn: some uA while the core is off, under 1 uA once it runs) into the diode MND; M11 mirrors it 10 times out
 of vbp and M11B pulls vpc down.  The sense MNS (a quarter NMOS unit at vbn) takes the pull-up current once the core runs: s falls, the injector stops.
 It senses the core, so a core that collapses with pd = 0 restarts; it draws only the pull-up current (0.4 uA at tt) once started.
-Ready: det takes the replica of the core's own equation (MR1..7, seven units under R_D = R_B: 0.877 I_U) against one NMOS unit at vbn (MDN);
+Ready: det takes the replica of the core's own equation (MR1..5, five units under R_D = R_B: 0.87 I_U) against one NMOS unit at vbn (MDN);
 the excess e flows into the diode MDD, and p compares 4 e with a sixteenth of a vbp unit.  rdy rises once vbn's unit carries about 0.87 I_U.
-MP1 carries MN1's copy of vbn's current, and MDN's cascode sits at vcn (from vbp), so the vbp side is then at least as far.
+MDN's cascode sits at vcn (from vbp), and CD holds p back about 0.1 us: both sides carry at least 0.89 of their final currents when rdy rises.
 No static hysteresis: p has one DC state at every input (a Schmitt here folded the macro's operating point on ngspice's gmin path); CF speeds the edge.
 Booster: MBM copies e, MBX takes half a vbp unit from it, MBO1/2 source 8 times the rest into vbn.  The DVCC's tails put 1712 um2 of gate on vbn,
 which the core alone charged with a few uA (vbn at 95% 1.2 us after release at ss_cold); the booster fades near 0.47 I_U, so vbn does not overshoot.
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1920 1870 0 0 {name=l141 lab=rd}
 C {devices/lab_pin.sym} 1880 1900 0 1 {name=l142 lab=vbp}
 C {devices/lab_pin.sym} 1920 1930 0 0 {name=l143 lab=det}
 C {devices/lab_pin.sym} 1920 1900 0 0 {name=l144 lab=rd}
-T {MR1..7: replica of the equation, seven PMOS units at vbp under R_D = R_B (well on rd): 0.877 I_U where the core's nine give I_U} 1950 1850 0 0 0.15 0.15 {}
+T {MR1..5: replica of the equation, five PMOS units at vbp under R_D = R_B (well on rd): 0.87 I_U where the core's nine give I_U, 13% below MDN's unit, so mismatch can't hold ready low} 1950 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 2050 0 0 {name=MR2 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 2020 0 0 {name=l145 lab=rd}
 C {devices/lab_pin.sym} 80 2050 0 1 {name=l146 lab=vbp}
@@ -274,18 +274,6 @@ C {devices/lab_pin.sym} 80 2200 0 1 {name=l158 lab=vbp}
 C {devices/lab_pin.sym} 120 2230 0 0 {name=l159 lab=det}
 C {devices/lab_pin.sym} 120 2200 0 0 {name=l160 lab=rd}
 T {replica unit} 150 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2200 0 0 {name=MR6 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2170 0 0 {name=l161 lab=rd}
-C {devices/lab_pin.sym} 980 2200 0 1 {name=l162 lab=vbp}
-C {devices/lab_pin.sym} 1020 2230 0 0 {name=l163 lab=det}
-C {devices/lab_pin.sym} 1020 2200 0 0 {name=l164 lab=rd}
-T {replica unit} 1050 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2200 0 0 {name=MR7 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2170 0 0 {name=l165 lab=rd}
-C {devices/lab_pin.sym} 1880 2200 0 1 {name=l166 lab=vbp}
-C {devices/lab_pin.sym} 1920 2230 0 0 {name=l167 lab=det}
-C {devices/lab_pin.sym} 1920 2200 0 0 {name=l168 lab=rd}
-T {replica unit} 1950 2150 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 100 2350 0 0 {name=RD1 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 2320 0 0 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 100 2380 0 0 {name=l170 lab=rd1}
@@ -386,6 +374,10 @@ C {sg13g2_pr/cap_cmim.sym} 100 3250 0 0 {name=CF model=cap_cmim w=3e-6 l=3e-6 m=
 C {devices/lab_pin.sym} 100 3220 0 0 {name=l229 lab=rdy}
 C {devices/lab_pin.sym} 100 3280 0 0 {name=l230 lab=p}
 T {CF: rdy to p, speeds p's edge; no static hysteresis, so the detector has one DC state at every input} 150 3200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 3550 0 0 {name=CD model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 3520 0 0 {name=l255 lab=p}
+C {devices/lab_pin.sym} 1000 3580 0 0 {name=l256 lab=vss}
+T {CD: delays p's rise by about 0.1 us (MCP charges it with I_U / 16), so rdy waits for vbp's side too: at least 0.89 of final at ss_hot} 1050 3500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3250 0 0 {name=MAP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3220 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 980 3250 0 1 {name=l232 lab=p}

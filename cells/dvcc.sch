@@ -116,10 +116,10 @@ C {devices/lab_pin.sym} 20 640 0 0 {name=l_M46k lab=vss}
 C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=R46 w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 610 0 0 {name=l_R46a lab=rg}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l_R46b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 640 0 0 {name=Cc model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 640 0 0 {name=Cc model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 610 0 0 {name=l_Cca lab=g}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l_Ccb lab=cz}
-T {C_c 6u x 6u (54 fF; g carries about 50 fF of wiring as drawn) with R_z 31 kohm: dominant pole at g and a lead zero against the x pole (15.9 kohm on x, 39 fF of wiring as drawn); under the 6.5u of the schematic cut, so that the loop gain at 1 MHz keeps the follower lag under 1.5 deg at ss_hot: 62 deg, 48 MHz at tt as drawn} 840 690 0 0 0.15 0.15 {}
+T {C_c 7u x 7u (74 fF) with R_z 31 kohm: dominant pole at g and a lead zero against the x pole (15.9 kohm on x, about 39 fF of wiring as drawn); g's channel track has empty neighbours, since 13 fF from g to zmd fed vin into n1 past the filter (low-pass -28 dB at 10 MHz); 58.7 deg, 51.9 MHz at tt as drawn} 840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=Rz w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 610 0 0 {name=l_Rza lab=cz}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l_Rzb lab=vdd}

@@ -286,7 +286,7 @@ res d_R46 150 d_rg vss 6
 # The X loop's compensation on g, beside g's devices: Cc (g to cz) and Rz (cz to vdd); g's
 # power-down pull-up M35.
 pmos d_M35 1 0.4 d_g d_pdb vdd
-mim d_Cc 6 6 d_g d_cz
+mim d_Cc 7 7 d_g d_cz
 res d_Rz 120 d_cz vdd 6
 # Output PMOS copies on g (8u/1u, one unit each for x, zp and zm's branch) between dummies,
 # their degeneration R11, R15, R19 just left, their lead MIMs Cl1..3 just right (g short); then
@@ -364,7 +364,7 @@ pmos b_MPU 0.5 0.4 b_u1 pd vdd
 pmos b_MPW 0.3 10 b_s b_vcn b_u1
 
 # Ready detector: the excess diode MDD with the booster's copy MBM and the comparator MCN on det,
-# then p -> a -> rdy -> rdyb (NMOS, then PMOS), and CF from rdy back to p.
+# then p -> a -> rdy -> rdyb (NMOS, then PMOS), CF from rdy back to p and CD, p's delay to vss.
 nmos b_MDD 2 2 b_det b_det vss
 nmos b_MBM 2 2 b_bp b_det vss
 nmos b_MCN 8 2 b_p b_det vss
@@ -376,6 +376,7 @@ pmos b_MAP 0.5 2 b_a b_p vdd
 pmos b_M18 0.5 8 rdy b_a vdd
 pmos b_M28 0.5 4 rdyb rdy vdd
 mim b_CF 3 3 rdy b_p
+mim b_CD 6 6 b_p vss
 
 # vbn booster: MBX and the diode MBD on bp, the diode between the two outputs MBO1, MBO2.
 pmos b_MBX 12 2 b_bp vbp vdd
@@ -384,31 +385,29 @@ pmos b_MBD 6 2 b_bp b_bp vdd
 pmos b_MBO2 24 2 vbn b_bp vdd
 
 # vbp sources (PMOS 24u/2u, the gm reference's unit), one array with dummies at both ends: the
-# bias's K = 9 units MP2a..i (wells on rbl) and the ready replica's seven MR1..7 (wells on rd) on
+# bias's K = 9 units MP2a..i (wells on rbl) and the ready replica's five MR1..5 (wells on rd) on
 # both sides of the gm reference MP1 (well on vdd), with the vdd-well copies on vbp beside MP1
 # (the TA's tail sources M5/M6, the DVCC's M9 and M31); then the TA pair M1/M2 (inp = vcm, inn =
 # zp) of the same unit in halves of 12u, A B B A in its own well on the tail, between dummies.
-# Every change of well adds a 2.5 um gap, so the order of MP2 and MR is chosen on their centroids
-# in um, not in places: MP2's falls on MP1, MR's 0.36 um from it.
-pmos b_dl 24 2 b_rd b_rd b_rd b_rd
+# P R R P P P P | centre | P R R R P P P: both MP2's and MR's centroids on MP1, with the same
+# well changes (a 2.5 um gap each) on either side.
+pmos b_dl 24 2 b_rbl b_rbl b_rbl b_rbl
+pmos b_MP2a 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MR1 24 2 b_det vbp b_rd b_rd
 pmos b_MR2 24 2 b_det vbp b_rd b_rd
-pmos b_MP2a 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2b 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2c 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2d 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2e 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_MR3 24 2 b_det vbp b_rd b_rd
 pmos d_M9 24 2 d_nb vbp vdd
 pmos t_M5 24 2 t_tail vbp vdd
 pmos b_MP1 24 2 vbp vbp vdd
 pmos t_M6 24 2 t_tail vbp vdd
 pmos d_M31 24 2 d_vcn vbp vdd
 pmos b_MP2f 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MR3 24 2 b_det vbp b_rd b_rd
 pmos b_MR4 24 2 b_det vbp b_rd b_rd
 pmos b_MR5 24 2 b_det vbp b_rd b_rd
-pmos b_MR6 24 2 b_det vbp b_rd b_rd
-pmos b_MR7 24 2 b_det vbp b_rd b_rd
 pmos b_MP2g 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2h 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2i 24 2 b_dp2 vbp b_rbl b_rbl
@@ -485,6 +484,11 @@ foreach net $ports {
     if {[info exists rows($net)]} { set lab($net) [lindex [lsort -integer $rows($net)] 0] }
 }
 
+# The DVCC's gain node g (the output copies' gates) and zm's mirror diode zmd run with their
+# neighbouring tracks left empty: 13 fF between them on adjacent tracks fed vin into n1 past the
+# filter and lifted the low-pass response at 10 MHz from -34 to -28 dB on the extraction.
+set guarded {d_g d_zmd}
+
 set ntracks 0
 foreach r {1 2} {
     array unset lo; array unset hi
@@ -504,13 +508,28 @@ foreach r {1 2} {
     set nets [lsort -command {apply {{a b} {upvar lo lo; expr {$lo($a) < $lo($b) ? -1 : $lo($a) > $lo($b) ? 1 : 0}}}} [array names lo]]
     set trackend {}
     foreach net $nets {
-        set k 0
-        while {$k < [llength $trackend] && [lindex $trackend $k] > $lo($net) - 1.0} { incr k }
-        if {$k == [llength $trackend]} { lappend trackend $hi($net) } else { lset trackend $k $hi($net) }
+        set guard [expr {[lsearch -exact $guarded $net] >= 0}]
+        set near [expr {$guard ? {-1 0 1} : {0}}]
+        set k $guard
+        while {1} {
+            set free 1
+            foreach j $near {
+                set t [expr {$k + $j}]
+                if {$t < [llength $trackend] && [lindex $trackend $t] > $lo($net) - 1.0} { set free 0 }
+            }
+            if {$free} break
+            incr k
+        }
+        foreach j $near {
+            set t [expr {$k + $j}]
+            while {$t >= [llength $trackend]} { lappend trackend -1e9 }
+            lset trackend $t $hi($net)
+        }
         set tk($r,$net) $k
         set span($r,$net) [list $lo($net) $hi($net)]
     }
     set nt($r) [llength $trackend]
+    foreach net $nets { puts "TRACK $r $net $tk($r,$net) $span($r,$net)" }
     incr ntracks $nt($r)
 }
 
