@@ -132,7 +132,7 @@ Tools the project needs:
 |---|---|---|---|
 | dvcc | `cells/dvcc.sch` | y1 y2 vcm x xs zp zm vbn vbp pd vdd vss | two NMOS pairs (y1/y2, xs/vcm; tails 52u/16u for the gain's spread) into a folded cascode, a class-A x output and zp, zm copies, all standing currents copies of one local reference (zm's through a PMOS diode), every copy and sink degenerated with rppd and cascoded; pd turns the outputs off |
 | ta | `cells/ta.sch` | inp inn out vbp vdd vss | one PMOS pair of the bias's gm reference unit, each in a well on the pair's source (V_sb = 0), on a wide-swing cascoded NMOS mirror; out sources gm (v(inp) - v(inn)) |
-| bias | `cells/bias.sch` | vbn vbp rdy rdyb pd vdd vss | beta multiplier with a PMOS gm reference (24u/2u, well on its source), K = 9, R_B of six R units; cascoded mirrors; a start-up that restarts a collapsed core; ready detector (a replica against a sink) with a Schmitt stage |
+| bias | `cells/bias.sch` | vbn vbp rdy rdyb pd vdd vss | beta multiplier with a PMOS gm reference (24u/2u, well on its source), K = 9, R_B of six R units; cascoded mirrors; a start-up that restarts a collapsed core; a ready detector (a replica of the core's equation, seven units under R_D = R_B, against one vbn unit; no static hysteresis) and a vbn booster that fades as vbn's current nears half its unit |
 | buffer | `cells/buffer.sch` | inp inn out vbn pd vdd vss | two-stage Miller op-amp (PMOS pair) with a class-AB push-pull output on replica biases, a unity follower in the macro (inn tied to out), powered by the bias's rdyb |
 | tgate | `cells/tgate.sch` | a b en enb vdd vss | transmission gate and its inverter, one unit sized per use by m |
 | core | `cells/core.sch` | y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss | dvcc + ta + bias + R: the drawn block (`layout/core.tcl`); x and xs are joined at the level above |
@@ -151,7 +151,13 @@ which the other half of each 2:1 mux takes as its enable.
 
 Plain ngspice decks in `benches/`, each printing `name = number`; `fixture.inc` is the macro as
 the front end sees it (vcm = vdd/2 behind 100 ohm, vin behind 50 ohm, pins through 1 kohm with
-2 ns edges, vout into 5 pF).  Every whole-macro bench first runs the trim search of its own corner
+2 ns edges, vout into 5 pF).  `supply.inc` puts the supply between vdd and vss and makes vdd
+ngspice's node 0, so that gmin stepping returns the bias's R_B side to its own rail instead of
+starving the bias; every source and level is referred to vss.  No rshunt and no transient
+operating point: each operating point converges by ngspice's gmin stepping (`noopiter`).  The
+benches that go to sleep (wake, sample, iq, dvcc_dc) start running and raise pd at 0.1 us,
+because asleep some nets are held by junction leakage alone and have no DC solution that the
+stepping finds at -40 C (docs/failures.md).  Every whole-macro bench first runs the trim search of its own corner
 and mismatch sample (`code.inc`: the band-pass .ac at codes 0 and 15, then the code that interpolation on 1/f0 puts at 1.00 MHz, until two adjacent codes bracket it; the choice
 by `biquad.trim`, the trim bench's rule) and works at that code, printing `code` (design review
 D4); every bench that starts from an operating point or a transient proves the bias runs
@@ -165,13 +171,13 @@ prints `ib_ratio`.  `trim.py` is the command bench that searches the code; `thd_
 | modes | modes_ok and each mode's gains; node_dev_mv (design review R1) |
 | thd | thd_db (low-pass, 100 kHz, 200 mVpp, coherent FFT of four periods) |
 | iq | idd_ua, ipd_first_ua, ipd_after_ua (asleep after active), ipd_ua (the larger) |
-| wake | t_wake_us, kick_mv, final_mv; no figure unless rdy is high and vout reached vcm + 100 mV |
+| wake | t_wake_us, kick_mv, overshoot_mv, final_mv, rdy_edges, t_vbn_us (release to vbn within 5%); starts running, pd raised at 0.1 us and released at 2 us; no figure unless rdy is low at the release, high at the end, and vout reached vcm + 100 mV |
 | sample | err_lsb: vout into the ADC's switched 5 pF reset to either rail, at the end of a 300 ns track (review D6); kick_mv on the filter node |
 | buffer_loop | pm_deg, ugb_mhz, dc_gain_db, gm_db, vos_mv |
-| x_loop | on the core (schematic, or extraction under make pex): pm_deg, ugf_mhz, lag_deg (1 MHz), loop_gain_db_1mhz |
+| x_loop | on the core (its extraction in CI; `make pex` sets it beside the schematic): pm_deg, ugf_mhz, lag_deg (1 MHz), loop_gain_db_1mhz |
 | dvcc_dc | the DVCC's DC figures: gain_yx, rx, copy errors and offsets, output resistances, node capacitances, headroom_min_mv (review R4) |
 | gm_track | gmr (the TA's gm times R), gm_ratio (TA pair over the bias's reference), ib_ua |
-| startup | ibias_ratio (100 us ramp), _fast (1 us), _pd (pd release), _restart (core forced off with vdd steady), t_rdy_us, ipk_wake_ua |
+| startup | the bias with the macro's loads on vbn and vbp: ibias_ratio (100 us ramp), _fast (1 us), _pd (pd release), _restart (core forced off with vdd steady), rdy_edges (after pd release), rdy_edges_ramp (1 us ramp, pd low), t_rdy_us (to the last edge; no figure unless the bias and both sides' loads are within 15% of final there), ipk_wake_ua |
 | tgate_ron | ron_series_ohm, ron_mux_ohm, ron_clamp_ohm at vcm +/- 150 mV |
 | noise | vn_uvrms, share_BLOCK_pct (each block's share of the output noise power), vn_buf_uvrms (the lone buffer), from .noise: an estimate |
 | offset | vos_mv (band-pass, one mismatch sample), vos_lp_mv (low-pass beside it) |

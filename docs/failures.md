@@ -326,3 +326,86 @@ regenerated (the rppd array's lines moved).  Failed attempts, from the branch's 
    the transient fallback: 7 of 7 in a trim run, 75..126 s a run against 20..50 s (signoff sim of
    trim on main with the branch merged, 16 runs, shared machine), which would take CI well over
    30 minutes.  Not merged for that reason; ready-early stays on signoff/pending.
+
+## One ready edge, the operating point without aids, the macro on the extraction
+
+### bias ready detector and vbn's start
+The detector of the first cut compared a vbp copy against four vbn sinks behind a Schmitt stage.
+The review of the drawn core (E1) found rdy rising 45..163 ns after release with vbn near 0,
+falling, and rising again 0.9..2.0 us later.  The start-up pulls vbp down long before vbn rises,
+and vbn carries 1712 um2 of gate (1664 of them the DVCC's 52u/16u tails) fed by a few uA.
+1. **Replica of the core's equation behind a Schmitt stage** (branch at 522d4c8, above): the kick
+   fell to 4..8 mV, but every operating point then needed ngspice's transient fallback.  The
+   Schmitt's static hysteresis makes the detector DC-bistable, a fold on the gmin path (E2).
+2. **The first cut with only its hysteresis devices removed** (M20, M23), tried with the decks'
+   node 0 at vdd: offset at tt still failed its operating point on 1 of 30 samples ('timestep
+   too small' after the fallback), and rdy_edges read 2 at three of four wake points of tt.
+3. **Replica against one vbn unit, no hysteresis, and a vbn booster** (375994e, drawn at
+   91a50aa).  Seven PMOS units at vbp under R_D = R_B, meant to carry 0.877 I_U once vbp is final; one NMOS
+   unit at vbn (MDN, cascoded at vcn, which comes from vbp) takes it; the excess e flows into the
+   diode MDD, and p compares 4 e with a sixteenth of a vbp unit.  CF (rdy to p) speeds the edge
+   without a second DC state.  The booster copies e and sources 8 (e - I_P/2) into vbn, so it
+   fades near 0.47 I_U.  On the schematic, `signoff sim` of wake at tt, ss_cold and ff_hot, each
+   at -40 and 125 C, 2.7 and 3.6 V: rdy_edges 1 everywhere, t_vbn_us 0.17..0.31 (was 1.55 at
+   ss_cold), kick_mv 129.3..130.7 (n1's own 100 mV step and its overshoot), overshoot_mv
+   29.7..30.7, t_wake_us 1.62..2.05.  startup with the macro's loads at the four corners: one
+   edge on pd release and one on a 1 us ramp with pd low, t_rdy_us 0.30..0.66, the vbn and vbp
+   sides at 0.888..0.989 of their final currents when rdy rises.
+4. **Ready never came on one mismatch sample** (`signoff run` of 470c4f3 on the extraction: trim
+   at -40 C, sample 10, on tt, ss_hot and ff_hot: "the bias did not report ready").  The seven
+   units carry 0.941 I_U, not 0.877 (the square law gives 0.948), 6% under MDN's unit, and that
+   sample's mismatch took the rest.  Six units (0.915 I_U): at ss_hot rdy rose with vbp's side
+   at 0.842 of final, under the 0.85 asked.  Five units (0.87 I_U): 0.787 there.  Landed
+   (3ed441e): five units, and CD (6u x 6u MIM, p to vss), which holds p back about 0.1 us while
+   MCP charges it: both sides at 0.889..0.955 of final when rdy rises, t_rdy_us 0.41..0.78 at the
+   four corners (startup, schematic); a 7u CD gave 0.911 and 0.59..0.85 us.
+5. **The wake's overshoot_mv read 100..108 mV on the first run of the new start** (the bench now
+   starts running, see below): the post read rdy's first high sample, at t = 0.  Fix: edges and
+   overshoot are read after the release only, and the post fails if rdy is high at the release.
+
+### operating point without aids
+The review (E2) traced two mechanisms: gmin stepping and rshunt return every node to node 0, so
+the nodes beside R_B leak enough to starve the beta multiplier (ss_cold), and the Schmitt's
+hysteresis folds the gmin path.  Removed here: the hysteresis (above), rshunt and the transient
+fallback of code.inc.
+1. **Node 0 at vdd** (benches/supply.inc: every source is referred to vss, node 0 is vdd), so
+   that gmin returns the R_B side to its own rail.  The macro's running operating points then
+   converged by gmin stepping at tt (trim with 20 samples at -40 and 125 C, modes, thd, noise,
+   x_loop).  Offset's sample 29 at tt still went to ngspice's transient operating point: the
+   first plain Newton step from zero lands where gmin stepping no longer converges, and
+   `.option noopiter` (gmin stepping from the start) converged it in 2.8 s against 12.8 s through
+   the fallback, with the same solution.  gminsteps, srcsteps, itl1, pivtol or gmin = 1e-14 did
+   not help there.  The same deck with node 0 at vss: 79 s, and NaN.
+2. **The operating point asleep has no DC solution that gmin stepping finds.**  With pd = 1 the
+   whole macro's operating point failed gmin and source stepping at tt, 27 C, and at every -40 C
+   point tried, with either detector.  A final gmin of 1e-14 converged it at 27 and 125 C, not at
+   -40 C; 10 Gohm from every net of every subcircuit to vss did not rescue gmin stepping
+   (source stepping then did); noopiter did not help.  Cause: asleep, about 40 nets (the DVCC's
+   tails t1, t2 and its copies' sources sx, szp, nzr; the TA's and buffer's cascode and mirror
+   nets; the bias's dn, dp2, vpc) are held by junction leakage alone, some 1e-18 A at -40 C;
+   their voltages move by up to 3 V between rshunt = 1e10, 1e12 and none.  On silicon they keep
+   what the last active period left them.  Fix in the benches: wake, sample, iq and dvcc_dc start
+   from the running operating point and raise pd at 0.1 us (wake sleeps 1.9 us before its
+   release, sample 0.9 us, iq 9.9 us).  The DC state asleep is left undefined; pd holds on those
+   nets would define it (not built).
+
+### the macro on the drawn core's extraction
+1. **119 extracted nets with only sign-off's 1e15 ohm Rfloat** (names like net_0_42_93) made
+   every factorisation about 40 times slower (trim at tt, 27 C: 382 s a run).  They are one per
+   rppd unit (103 in the DVCC, 16 in the array of R, R_B and the old detector's sink): Magic puts each rppd body's
+   area capacitance to the substrate (2.6 fF for a 15.1 um unit, 3.8..4.4 fF for the 25..27.5 um
+   units) on a node of its own, joined to neither terminal.  Nothing in the layout to tie.  The
+   body capacitance is lost from the resistors' nets (about 10 fF along R's four units).
+   `.option pivtol=1e-20`: 78 s a trim run with the same figures (code 7, f0 0.99692 MHz,
+   q 1.0191, supply 0.185% at tt on the extraction).
+2. **The low-pass response at 10 MHz on the extraction: -27.7..-28.2 dB against the -30 dB that
+   the modes bench asks** (function row 3 of 4 at every corner, `signoff run` of 470c4f3; the
+   schematic gives -33.4).  In low-pass mode n1 falls past f0 only as the X path (1/R) and the
+   TA path (gm) cancel, so any extra error current into n1 shows.  Taking the extraction's
+   coupling capacitances out net by net (scratch decks at tt) found it: 13.2 fF between the
+   DVCC's gain node g and zm's mirror diode zmd, on adjacent Metal3 tracks over 91 um; without
+   zmd's couplings -34.7 dB.  C_c alone (6u down to 3.5u) moved it by under 1 dB.  Fix (3ed441e):
+   g and zmd take channel tracks with empty neighbours.  That removed capacitance from g too, so
+   the X loop's margin fell to 52.3 deg (54.3 MHz); C_c 7u (was 6u) gives 57.7..61.8 deg at
+   44.4..55.2 MHz and -30.7..-31.3 dB at 10 MHz over the four corners (signoff sim of modes and
+   x_loop on the extraction).

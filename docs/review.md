@@ -1,8 +1,8 @@
 # Review table
 
-One line for each finding of the design review of the plan (`design-review.md` of the shared
-plan, R1..R7) and each case of the second review, with the bench, test or run that
-covers it and its latest result.  "Schematic" means the leaf cells' xschem schematics with
+One line for each finding of "tupelo-biquad: design review of the plan" (R1..R7), each case of
+the second review, each finding of the review of the first landing (D1..D7) and of the review of
+the drawn core (E1..E5), with the bench, test or run that covers it and its latest result.  "Schematic" means the leaf cells' xschem schematics with
 estimated wire loads unless a row says extracted.  Where a check can't run yet, it says so.
 
 ## The design review of the plan
@@ -10,11 +10,11 @@ estimated wire loads unless a row says extracted.  Where a check can't run yet, 
 | finding | covered by | latest result |
 |---|---|---|
 | R1 TA sign: the loop latches | `cells/core.spice` wires the TA inp = vcm, inn = n2 (sign beside it in `cells/ta.sch`); `benches/modes.sp` prints node_dev_mv, the largest \|n1 - vcm\|, \|n2 - vcm\| at the operating point in all four modes, held by the project's row `op_nodes` (max 20 mV); row `function_typ` | met: node_dev_mv 14.3 (tt), 18.0 (ss_cold), 9.6 (ss_hot), 7.6 (ff_hot) mV; modes_ok = 4 at all four corners (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
-| R2 trim reach | `cells/capbank.spice` sized on the total node capacitance (units of one geometry, switch on the driven plate, clamps and selo mux small); `benches/trim.py` prints f0_code0_mhz and f0_code15_mhz at 27 C, 3.3 V | met: with a binary bank the span is 1 + 15 times the largest step, so the 3% step caps it near 1.45 whatever the unscaled capacitance; the bank is re-centred (unit 13.3u, fixed part 30.073 units, largest step 2.9%): code 0 on ss/wcs 0.990 MHz (1.05% short), code 15 on ff/bcs 1.011 MHz (1.08% over), both within the 1.5% asked (capbank helper's `signoff sim` of trim at the four corners, schematic, branch helper-capbank c92c40e) |
+| R2 trim reach | `cells/capbank.spice` sized on the total node capacitance (units of one geometry, switch on the driven plate, clamps and selo mux small); `benches/trim.py` prints f0_code0_mhz and f0_code15_mhz at 27 C, 3.3 V | met: with a binary bank the span is 1 + 15 times the largest step, so the 3% step caps it near 1.45 whatever the unscaled capacitance; the bank is re-centred (unit 13.3u, fixed part 30.073 units, largest step 2.9%): code 0 on ss/wcs 0.990 MHz (1.05% short), code 15 on ff/bcs 1.011 MHz (1.08% over), both within the 1.5% asked (`signoff sim` of trim at the four corners, schematic, commit c92c40e) |
 | R3 f0 budget and rppd drift | trim bench at every locked PVT point (row `f0_trimmed`); the rppd temperature check `tests/test_kit.py::test_rppd_temperature` (one unit at -40, 27, 125 C against tc1 = 170 ppm/K, tc2 = 0.4 ppm/K2, within 0.3%) | row f0_trimmed met: 0.965..1.031 (tt), 0.936..1.001 (ss), 0.975..1.041 (ff) MHz over -40/125 C and 2.7/3.6 V; rppd check passed in pytest: the unit is 3949 ohm at 27 C, -0.83% at -40 C, +1.85% at 125 C (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | R4 headroom hot and cold | every row runs at ss_hot as well as ss_cold (the locked corners) | every row runs at ss_hot where the lock names it, and all are met there; the operating-point run at ss_hot printing V_ds - V_dsat of each tail and mirror is not built yet: it comes with the corners issue (the DVCC's design bench benches/dvcc_dc.sp prints headroom_min_mv at tt, 159.5 mV; its input-pair tail has about 8 mV at vcm - 150 mV and 2.7 V: pending key dvcc-headroom) |
 | R5 clamps open on rdy, not on pd | the bias cell's ready detector (`cells/bias.sch`) drives rdyb to the n1, n2 and vout clamps (`cells/biquad.spice`); `benches/wake.sp` prints kick_mv beside t_wake_us at every corner | t_wake_us 1.73 / 1.64 / 1.71 / 1.49 us (tt / ss_cold / ss_hot / ff_hot); kick_mv 151 / 136 / 137 / 165 mV; kick_mv includes n1's own low-pass step (100 mV and its Q = 1 overshoot), so the kick proper is the excess over about 116 mV; ff_hot is above the 150 mV the review expected (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); bias pd release to rdy 0.30 / 0.80 / 0.58 / 0.17 us (startup bench) |
-| R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 72 (MSB, m = 9 a unit; the MSB at m = 40 measured 158 ohm at ss, 2.7 V, 125 C, found by the capbank helper) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met on the extracted core at every point of the row: 1.006..1.029 (`make pex` at a05f236, outside CI; the schematic 1.011..1.035); X loop on the extraction at tt 61.9 deg, 44.5 MHz, lag at 1 MHz 1.12 deg (same run; the DVCC's headroom round lowered the ugf from 48.3 MHz): the 45 MHz figure is missed while the lag, what Q sees, stays under 1.5 deg (1.40 deg at ss_hot in the DVCC's third round); the bank's MSB switch at m = 72 (88 ohm at ss, 2.7 V, 125 C; was 158 at m = 40, capbank helper's run), the input muxes 87.8 ohm there (ron_series, CI of d81adb2) |
+| R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 72 (MSB, m = 9 a unit; the MSB at m = 40 measured 158 ohm at ss, 2.7 V, 125 C, in the capbank's design runs) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met on the extracted core at every point of the row: 1.006..1.029 (`make pex` at a05f236, outside CI; the schematic 1.011..1.035); X loop on the extraction at tt 61.9 deg, 44.5 MHz, lag at 1 MHz 1.12 deg (same run; the DVCC's headroom round lowered the ugf from 48.3 MHz): the 45 MHz figure is missed while the lag, what Q sees, stays under 1.5 deg (1.40 deg at ss_hot in the DVCC's third round); the bank's MSB switch at m = 72 (88 ohm at ss, 2.7 V, 125 C; was 158 at m = 40, the capbank's design run), the input muxes 87.8 ohm there (ron_series, CI of d81adb2) |
 | R7 noise density and 125 C | `benches/noise.sp` at every corner prints vn_uvrms and the buffer's share vn_buf_uvrms; `tests/test_kit.py::test_rppd_thermal_noise` (one rppd unit against 4kTR in .noise, within 3%) | vn_uvrms 209 / 178 / 238 / 253 uVrms (tt / ss_cold / ss_hot / ff_hot), stretch row missed; the buffer's share vn_buf_uvrms 40 / 37 / 54 / 45 uVrms, within its 60 uVrms; the filter core's share is over its 100 uVrms (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); rppd 4kTR check passed in pytest (within 3%) |
 
 ## The second review
@@ -27,7 +27,8 @@ estimated wire loads unless a row says extracted.  Where a check can't run yet, 
 
 ## The review of the first landing
 
-Rows D1..D7 and the lesser findings of `design-review.md`'s "Review of the first landing".  Figures
+Rows D1..D7 and the lesser findings of the review of the first landing (the whole macro on
+first-cut transistors).  Figures
 are from the schematic (the cells' xschem schematics; the drawn blocks dvcc, ta, bias and core
 carry no estimated wire loads since the core is drawn) unless a row says extracted; the run that
 made each is named.  "Dry run" is `signoff run signoff/biquad.toml` at commit e2e2b5d (before the
@@ -37,14 +38,14 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 |---|---|---|
 | D1 noise set by the DVCC's copies and the bias | `benches/noise.sp` prints share_BLOCK_pct from the devices' noise generators (`benches/noise_post.py`, which checks they add up to the total within 2%); the DVCC's standing currents are all copies of one local reference (zm's through a PMOS diode), its copies and sinks degenerated with rppd; the noise row at every corner | dry run: vn_uvrms 115 / 106 / 142 / 128 uVrms (tt / ss_cold / ss_hot / ff_hot), the stretch row met (was 178..253); DVCC 70..71% of the power, bias 0.06..0.10% (was 20%) |
 | D2 offset in the wrong mode; zm's DC error | `benches/offset.sp` measures band-pass (vos_mv) with low-pass beside it (vos_lp_mv), 30 fixed-seed samples; zm's standing current from the DVCC's own reference (`dvcc_dc` prints zm_offset_ua with no mismatch); op_nodes | zm_offset_ua -0.0014 uA at tt with no mismatch (was +0.83 uA, +14 mV on n2); the spread: zp, zm error currents sigma 0.16, 0.20 uA (dvcc_dc, 10 samples, the DVCC's second round; more degeneration cost X-loop bandwidth, docs/failures.md dvcc 8), left as they are since the item's target is met: the offset row's 3 sigma -16.0..11.1 mV over all 30 samples and op_nodes 0.9..2.0 mV (`.ci/run` of d81adb2, schematic; README's table has the latest) |
-| D3 f0 on slow parts, supply term, mismatch | the TA a PMOS pair in a well on its source (V_sb = 0) with a cascoded mirror, its gm reference the bias's PMOS unit with its well on its source; `benches/trim.py` prints supply_pct (project row supply_term, within +/-1%); `benches/gm_track.sp` prints gm_ratio; the lock's f0_mismatch and q_mismatch rows at -40 and 125 C on tt, ss_hot, ff_hot | met (`.ci/run` of 6f212e8, schematic): f0_trimmed 0.969..1.019 MHz over the 12 locked points and the corners' own (target 0.95..1.05), every f0_mismatch sample 0.957..1.038 MHz and q_mismatch 0.994..1.051 (60 of 60 samples give figures), supply_pct 0.175 / 0.200 / 0.136 % (tt / ss_cold / ff_hot; was 2.1..2.9); gm_ratio 0.998..1.002 at the four corners (bias helper, gm_track); on the extracted core f0_trimmed 0.975..1.029 MHz (`make pex`, README) |
+| D3 f0 on slow parts, supply term, mismatch | the TA a PMOS pair in a well on its source (V_sb = 0) with a cascoded mirror, its gm reference the bias's PMOS unit with its well on its source; `benches/trim.py` prints supply_pct (project row supply_term, within +/-1%); `benches/gm_track.sp` prints gm_ratio; the lock's f0_mismatch and q_mismatch rows at -40 and 125 C on tt, ss_hot, ff_hot | met (`.ci/run` of 6f212e8, schematic): f0_trimmed 0.969..1.019 MHz over the 12 locked points and the corners' own (target 0.95..1.05), every f0_mismatch sample 0.957..1.038 MHz and q_mismatch 0.994..1.051 (60 of 60 samples give figures), supply_pct 0.175 / 0.200 / 0.136 % (tt / ss_cold / ff_hot; was 2.1..2.9); gm_ratio 0.998..1.002 at the four corners (gm_track in the bias's design runs); on the extracted core f0_trimmed 0.975..1.029 MHz (`make pex`, README) |
 | D4 benches at the typical code | `benches/code.inc`: every whole-macro bench runs the trim search of its own corner and sample (biquad.trim's rule: codes 0 and 15, then interpolation on 1/f0) and prints `code` | dry run: code 7 at tt, 0 at ss_cold and ss_hot, 15 at ff_hot in modes, thd, iq, wake, noise, sample, offset |
 | D5 benches don't prove the bias runs | `benches/bias_guard.inc` (op and transient benches: the bias current within 10% of a reference bias cell's, else an error and no figure; prints ib_ratio); the trim search and the trim bench check the ready output after every op | shown on a copy with the start-up injector (M11, M11B) taken out, at tt: offset gave no figure ("the bias did not report ready at code 15 of the search"); x_loop's op still landed in the started state there (ib_ratio 1.0001, a figure as it should) |
 | D6 a real sampling load | `benches/sample.sp`: the ADC's 5 pF switched onto vout through kit MOS, reset to vss and vdd, 300 ns track; project row sample_settle (+/-0.5 LSB of 12 bits); the buffer's class-AB output | dry run: err_lsb 0.004 / -0.012 / 0.014 / 0.013 LSB (was 2.4..3.1 LSB); kick_mv on the filter node 14..20 mV (was about 30) |
 | D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (17 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
 | R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | met: 169.4 / 122.2 / 125.1 / 123.8 mV (tt / ss_cold / ss_hot / ff_hot; `signoff sim signoff/biquad.toml dvcc_dc` at the four corners on the cells of b91e870, schematic), after the DVCC's cascode and copy sizes were re-derived for the 7.5 uA unit (docs/failures.md); the bench now exits 1 on a headroom that is not a number (a failed operating point) |
 | the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | met: the buffer's static start-up order (held under the clamp, live once pd is low and its own bias detector sees 40% of the unit) leaves vout's overshoot after ready at 29.8 / 30.6 / 30.5 / 29.8 mV (wake overshoot_mv, tt / ss_cold / ss_hot / ff_hot; `signoff sim ... wake` on the cells of b91e870, schematic; was 387..758 mV) |
-| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by an m = 1 tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (capbank helper's runs, schematic) |
+| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by an m = 1 tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (the capbank's design runs, schematic) |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (`make pex` at 0a8940f): 61.9 deg at 44.5 MHz, lag 1.12 deg (schematic 67.0 deg, 71.0 MHz, 0.64 deg); at the other corners the DVCC's third round's runs (before the headroom round): 64.4 / 65.1 / 61.7 deg at 42.6 / 40.8 / 50.9 MHz (ss_cold / ss_hot / ff_hot); startup.sp still runs on the bias cell alone |
-| restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (bias helper's startup runs) |
+| restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (startup in the bias's design runs) |
 | pd has no glitch filter; rdy early | not built here: the datasheet, when it is written, states the wake time as the user's wait | open (pending ready-early): ready comes 75..160 ns after pd with vbn near 0, kick_mv 386 mV at tt (wake, signoff sim at b91e870, schematic); a replica detector on branch helper-bias cuts it to 4..8 mV but puts every operating point on the transient fallback (docs/failures.md); no glitch filter on pd: the datasheet (next issue) states the wait |
