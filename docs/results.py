@@ -40,9 +40,18 @@ def held(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
+def extracted_benches(spec):
+    """Benches whose run folders simulated the drawn core's extraction (sign-off's CSV names such a
+    run schematic while any cell in it, the buffer or a tgate, comes from its schematic)."""
+    return {bench.name for bench in spec.iterdir() if bench.is_dir()
+            and any("extracted by Magic" in cells.read_text(errors="replace") for cells in bench.glob("*/cells.spice"))}
+
+
 def main(label, values_paths):
     figures, views = defaultdict(lambda: defaultdict(list)), defaultdict(set)
+    drawn = set()
     for values_path in values_paths:
+        drawn |= extracted_benches(Path(values_path).parent)
         with open(values_path) as handle:
             for line in csv.DictReader(handle):
                 corner = line["where"].strip('"').split()[0].rstrip(",")
@@ -52,8 +61,9 @@ def main(label, values_paths):
     out = [f"Figures from {label}. "
            "A range is the least and greatest figure over the row's temperatures and supplies (-40 and 125 C, 2.7 and 3.6 V) "
            "or its mismatch samples at that corner; a blank cell is a corner the row does not name.  View: the netlist the "
-           "figures come from (schematic: the cells' xschem schematics; extracted: the drawn core's extraction, the other "
-           "cells' schematics).", "",
+           "figures come from (schematic: the cells' xschem schematics; extracted core: the drawn core's extraction, with "
+           "the undrawn cells, the buffer, the tgates and a bench's reference bias, from their schematics; layout: the "
+           "drawn core's extraction alone).", "",
            "| row | limit | " + " | ".join(CORNERS) + " | view | status |", "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows():
         name, cells, missed = row["name"], [], False
@@ -78,7 +88,8 @@ def main(label, values_paths):
             status = "pending: " + pending.get(name, "MISSED and not on the pending list")
         else:
             status = "met"
-        view = ", ".join(sorted(views[name])) or ""
+        bench = row["figure"].split(".")[0]
+        view = ", ".join(sorted("extracted core" if v == "schematic" and bench in drawn else v for v in views[name])) or ""
         out.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {view} | {status} |")
     readme = (ROOT / "README.md").read_text()
     if BEGIN not in readme or END not in readme:

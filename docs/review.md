@@ -13,7 +13,7 @@ estimated wire loads unless a row says extracted.  Where a check can't run yet, 
 | R2 trim reach | `cells/capbank.spice` sized on the total node capacitance (units of one geometry, switch on the driven plate, clamps and selo mux small); `benches/trim.py` prints f0_code0_mhz and f0_code15_mhz at 27 C, 3.3 V | met: with a binary bank the span is 1 + 15 times the largest step, so the 3% step caps it near 1.45 whatever the unscaled capacitance; the bank is re-centred (unit 13.3u, fixed part 30.073 units, largest step 2.9%): code 0 on ss/wcs 0.990 MHz (1.05% short), code 15 on ff/bcs 1.011 MHz (1.08% over), both within the 1.5% asked (`signoff sim` of trim at the four corners, schematic, commit c92c40e) |
 | R3 f0 budget and rppd drift | trim bench at every locked PVT point (row `f0_trimmed`); the rppd temperature check `tests/test_kit.py::test_rppd_temperature` (one unit at -40, 27, 125 C against tc1 = 170 ppm/K, tc2 = 0.4 ppm/K2, within 0.3%) | row f0_trimmed met: 0.965..1.031 (tt), 0.936..1.001 (ss), 0.975..1.041 (ff) MHz over -40/125 C and 2.7/3.6 V; rppd check passed in pytest: the unit is 3949 ohm at 27 C, -0.83% at -40 C, +1.85% at 125 C (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | R4 headroom hot and cold | every row runs at ss_hot as well as ss_cold (the locked corners) | every row runs at ss_hot where the lock names it, and all are met there; the operating-point run at ss_hot printing V_ds - V_dsat of each tail and mirror is not built yet: it comes with the corners issue (the DVCC's design bench benches/dvcc_dc.sp prints headroom_min_mv at tt, 159.5 mV; its input-pair tail has about 8 mV at vcm - 150 mV and 2.7 V: pending key dvcc-headroom) |
-| R5 clamps open on rdy, not on pd | the bias cell's ready detector (`cells/bias.sch`) drives rdyb to the n1, n2 and vout clamps (`cells/biquad.spice`); `benches/wake.sp` prints kick_mv beside t_wake_us at every corner | t_wake_us 1.73 / 1.64 / 1.71 / 1.49 us (tt / ss_cold / ss_hot / ff_hot); kick_mv 151 / 136 / 137 / 165 mV; kick_mv includes n1's own low-pass step (100 mV and its Q = 1 overshoot), so the kick proper is the excess over about 116 mV; ff_hot is above the 150 mV the review expected (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); bias pd release to rdy 0.30 / 0.80 / 0.58 / 0.17 us (startup bench) |
+| R5 clamps open on rdy, not on pd | the bias cell's ready detector (`cells/bias.sch`, a replica of the core's equation against a vbn unit) drives rdyb to the n1, n2 and vout clamps (`cells/biquad.spice`); `benches/wake.sp` prints kick_mv beside t_wake_us; the project's row `kick` (150 mV at most) at the wake row's points | met: kick_mv 127.4..130.7 over tt, ss_cold and ff_hot at -40 and 125 C, 2.7 and 3.6 V, which is n1's own 100 mV step and its Q = 1 overshoot; t_wake_us 1.86..2.45 (`signoff run` of signoff/biquad.toml at 3ed441e, extracted core) |
 | R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 72 (MSB, m = 9 a unit; the MSB at m = 40 measured 158 ohm at ss, 2.7 V, 125 C, in the capbank's design runs) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met on the extracted core at every point of the row: 1.006..1.029 (`make pex` at a05f236, outside CI; the schematic 1.011..1.035); X loop on the extraction at tt 61.9 deg, 44.5 MHz, lag at 1 MHz 1.12 deg (same run; the DVCC's headroom round lowered the ugf from 48.3 MHz): the 45 MHz figure is missed while the lag, what Q sees, stays under 1.5 deg (1.40 deg at ss_hot in the DVCC's third round); the bank's MSB switch at m = 72 (88 ohm at ss, 2.7 V, 125 C; was 158 at m = 40, the capbank's design run), the input muxes 87.8 ohm there (ron_series, CI of d81adb2) |
 | R7 noise density and 125 C | `benches/noise.sp` at every corner prints vn_uvrms and the buffer's share vn_buf_uvrms; `tests/test_kit.py::test_rppd_thermal_noise` (one rppd unit against 4kTR in .noise, within 3%) | vn_uvrms 209 / 178 / 238 / 253 uVrms (tt / ss_cold / ss_hot / ff_hot), stretch row missed; the buffer's share vn_buf_uvrms 40 / 37 / 54 / 45 uVrms, within its 60 uVrms; the filter core's share is over its 100 uVrms (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); rppd 4kTR check passed in pytest (within 3%) |
 
@@ -48,4 +48,27 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by an m = 1 tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (the capbank's design runs, schematic) |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (`make pex` at 0a8940f): 61.9 deg at 44.5 MHz, lag 1.12 deg (schematic 67.0 deg, 71.0 MHz, 0.64 deg); at the other corners the DVCC's third round's runs (before the headroom round): 64.4 / 65.1 / 61.7 deg at 42.6 / 40.8 / 50.9 MHz (ss_cold / ss_hot / ff_hot); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (startup in the bias's design runs) |
-| pd has no glitch filter; rdy early | not built here: the datasheet, when it is written, states the wake time as the user's wait | open (pending ready-early): ready comes 75..160 ns after pd with vbn near 0, kick_mv 386 mV at tt (wake, signoff sim at b91e870, schematic); a replica detector on branch helper-bias cuts it to 4..8 mV but puts every operating point on the transient fallback (docs/failures.md); no glitch filter on pd: the datasheet (next issue) states the wait |
+| pd has no glitch filter; rdy early | the ready detector waits for the bias (review of the drawn core, E1, below); no glitch filter on pd | rdy early: fixed, see E1; no glitch filter on pd: not built, the datasheet (not written yet) is to state the wait |
+
+## The review of the drawn core
+
+Findings E1..E5 and the lesser findings of the review of the drawn core (landing of 8f43b92).
+"Extracted core" is the drawn core's extraction (capacitance only) with the buffer, the tgates and
+a bench's reference bias from their schematics.  The run named "dry run" is `signoff run
+signoff/biquad.toml -j 8` at 3ed441e (12.8 min, SIGNOFF OPEN, 29 of 30, only model_f0 open), read
+from its run folders; the README's table has the CI run's figures.
+
+| finding | covered by | latest result |
+|---|---|---|
+| E1 ready rises before the bias runs, falls, and rises again | the detector compares a replica of the core's equation (five PMOS units under R_D = R_B, 0.87 I_U) with one vbn unit, with no static hysteresis and p's rise held back by CD; a booster charges vbn's 1712 um2 of gate; `benches/wake.sp` prints rdy_edges, overshoot_mv and t_vbn_us; project rows `rdy_edges` (exactly 1), `kick`, `wake_overshoot` (50 mV at most) and `vbn_start` (0.5 us at most) at the wake row's points, `ready_once_ramp` (startup, 1 us ramp with pd low) | met (dry run, extracted core, 12 points each): rdy_edges 1 everywhere, kick_mv 127.4..130.7, overshoot_mv 30.1..30.9 (the step's own), t_vbn_us 0.21..0.47 (was 1.55 at ss_cold), t_wake_us 1.86..2.45; rdy_edges_ramp 1 at the four corners (schematic bias) |
+| E2 the operating point folds on ngspice's gmin path | no static hysteresis in the detector; the decks' node 0 at vdd (`benches/supply.inc`); no rshunt and no transient fallback; `.option noopiter`; the benches that sleep start from the running state (docs/failures.md) | met: no operating point in the dry run went through ngspice's transient fallback (no "Transient op started" in any run log) and every bias guard passed; the power-down state itself has no DC solution that gmin stepping finds at -40 C (nets held by leakage alone), so wake, sample, iq and dvcc_dc raise pd from the running state |
+| E3 the start-up bench loads the bias with other devices than the macro's | `benches/startup.sp` loads vbn with the DVCC's tails and three NMOS units and vbp with four PMOS units and a quarter unit (the macro's 1712 and 204 um2); it counts rdy's edges, reads t_rdy_us from the last, and gives no figure unless the bias and both sides' loads are within 15% of final there; project row `ready_once` | met (dry run, startup at the four corners, schematic bias): one edge, t_rdy_us 0.41..0.78, vbn's side at 0.904..0.955 and vbp's at 0.889..0.948 of final at rdy's rise; restart 1.000 |
+| E4 f0 and Q on the extracted core are shown only outside CI | `signoff/biquad.toml` lists the core with its layout and parasitics = "c", so every macro bench simulates the extraction; `pivtol=1e-20` for the 119 rppd-body nets with no DC path; `make pex` keeps the table against the schematic | met (dry run, extracted core): f0_trimmed 0.968..1.021 MHz, q 1.012..1.037, f0_mismatch 0.951..1.047 MHz, q_mismatch 0.986..1.069; a trim run 78 s with pivtol against 382 s without (tt, extraction) |
+| E5 the TA pair is not in one matched array with its gm reference | not built here | open (signoff/pending, ta-centroid) |
+| Q moves 1.3% over the 16 codes | the trim bench prints Q at the chosen code only | not rerun here; the row q holds Q at the chosen code (1.012..1.037, dry run) |
+| low-pass offset at ss_cold near wake_final's floor | the row wake_final (70..130 mV) | met: final_mv 97.0..98.5 at the corners' own points (dry run, extracted core, no mismatch); the mismatch spread at ss_cold was not rerun |
+| the X loop on the extraction under its 45 MHz budget | `benches/x_loop.sp` on the extraction in CI (row x_loop_pm) | met: 44.2..55.0 MHz, 57.1..61.2 deg, lag at 1 MHz 0.74..1.24 deg over the four corners (dry run; C_c 7u after g's and zmd's tracks were given empty neighbours, docs/failures.md) |
+| project files name issues, sessions, helpers and the lead | the records (README, signoff/pending, cells/capbank.spice, docs) speak of the design, its reviews and its commits | done in the files named; the review of the whole tree by hand was not repeated |
+| (found here) the low-pass at 10 MHz on the extraction at -28 dB | the modes bench's low-pass test (-30 dB at 10 MHz), row function | met: -30.9..-31.4 dB over the four corners (dry run), after g and zmd took tracks with empty neighbours |
+| (found here) ready held low by mismatch | f0_mismatch and q_mismatch runs, each checking ready at its operating point (review D5) | met: 60 of 60 mismatch runs report ready (dry run); at 470c4f3, with seven replica units, 3 of 60 did not (docs/failures.md) |
+
