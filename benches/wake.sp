@@ -1,17 +1,17 @@
 * wake: the whole macro in low-pass mode, vin = vcm + 100 mV held throughout; running at the
 * start, pd raised at 0.1 us and released at 2 us, each with a 2 ns edge.  The run starts from the
 * running operating point, not from a power-down one: asleep, a few dozen nodes (the DVCC's tails,
-* the buffer's and TA's cascode lines) are held only by junction leakage, which at -40 C is some
-* 1e-18 A, so their DC is not defined (ngspice's gmin path fails on it) and on silicon they keep
-* the charge the last active period left them.  Written to wake.raw for benches/wake_post.py, which prints
+* the buffer's and TA's cascode lines) are held only by junction leakage, too little at -40 C for
+* ngspice's gmin path to find their DC, and on silicon they keep the charge the last active period
+* left them.  Written to wake.raw for benches/wake_post.py, which prints
 *   t_wake_us  release to the last time vout leaves final +/- 1% of (final - vcm)
 *   kick_mv    peak |n1 - vcm| and |n2 - vcm| over the first 1.5 us after release
 *   overshoot_mv  vout's excursion past its final value once rdy has first risen
 *   final_mv   final vout - vcm
 *   rdy_edges  rising edges of rdy through vdd/2 after release (one: ready only once biased)
 *   t_vbn_us   release to the last time vbn is below 95% of its final value (its 1712 um2 of gate)
-* and fails (no figure) unless rdy is high at the end and the final vout is within 30 mV of
-* vcm + 100 mV: a macro that never wakes must not pass on a clamped, settled output.  At its
+* and fails (no figure) unless rdy is low at the release and high at the end, and the final vout
+* is within 30 mV of vcm + 100 mV: a macro that never wakes must not pass on a clamped, settled output.  At its
 * trim code (code.inc, review D4); the bias proven running at the end (bias_guard.inc, D5).
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt

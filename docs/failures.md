@@ -382,7 +382,7 @@ fallback of code.inc.
    -40 C; 10 Gohm from every net of every subcircuit to vss did not rescue gmin stepping
    (source stepping then did); noopiter did not help.  Cause: asleep, about 40 nets (the DVCC's
    tails t1, t2 and its copies' sources sx, szp, nzr; the TA's and buffer's cascode and mirror
-   nets; the bias's dn, dp2, vpc) are held by junction leakage alone, some 1e-18 A at -40 C;
+   nets; the bias's dn, dp2, vpc) are held by junction leakage alone, which is smallest at -40 C;
    their voltages move by up to 3 V between rshunt = 1e10, 1e12 and none.  On silicon they keep
    what the last active period left them.  Fix in the benches: wake, sample, iq and dvcc_dc start
    from the running operating point and raise pd at 0.1 us (wake sleeps 1.9 us before its
