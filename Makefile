@@ -22,6 +22,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a child of $* (see $@)"; exit 1; }
 	@# a parent (core) keeps its own .subckt only: its children are cells with netlists of their own
 	@awk -v top=$* '/^\.subckt /{keep = ($$2 == top)} keep || !/^\.|^[xX*+]/ {if (keep) print} /^\.ends/{keep = 0}' $@ > $@.tmp && mv $@.tmp $@
+	@# the symbol's parameters (tgate: units) on the .subckt line, as xschem writes them for a
+	@# cell netlisted as a child but not for the cell at the top
+	@params=$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' cells/$*.sym); \
+	  [ -z "$$params" ] || sed -i "s/^\.subckt $* .*/&$$params/" $@
 
 # All leaves in one file, for benches run by hand (signoff supplies its own copy).
 build/netlist/leaves.spice: $(NETLISTS)

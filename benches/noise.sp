@@ -19,7 +19,7 @@ xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={
 * the buffer alone, on the reference bias cell
 vbcm bcms vss dc {vdd/2} ac 1
 rbcm bcms bcm 100
-xbin bcm bin vdd u2 vdd vss tgate m=4
+xbin bcm bin vdd u2 vdd vss tgate units=4
 xref vbn2 vbp2 rdy2 rdyb2 vss vdd vss bias
 xbuf bin bout bout vbn2 vss vdd vss buffer
 cbl bout vss 5p

@@ -12,11 +12,11 @@
 * on two fixed parts 4 units apart and on two switch sizes (tt).  The fixed MIM is the rest, 30.073
 * units: 30 units and one 3.55u x 3.55u part (0.073 of a unit).
 * Each unit's series switch is on its driven plate (bot side), sized with the unit so every unit's
-* R_on C is that of the MSB: tgate m = 9 a unit, MSB m = 72, the input mux's size, so that the row
-* ron_series (benches/tgate_ron.sp, m = 72) is the MSB's too: 88 ohm at ss, 2.7 V, 125 C, under the
-* 100 ohm budget of the review (R2, R6).  (At m = 5 a unit, MSB m = 40, it was 158 ohm there.)
+* R_on C is that of the MSB: tgate units = 9 a unit, MSB units = 72, the input mux's size, so that the row
+* ron_series (benches/tgate_ron.sp, units = 72) is the MSB's too: 88 ohm at ss, 2.7 V, 125 C, under the
+* 100 ohm budget of the review (R2, R6).  (At units = 5 a unit, MSB units = 40, it was 158 ohm there.)
 * Hold (the review of the first landing, lesser finding): an open unit's bottom plate would float (the junction
-* leakage of its open switch, 0.31 nA on an m = 40 switch at ff, 3.6 V, 125 C, took it to 3.4 V),
+* leakage of its open switch, 0.31 nA on an units = 40 switch at ff, 3.6 V, 125 C, took it to 3.4 V),
 * and switching the bit while running would then dump 1.6 V x its capacitance into the node.
 * Each unit's plate is tied to top by a small tgate while its bit is open (enabled by the series
 * switch's own enb), so the open unit holds no charge and sees no signal across it, and the bit
@@ -42,19 +42,19 @@ xcp0 u0 vss cparasitic c=1.5f
 xcp1 u1 vss cparasitic c=3f
 xcp2 u2 vss cparasitic c=6f
 xcp3 u3 vss cparasitic c=12f
-* series switches, m = 9 a unit: the same R_on C for every bit, MSB 88 ohm at ss, 2.7 V, 125 C
-xs0  u0 bot trim0 en0b vdd vss tgate m=9
-xs1  u1 bot trim1 en1b vdd vss tgate m=18
-xs2  u2 bot trim2 en2b vdd vss tgate m=36
-xs3  u3 bot trim3 en3b vdd vss tgate m=72
-* holds: plate to top while the bit is open (on enb).  m = 1, the smallest unit: about 2.6 kohm
+* series switches, units = 9 a unit: the same R_on C for every bit, MSB 88 ohm at ss, 2.7 V, 125 C
+xs0  u0 bot trim0 en0b vdd vss tgate units=9
+xs1  u1 bot trim1 en1b vdd vss tgate units=18
+xs2  u2 bot trim2 en2b vdd vss tgate units=36
+xs3  u3 bot trim3 en3b vdd vss tgate units=72
+* holds: plate to top while the bit is open (on enb).  units = 1, the smallest unit: about 2.6 kohm
 * at tt, 6.4 kohm at ss, 2.7 V, 125 C; it holds the plate within the open switch's leakage
-* (0.31 nA on m = 40 at ff, 3.6 V, 125 C) x R_on, microvolts, and settles the MSB's 2.1 pF in about
+* (0.31 nA on units = 40 at ff, 3.6 V, 125 C) x R_on, microvolts, and settles the MSB's 2.1 pF in about
 * 14 ns; open, it adds its junctions (about 2 fF) to top.
-xh0  u0 top en0b h0b vdd vss tgate m=1
-xh1  u1 top en1b h1b vdd vss tgate m=1
-xh2  u2 top en2b h2b vdd vss tgate m=1
-xh3  u3 top en3b h3b vdd vss tgate m=1
+xh0  u0 top en0b h0b vdd vss tgate units=1
+xh1  u1 top en1b h1b vdd vss tgate units=1
+xh2  u2 top en2b h2b vdd vss tgate units=1
+xh3  u3 top en3b h3b vdd vss tgate units=1
 * top-plate wiring to the node: estimate 20 fF
 xcpt top vss cparasitic c=20f
 .ends capbank

@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @symname m=@m"
-template="name=x1 m=1"
+format="@spiceprefix@name @pinlist @symname units=@units"
+template="name=x1 units=1"
 }
 V {}
 S {}

@@ -141,9 +141,9 @@ Tools the project needs:
 | ta | `cells/ta.sch` | inp inn out vbp vdd vss | one PMOS pair of the bias's gm reference unit, each in a well on the pair's source (V_sb = 0), on a wide-swing cascoded NMOS mirror; out sources gm (v(inp) - v(inn)) |
 | bias | `cells/bias.sch` | vbn vbp rdy rdyb pd vdd vss | beta multiplier with a PMOS gm reference (24u/2u, well on its source), K = 9, R_B of six R units; cascoded mirrors; a start-up that restarts a collapsed core; a ready detector (a replica of the core's equation, seven units under R_D = R_B, against one vbn unit; no static hysteresis) and a vbn booster that fades as vbn's current nears half its unit |
 | buffer | `cells/buffer.sch` | inp inn out vbn pd vdd vss | two-stage Miller op-amp (PMOS pair) with a class-AB push-pull output on replica biases, a unity follower in the macro (inn tied to out), powered by the bias's rdyb |
-| tgate | `cells/tgate.sch` | a b en enb vdd vss | transmission gate and its inverter, one unit sized per use by m |
+| tgate | `cells/tgate.sch` | a b en enb vdd vss | transmission gate and its inverter, one unit sized per use by its parameter units (the kit devices' m) |
 | core | `cells/core.sch` | y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss | dvcc + ta + bias + R: the drawn block (`layout/core.tcl`); x and xs are joined at the level above |
-| capbank | `cells/capbank.spice` | top bot trim0..3 vdd vss | 30.073 fixed units and 1, 2, 4, 8 trim units of one MIM geometry (13.3u square), series switches on the driven plate (m = 9 a unit), each open unit's plates held together by an m = 1 tgate |
+| capbank | `cells/capbank.spice` | top bot trim0..3 vdd vss | 30.073 fixed units and 1, 2, 4, 8 trim units of one MIM geometry (13.3u square), series switches on the driven plate (units = 9 a unit), each open unit's plates held together by a one-unit tgate |
 | biquad | `cells/biquad.spice` | vin vout vcm sel1 sel2 sel3 selo trim0..3 pd vdd vss | the macro |
 
 Ports that differ from the plan's block table, and why: dvcc has `xs`, the X loop's sense input,
@@ -203,5 +203,5 @@ prints `ib_ratio`.  `trim.py` is the command bench that searches the code; `thd_
 
 Not built yet, and on `signoff/pending`: the error model and its row, the model's planted fault,
 `make model`, `make datasheet`, each block's bench at the crossings, the script that measures the
-kit rules LU.b and the wide-line space, the review table (doc/design_review.rst), the tgate
-instances repeated in place of m=, and the TA pair in one array with its gm reference (E5).
+kit rules LU.b and the wide-line space, the review table (doc/design_review.rst), and the TA
+pair in one array with its gm reference (E5).

@@ -14,7 +14,7 @@ estimated wire loads unless a row says extracted.  Where a check can't run yet, 
 | R3 f0 budget and rppd drift | trim bench at every locked PVT point (row `f0_trimmed`); the rppd temperature check `tests/test_kit.py::test_rppd_temperature` (one unit at -40, 27, 125 C against tc1 = 170 ppm/K, tc2 = 0.4 ppm/K2, within 0.3%) | row f0_trimmed met: 0.965..1.031 (tt), 0.936..1.001 (ss), 0.975..1.041 (ff) MHz over -40/125 C and 2.7/3.6 V; rppd check passed in pytest: the unit is 3949 ohm at 27 C, -0.83% at -40 C, +1.85% at 125 C (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic) |
 | R4 headroom hot and cold | every row runs at ss_hot as well as ss_cold (the locked corners) | every row runs at ss_hot where the lock names it, and all are met there; the operating-point run at ss_hot printing V_ds - V_dsat of each tail and mirror is not built yet: it comes with the corners issue (the DVCC's design bench benches/dvcc_dc.sp prints headroom_min_mv at tt, 159.5 mV; its input-pair tail has about 8 mV at vcm - 150 mV and 2.7 V: pending key dvcc-headroom) |
 | R5 clamps open on rdy, not on pd | the bias cell's ready detector (`cells/bias.sch`, a replica of the core's equation against a vbn unit) drives rdyb to the n1, n2 and vout clamps (`cells/biquad.spice`); `benches/wake.sp` prints kick_mv beside t_wake_us; the project's row `kick` (150 mV at most) at the wake row's points | met: kick_mv 127.4..130.7 over tt, ss_cold and ff_hot at -40 and 125 C, 2.7 and 3.6 V, which is n1's own 100 mV step and its Q = 1 overshoot; t_wake_us 1.86..2.45 (`signoff run` of signoff/biquad.toml at 3ed441e, extracted core) |
-| R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate m = 72 (MSB, m = 9 a unit; the MSB at m = 40 measured 158 ohm at ss, 2.7 V, 125 C, in the capbank's design runs) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met on the extracted core at every point of the row: 1.006..1.029 (`make pex` at a05f236, outside CI; the schematic 1.011..1.035); X loop on the extraction at tt 61.9 deg, 44.5 MHz, lag at 1 MHz 1.12 deg (same run; the DVCC's headroom round lowered the ugf from 48.3 MHz): the 45 MHz figure is missed while the lag, what Q sees, stays under 1.5 deg (1.40 deg at ss_hot in the DVCC's third round); the bank's MSB switch at m = 72 (88 ohm at ss, 2.7 V, 125 C; was 158 at m = 40, the capbank's design run), the input muxes 87.8 ohm there (ron_series, CI of d81adb2) |
+| R6 Q terms: switch resistance and X-loop lag | switches in series with C1, C2 are tgate units = 72 (MSB, units = 9 a unit; the MSB at units = 40 measured 158 ohm at ss, 2.7 V, 125 C, in the capbank's design runs) and scaled with their unit; `benches/x_loop.sp` prints ugf_mhz and lag_deg; row `q` with the bench's 50 ohm and 100 ohm sources in place | row q met on the extracted core at every point of the row: 1.006..1.029 (`make pex` at a05f236, outside CI; the schematic 1.011..1.035); X loop on the extraction at tt 61.9 deg, 44.5 MHz, lag at 1 MHz 1.12 deg (same run; the DVCC's headroom round lowered the ugf from 48.3 MHz): the 45 MHz figure is missed while the lag, what Q sees, stays under 1.5 deg (1.40 deg at ss_hot in the DVCC's third round); the bank's MSB switch at m = 72 (88 ohm at ss, 2.7 V, 125 C; was 158 at m = 40, the capbank's design run), the input muxes 87.8 ohm there (ron_series, CI of d81adb2) |
 | R7 noise density and 125 C | `benches/noise.sp` at every corner prints vn_uvrms and the buffer's share vn_buf_uvrms; `tests/test_kit.py::test_rppd_thermal_noise` (one rppd unit against 4kTR in .noise, within 3%) | vn_uvrms 209 / 178 / 238 / 253 uVrms (tt / ss_cold / ss_hot / ff_hot), stretch row missed; the buffer's share vn_buf_uvrms 40 / 37 / 54 / 45 uVrms, within its 60 uVrms; the filter core's share is over its 100 uVrms (the CI run of commit 5deb19a (`.ci/run`, 2026-12-24), schematic); rppd 4kTR check passed in pytest (within 3%) |
 
 ## The second review
@@ -45,7 +45,7 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (17 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
 | R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | met: 169.4 / 122.2 / 125.1 / 123.8 mV (tt / ss_cold / ss_hot / ff_hot; `signoff sim signoff/biquad.toml dvcc_dc` at the four corners on the cells of b91e870, schematic), after the DVCC's cascode and copy sizes were re-derived for the 7.5 uA unit (docs/failures.md); the bench now exits 1 on a headroom that is not a number (a failed operating point) |
 | the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | met: the buffer's static start-up order (held under the clamp, live once pd is low and its own bias detector sees 40% of the unit) leaves vout's overshoot after ready at 29.8 / 30.6 / 30.5 / 29.8 mV (wake overshoot_mv, tt / ss_cold / ss_hot / ff_hot; `signoff sim ... wake` on the cells of b91e870, schematic; was 387..758 mV) |
-| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by an m = 1 tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (the capbank's design runs, schematic) |
+| unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by a one-unit tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (the capbank's design runs, schematic) |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (`make pex` at 0a8940f): 61.9 deg at 44.5 MHz, lag 1.12 deg (schematic 67.0 deg, 71.0 MHz, 0.64 deg); at the other corners the DVCC's third round's runs (before the headroom round): 64.4 / 65.1 / 61.7 deg at 42.6 / 40.8 / 50.9 MHz (ss_cold / ss_hot / ff_hot); startup.sp still runs on the bias cell alone |
 | restart of a collapsed core; ready detector's crowbar | the bias's start-up senses vbn and injects while the core is off; startup.sp forces the core off with vdd steady and lets go (project row restart); the detector's pull-ups long | dry run: ibias_ratio_restart 1.000 at every corner; the wake peak 41.6 uA at tt (was 460 uA), 52.9 uA at ff_hot of which 40.2 settled (startup in the bias's design runs) |
 | pd has no glitch filter; rdy early | the ready detector waits for the bias (review of the drawn core, E1, below); no glitch filter on pd | rdy early: fixed, see E1; no glitch filter on pd: not built, the datasheet (not written yet) is to state the wait |
@@ -68,7 +68,7 @@ from its run folders; the README's table has the CI run's figures.
 | Q moves 1.3% over the 16 codes | the trim bench prints Q at the chosen code only | not rerun here; the row q holds Q at the chosen code (1.012..1.037, dry run) |
 | low-pass offset at ss_cold near wake_final's floor | the row wake_final (70..130 mV) | met: final_mv 97.0..98.5 at the corners' own points (dry run, extracted core, no mismatch); the mismatch spread at ss_cold was not rerun |
 | the X loop on the extraction under its 45 MHz budget | `benches/x_loop.sp` on the extraction in CI (row x_loop_pm) | met: 44.2..55.0 MHz, 57.1..61.2 deg, lag at 1 MHz 0.74..1.24 deg over the four corners (dry run; C_c 7u after g's and zmd's tracks were given empty neighbours, docs/failures.md) |
-| project files name issues, sessions, helpers and the lead | the records (README, signoff/pending, cells/capbank.spice, docs) speak of the design, its reviews and its commits | done in the files named; the review of the whole tree by hand was not repeated |
+| records outside the design's terms | the README, signoff/pending, cells/capbank.spice and the docs name reviews by their title and finding and runs by their commit | done in the files named; the tree was not read again line by line for this |
 | (found here) the low-pass at 10 MHz on the extraction at -28 dB | the modes bench's low-pass test (-30 dB at 10 MHz), row function | met: -30.9..-31.4 dB over the four corners (dry run), after g and zmd took tracks with empty neighbours |
 | (found here) ready held low by mismatch | f0_mismatch and q_mismatch runs, each checking ready at its operating point (review D5) | met: 60 of 60 mismatch runs report ready (dry run); at 470c4f3, with seven replica units, 3 of 60 did not (docs/failures.md) |
 
