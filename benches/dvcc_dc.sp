@@ -316,7 +316,7 @@ alter vzm acmag = 0
 set prev = $curplot
 tran 10n 5u
 strcmp cres $curplot $prev
-if $cres = 1
+if $cres = 0
   echo "error: power-down transient failed"
   quit 1
 end

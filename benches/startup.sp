@@ -21,7 +21,7 @@ vdd vdd 0 PWL(0 0 {tr} {vdd})
 vpd pdsrc 0 PWL(0 0 {tr} {vdd*pdrun} {tpd} {vdd*pdrun} {tpd+2n} 0)
 rpd pdsrc pd 1k
 x1 vbn vbp rdy rdyb pd vdd 0 bias
-* The macro's loads on vbn and vbp (its next stages), fed from their own supply vddl with the same
+* The macro's loads on vbn and vbp (its next stages), fed from supplies of their own with the same
 * ramp, so that i(vdd) is the cell's current alone.  vbn: the DVCC's tails (two 52u/16u, 1664 um2
 * of gate) and three NMOS units (its vcp and vcf sinks, the buffer's reference); vbp: four PMOS
 * units (the DVCC's M9 and M31, the TA's tail halves M5 and M6) and the TA's quarter unit MB.
@@ -115,13 +115,33 @@ else
   let ibias_ratio_fast = i2 / r2
   echo "ibias_ratio_fast = $&ibias_ratio_fast"
 end
-* the ramp with pd low: rdy's rising edges through half the final supply (one, and not before the bias)
+* the ramp with pd low: rdy's rising edges through half the final supply, and no figure unless
+* the bias current is within 15% of final at the last of them (not early on the ramp)
 let vh2 = v(vdd)[length(v(vdd)) - 1] / 2
 let hi = v(rdy) gt vh2
 let n = length(hi)
 let rise = (hi[1,n-1] - hi[0,n-2]) gt 0.5
 let rdy_edges_ramp = mean(rise) * (n - 1)
 echo "rdy_edges_ramp = $&rdy_edges_ramp"
+if rdy_edges_ramp < 0.5
+  echo "ERROR: rdy never rose on the 1 us ramp"
+  set bad = 1
+else
+  let trmp = vecmax(rise * time[1,n-1])
+  let vramp = 1e99
+  meas tran vramp find vb1 at=$&trmp
+  if (vramp > 1e98) | (i2 > 1e98)
+    echo "ERROR: rdy_at_ratio_ramp measure failed"
+    set bad = 1
+  else
+    let rdy_at_ratio_ramp = vramp / i2
+    echo "rdy_at_ratio_ramp = $&rdy_at_ratio_ramp"
+    if abs(rdy_at_ratio_ramp - 1) > 0.15
+      echo "ERROR: on the ramp rdy rose with the bias at $&rdy_at_ratio_ramp of its final current"
+      set bad = 1
+    end
+  end
+end
 
 * ---- run 3: vdd ramped in 1 us with pd = 1, pd released at 10 us; read at 19 us ----
 alterparam tr=1u

@@ -184,7 +184,7 @@ prints `ib_ratio`.  `trim.py` is the command bench that searches the code; `thd_
 | x_loop | on the core (its extraction in CI; `make pex` sets it beside the schematic): pm_deg, ugf_mhz, lag_deg (1 MHz), loop_gain_db_1mhz |
 | dvcc_dc | the DVCC's DC figures: gain_yx, rx, copy errors and offsets, output resistances, node capacitances, headroom_min_mv (review R4) |
 | gm_track | gmr (the TA's gm times R), gm_ratio (TA pair over the bias's reference), ib_ua |
-| startup | the bias with the macro's loads on vbn and vbp: ibias_ratio (100 us ramp), _fast (1 us), _pd (pd release), _restart (core forced off with vdd steady), rdy_edges (after pd release), rdy_edges_ramp (1 us ramp, pd low), t_rdy_us (to the last edge; no figure unless the bias and both sides' loads are within 15% of final there), ipk_wake_ua |
+| startup | the bias with the macro's loads on vbn and vbp: ibias_ratio (100 us ramp), _fast (1 us), _pd (pd release), _restart (core forced off with vdd steady), rdy_edges (after pd release), rdy_edges_ramp (1 us ramp, pd low; no figure unless the bias is within 15% of final at its last edge), t_rdy_us (to the last edge; no figure unless the bias and both sides' loads are within 15% of final there), ipk_wake_ua |
 | tgate_ron | ron_series_ohm, ron_mux_ohm, ron_clamp_ohm at vcm +/- 150 mV |
 | noise | vn_uvrms, share_BLOCK_pct (each block's share of the output noise power), vn_buf_uvrms (the lone buffer), from .noise: an estimate |
 | offset | vos_mv (band-pass, one mismatch sample), vos_lp_mv (low-pass beside it) |
