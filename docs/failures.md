@@ -409,3 +409,16 @@ fallback of code.inc.
    the X loop's margin fell to 52.3 deg (54.3 MHz); C_c 7u (was 6u) gives 57.7..61.8 deg at
    44.4..55.2 MHz and -30.7..-31.3 dB at 10 MHz over the four corners (signoff sim of modes and
    x_loop on the extraction).
+
+### benches
+1. **dvcc_dc's power-down check was the wrong way round** once its operating point asleep became
+   a transient (470c4f3): it called a run failed when ngspice's strcmp of the plot names returned
+   1, not when it returned 0 (no new plot).  It passed because strcmp returned another nonzero
+   value for the two names.  Fix (334dab6): fail on 0, as the deck's other analyses do.
+2. **The tgates were sized by m= on the project's own subcircuit** (1 to 72 units), which ngspice
+   can drop.  Repeating the instances would have put about 2,300 more MOS in the macro (612
+   units of four), several times its own count.  Fix (47359cd): tgate takes a parameter units
+   that sets the kit devices' m and its enb wire load; the Makefile writes the symbol's
+   parameters on the .subckt line, which xschem does for a cell netlisted as a child but not as
+   the top.  tgate_ron, modes and noise at tt on the extraction gave the same figures to the
+   printed digits.
