@@ -47,9 +47,9 @@ typ: netlist layout
 	signoff sim signoff/biquad.toml wake --corner tt
 
 # Every process with every resistor and capacitor corner, at -40/27/125 C and 2.7/3.3/3.6 V: the
-# trim bench, recorded in docs/corners.md by its generator (about 405 runs; not part of CI).
+# trim bench, recorded in doc/corners.md by its generator (about 405 runs; not part of CI).
 corners: netlist
-	$(PYTHON) docs/corners.py -j $(shell nproc)
+	$(PYTHON) doc/corners.py -j $(shell nproc)
 
 # The drawn core: layout/core.tcl (Magic, the kit's device generators) writes build/layout/core.gds;
 # rppd's EXTBlock (111/0), which Magic leaves out, is added over each resistor's pSD.  LVS reads

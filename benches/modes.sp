@@ -7,7 +7,7 @@
 * Gain is v(vout) over v(vin) at the macro's pins.  One fixture xm, at the code the trim picks on
 * this corner and sample (code.inc; review D4), set to each mode in turn (modes_one.inc: its own
 * operating point, with the bias proven running, bias_guard.inc, review D5, then the .ac).  One
-* fixture a run: four fixtures' operating point at once failed at tt (docs/failures.md).
+* fixture a run: four fixtures' operating point at once failed at tt (doc/failures.md).
 * Also the operating point (design review R1): node_dev_mv, the largest |n1 - vcm| and |n2 - vcm|
 * of the four modes with vin = vcm; a TA wired with the wrong sign latches them to a rail.
 .include ../build/netlist/leaves.spice

@@ -37,13 +37,13 @@ rshunt convergence aid), read from its run folders; "CI" is the `.ci/run` named 
 | finding | covered by | latest result |
 |---|---|---|
 | D1 noise set by the DVCC's copies and the bias | `benches/noise.sp` prints share_BLOCK_pct from the devices' noise generators (`benches/noise_post.py`, which checks they add up to the total within 2%); the DVCC's standing currents are all copies of one local reference (zm's through a PMOS diode), its copies and sinks degenerated with rppd; the noise row at every corner | dry run: vn_uvrms 115 / 106 / 142 / 128 uVrms (tt / ss_cold / ss_hot / ff_hot), the stretch row met (was 178..253); DVCC 70..71% of the power, bias 0.06..0.10% (was 20%) |
-| D2 offset in the wrong mode; zm's DC error | `benches/offset.sp` measures band-pass (vos_mv) with low-pass beside it (vos_lp_mv), 30 fixed-seed samples; zm's standing current from the DVCC's own reference (`dvcc_dc` prints zm_offset_ua with no mismatch); op_nodes | zm_offset_ua -0.0014 uA at tt with no mismatch (was +0.83 uA, +14 mV on n2); the spread: zp, zm error currents sigma 0.16, 0.20 uA (dvcc_dc, 10 samples, the DVCC's second round; more degeneration cost X-loop bandwidth, docs/failures.md dvcc 8), left as they are since the item's target is met: the offset row's 3 sigma -16.0..11.1 mV over all 30 samples and op_nodes 0.9..2.0 mV (`.ci/run` of d81adb2, schematic; README's table has the latest) |
+| D2 offset in the wrong mode; zm's DC error | `benches/offset.sp` measures band-pass (vos_mv) with low-pass beside it (vos_lp_mv), 30 fixed-seed samples; zm's standing current from the DVCC's own reference (`dvcc_dc` prints zm_offset_ua with no mismatch); op_nodes | zm_offset_ua -0.0014 uA at tt with no mismatch (was +0.83 uA, +14 mV on n2); the spread: zp, zm error currents sigma 0.16, 0.20 uA (dvcc_dc, 10 samples, the DVCC's second round; more degeneration cost X-loop bandwidth, doc/failures.md dvcc 8), left as they are since the item's target is met: the offset row's 3 sigma -16.0..11.1 mV over all 30 samples and op_nodes 0.9..2.0 mV (`.ci/run` of d81adb2, schematic; README's table has the latest) |
 | D3 f0 on slow parts, supply term, mismatch | the TA a PMOS pair in a well on its source (V_sb = 0) with a cascoded mirror, its gm reference the bias's PMOS unit with its well on its source; `benches/trim.py` prints supply_pct (project row supply_term, within +/-1%); `benches/gm_track.sp` prints gm_ratio; the lock's f0_mismatch and q_mismatch rows at -40 and 125 C on tt, ss_hot, ff_hot | met (`.ci/run` of 6f212e8, schematic): f0_trimmed 0.969..1.019 MHz over the 12 locked points and the corners' own (target 0.95..1.05), every f0_mismatch sample 0.957..1.038 MHz and q_mismatch 0.994..1.051 (60 of 60 samples give figures), supply_pct 0.175 / 0.200 / 0.136 % (tt / ss_cold / ff_hot; was 2.1..2.9); gm_ratio 0.998..1.002 at the four corners (gm_track in the bias's design runs); on the extracted core f0_trimmed 0.975..1.029 MHz (`make pex`, README) |
 | D4 benches at the typical code | `benches/code.inc`: every whole-macro bench runs the trim search of its own corner and sample (biquad.trim's rule: codes 0 and 15, then interpolation on 1/f0) and prints `code` | dry run: code 7 at tt, 0 at ss_cold and ss_hot, 15 at ff_hot in modes, thd, iq, wake, noise, sample, offset |
 | D5 benches don't prove the bias runs | `benches/bias_guard.inc` (op and transient benches: the bias current within 10% of a reference bias cell's, else an error and no figure; prints ib_ratio); the trim search and the trim bench check the ready output after every op | shown on a copy with the start-up injector (M11, M11B) taken out, at tt: offset gave no figure ("the bias did not report ready at code 15 of the search"); x_loop's op still landed in the started state there (ib_ratio 1.0001, a figure as it should) |
 | D6 a real sampling load | `benches/sample.sp`: the ADC's 5 pF switched onto vout through kit MOS, reset to vss and vdd, 300 ns track; project row sample_settle (+/-0.5 LSB of 12 bits); the buffer's class-AB output | dry run: err_lsb 0.004 / -0.012 / 0.014 / 0.013 LSB (was 2.4..3.1 LSB); kick_mv on the filter node 14..20 mV (was about 30) |
 | D7 the trim bench's stale figure | `benches/trim.py` fails on an error in either stream, on a raw file that is not its own analysis (curplot check in the deck, code label and duplicate check in biquad.trim); `tests/test_trim.py` feeds it a log with an error on stderr alone, a stale run (no analysis, written under the next code's name) and a copied raw file | pytest passes (17 cases in test_trim.py); the operating point: rshunt and the bias's second round (pending op-fallback) |
-| R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | met: 169.4 / 122.2 / 125.1 / 123.8 mV (tt / ss_cold / ss_hot / ff_hot; `signoff sim signoff/biquad.toml dvcc_dc` at the four corners on the cells of b91e870, schematic), after the DVCC's cascode and copy sizes were re-derived for the 7.5 uA unit (docs/failures.md); the bench now exits 1 on a headroom that is not a number (a failed operating point) |
+| R4 headroom print | `benches/dvcc_dc.sp` (a sign-off bench) prints headroom_min_mv over every tail, sink, mirror, cascode and copy of the DVCC, and its input tails at vcm +/- 150 mV; project row headroom (100 mV at least) | met: 169.4 / 122.2 / 125.1 / 123.8 mV (tt / ss_cold / ss_hot / ff_hot; `signoff sim signoff/biquad.toml dvcc_dc` at the four corners on the cells of b91e870, schematic), after the DVCC's cascode and copy sizes were re-derived for the 7.5 uA unit (doc/failures.md); the bench now exits 1 on a headroom that is not a number (a failed operating point) |
 | the output clamp opens before the buffer is biased | the buffer's pd is the bias's rdyb | met: the buffer's static start-up order (held under the clamp, live once pd is low and its own bias detector sees 40% of the unit) leaves vout's overshoot after ready at 29.8 / 30.6 / 30.5 / 29.8 mV (wake overshoot_mv, tt / ss_cold / ss_hot / ff_hot; `signoff sim ... wake` on the cells of b91e870, schematic; was 387..758 mV) |
 | unselected trim plates float | a pmos pseudo-resistor hold, taken out again | met, by a different hold than the review proposed: each open unit's bottom plate is tied to the node (top) by a one-unit tgate on the series switch's own enable, so an open unit carries no charge; an rppd to the driven side would cost Q (1.3% at 7 Mohm, 10% at 1 Mohm, an ideal resistor in a scratch run at tt) and about 56,000 um2 of rppd for the eight units.  Plate within 0.3 mV of bot at ff_hot (was +0.88 V), n1's step when trim3 switches on -35/+5 mV (was -150/+106); the ff, 2.7 V, -40 C operating point converges by gmin stepping (the capbank's design runs, schematic) |
 | startup and x_loop on the drawn core | x_loop instantiates the core and breaks it between its x and xs ports; the nets it reads go through core_nets.inc, which sign-off rewrites for the extraction | x_loop on the extraction at tt (`make pex` at 0a8940f): 61.9 deg at 44.5 MHz, lag 1.12 deg (schematic 67.0 deg, 71.0 MHz, 0.64 deg); at the other corners the DVCC's third round's runs (before the headroom round): 64.4 / 65.1 / 61.7 deg at 42.6 / 40.8 / 50.9 MHz (ss_cold / ss_hot / ff_hot); startup.sp still runs on the bias cell alone |
@@ -61,14 +61,14 @@ from its run folders; the README's table has the CI run's figures.
 | finding | covered by | latest result |
 |---|---|---|
 | E1 ready rises before the bias runs, falls, and rises again | the detector compares a replica of the core's equation (five PMOS units under R_D = R_B, 0.87 I_U) with one vbn unit, with no static hysteresis and p's rise held back by CD; a booster charges vbn's 1712 um2 of gate; `benches/wake.sp` prints rdy_edges, overshoot_mv and t_vbn_us; project rows `rdy_edges` (exactly 1), `kick`, `wake_overshoot` (50 mV at most) and `vbn_start` (0.5 us at most) at the wake row's points, `ready_once_ramp` (startup, 1 us ramp with pd low) | met (dry run, extracted core, 12 points each): rdy_edges 1 everywhere, kick_mv 127.4..130.7, overshoot_mv 30.1..30.9 (the step's own), t_vbn_us 0.21..0.47 (was 1.55 at ss_cold), t_wake_us 1.86..2.45; rdy_edges_ramp 1 at the four corners (schematic bias) |
-| E2 the operating point folds on ngspice's gmin path | no static hysteresis in the detector; the decks' node 0 at vdd (`benches/supply.inc`); no rshunt and no transient fallback; `.option noopiter`; the benches that sleep start from the running state (docs/failures.md) | met: no operating point in the dry run went through ngspice's transient fallback (no "Transient op started" in any run log) and every bias guard passed; the power-down state itself has no DC solution that gmin stepping finds at -40 C (nets held by leakage alone), so wake, sample, iq and dvcc_dc raise pd from the running state |
+| E2 the operating point folds on ngspice's gmin path | no static hysteresis in the detector; the decks' node 0 at vdd (`benches/supply.inc`); no rshunt and no transient fallback; `.option noopiter`; the benches that sleep start from the running state (doc/failures.md) | met: no operating point in the dry run went through ngspice's transient fallback (no "Transient op started" in any run log) and every bias guard passed; the power-down state itself has no DC solution that gmin stepping finds at -40 C (nets held by leakage alone), so wake, sample, iq and dvcc_dc raise pd from the running state |
 | E3 the start-up bench loads the bias with other devices than the macro's | `benches/startup.sp` loads vbn with the DVCC's tails and three NMOS units and vbp with four PMOS units and a quarter unit (the macro's 1712 and 204 um2); it counts rdy's edges, reads t_rdy_us from the last, and gives no figure unless the bias and both sides' loads are within 15% of final there; project row `ready_once` | met (dry run, startup at the four corners, schematic bias): one edge, t_rdy_us 0.41..0.78, vbn's side at 0.904..0.955 and vbp's at 0.889..0.948 of final at rdy's rise; restart 1.000 |
 | E4 f0 and Q on the extracted core are shown only outside CI | `signoff/biquad.toml` lists the core with its layout and parasitics = "c", so every macro bench simulates the extraction; `pivtol=1e-20` for the 119 rppd-body nets with no DC path; `make pex` keeps the table against the schematic | met (dry run, extracted core): f0_trimmed 0.968..1.021 MHz, q 1.012..1.037, f0_mismatch 0.951..1.047 MHz, q_mismatch 0.986..1.069; a trim run 78 s with pivtol against 382 s without (tt, extraction) |
 | E5 the TA pair is not in one matched array with its gm reference | not built here | open (signoff/pending, ta-centroid) |
 | Q moves 1.3% over the 16 codes | the trim bench prints Q at the chosen code only | not rerun here; the row q holds Q at the chosen code (1.012..1.037, dry run) |
 | low-pass offset at ss_cold near wake_final's floor | the row wake_final (70..130 mV) | met: final_mv 97.0..98.5 at the corners' own points (dry run, extracted core, no mismatch); the mismatch spread at ss_cold was not rerun |
-| the X loop on the extraction under its 45 MHz budget | `benches/x_loop.sp` on the extraction in CI (row x_loop_pm) | met: 44.2..55.0 MHz, 57.1..61.2 deg, lag at 1 MHz 0.74..1.24 deg over the four corners (dry run; C_c 7u after g's and zmd's tracks were given empty neighbours, docs/failures.md) |
+| the X loop on the extraction under its 45 MHz budget | `benches/x_loop.sp` on the extraction in CI (row x_loop_pm) | met: 44.2..55.0 MHz, 57.1..61.2 deg, lag at 1 MHz 0.74..1.24 deg over the four corners (dry run; C_c 7u after g's and zmd's tracks were given empty neighbours, doc/failures.md) |
 | records outside the design's terms | the README, signoff/pending, cells/capbank.spice and the docs name reviews by their title and finding and runs by their commit | done in the files named; the tree was not read again line by line for this |
 | (found here) the low-pass at 10 MHz on the extraction at -28 dB | the modes bench's low-pass test (-30 dB at 10 MHz), row function | met: -30.9..-31.4 dB over the four corners (dry run), after g and zmd took tracks with empty neighbours |
-| (found here) ready held low by mismatch | f0_mismatch and q_mismatch runs, each checking ready at its operating point (review D5) | met: 60 of 60 mismatch runs report ready (dry run); at 470c4f3, with seven replica units, 3 of 60 did not (docs/failures.md) |
+| (found here) ready held low by mismatch | f0_mismatch and q_mismatch runs, each checking ready at its operating point (review D5) | met: 60 of 60 mismatch runs report ready (dry run); at 470c4f3, with seven replica units, 3 of 60 did not (doc/failures.md) |
 
