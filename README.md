@@ -198,7 +198,7 @@ prints `ib_ratio`.  `trim.py` is the command bench that searches the code; `thd_
     biquad/    Python product code: raw-file reader, f0/Q, THD and settling extractors, the trim code choice
     signoff/   biquad.limits.toml (copy of the lock), biquad.toml, core.toml, pending
     tests/     pytest; cases/ (inputs written here), faults/ (planted bugs, applied by sign-off to a copy)
-    doc/      failures.md, review.md, results.py (writes the table above), corners.py (writes corners.md),
+    doc/      failures.md, design_review.rst (the review table), results.py (writes the table above), corners.py (writes corners.md),
                core_png.py (writes core_layout.png)
 
 Not built yet, and on `signoff/pending`: the error model and its row, the model's planted fault,
