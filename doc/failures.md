@@ -1,14 +1,14 @@
-# Design failures
+# tupelo-biquad design failures
 
-Each failure met while building tupelo-biquad: what went wrong, why, and the fix.  Figures are
-from the schematic at tt (3.3 V, 27 C) unless a corner is named; those of the dvcc, buffer and
-bias come from the block benches run by hand while the blocks were designed (benches/x_loop.sp,
-benches/dvcc_dc.sp, benches/buffer_loop.sp, benches/startup.sp and scratch variants of them, not
-kept), the others from the sign-off runs they name.  Newest stage last.
+This record keeps each design failure met while the macro was built, with its cause and its fix,
+in the order the work met them.  Figures are from the schematic at tt (3.3 V, 27 C) unless a
+corner or view is named.  The dvcc, buffer and bias figures of sections 1 and 2 come from block
+benches run by hand while the blocks were designed (x_loop, dvcc_dc, buffer_loop, startup and
+scratch variants of them, not kept).  The others come from the sign-off runs named beside them.
 
-## The first cut of the whole macro
+## 1. The first cut of the whole macro
 
-### dvcc
+### 1.1 dvcc
 1. **X loop at 50 deg of phase margin, 76 MHz.**  Cause: no set dominant pole; the crossing sat near
    the load mirror's pole and the x node's.  Fix: a 125 fF MIM from the error node g to vdd and a
    shorter load (8u/0.7u): 60 deg at 54 MHz.
@@ -23,7 +23,7 @@ kept), the others from the sign-off runs they name.  Newest stage last.
    positive path.  Fix in benches/x_loop.sp: the last unity crossing, phase wrapped; |T| at 1 MHz
    is printed, where that path is below 0.01.
 
-### buffer
+### 1.2 buffer
 1. **NMOS input pair left no tail headroom at ss, 2.7 V, -40 C.**  Cause: body effect raised the
    pair's threshold from 0.59 to 0.80 V; with the input at the bottom of its swing the tail had
    about 0 V over V_dsat.  Fix: a PMOS pair, each device in its own well tied to the tail: 0.17 V
@@ -34,7 +34,7 @@ kept), the others from the sign-off runs they name.  Newest stage last.
 3. **A small nulling resistor (330 ohm) lost phase margin (56 deg) and peaked the noise.**  Fix:
    2.1 kohm, between 1/gm6 and (1 + CL/Cc)/gm6.
 
-### bias
+### 1.3 bias
 1. **rdyb fell in 61 ns, then 24 ns.**  Cause: a plain inverter on the slowly rising detector node
    (about 10 mV/ns); feedback into it came too late.  Fix: a Schmitt first stage with a strong
    hold: 2.4 ns.
@@ -48,13 +48,13 @@ kept), the others from the sign-off runs they name.  Newest stage last.
    woke in its ready state.  Fix: the start-up node holds the detector low and forces rdyb high
    (M13, M24..M27).
 
-### tgate
+### 1.4 tgate
 1. **A per-use width parameter could not be netlisted.**  Cause: xschem writes a top-level
    `.subckt` line with no parameters (`top_is_subckt`), so `w={wn}` was undefined in ngspice.
    Fix: one fixed unit (nmos 1u/0.45u, pmos 2.4u/0.4u and its inverter) sized per use by the
    instance's m, which scales the switch and its inverter together.
 
-### capbank
+### 1.5 capbank
 1. **The nominal tt code came out at 4 to 5, not near 6.4; f0 at codes 0 and 15 was 1.13 and 0.79
    MHz (span 1.43).**  Cause: the capacitance on n1 and n2 that the trim does not scale (DVCC and TA
    drains with their cascodes, muxes, clamps, wiring) is about 0.49 pF, not the 0.1 pF first
@@ -63,19 +63,19 @@ kept), the others from the sign-off runs they name.  Newest stage last.
    gives 1.009 MHz, so tt sits near code 6.4 (trim bench, `signoff sim signoff/biquad.toml trim
    --corner tt --samples 0`, schematic).
 
-### benches
+### 1.6 benches
 1. **The trim search ran at the corner's temperature, not at 27 C.**  Cause: in ngspice, `reset`
    restores the deck's `.temp`, and `option temp` before it had no effect; the codes chosen at
    -40 and 125 C differed.  Fix: benches/trim.py sets `set temp=` after every `reset`, and exits
    non-zero unless ngspice reports 27 C for the sixteen search runs and the corner's temperature
    for the sixteen measuring runs.
 
-## Corners and mismatch closed with margin, then the core drawn
+## 2. Corners and mismatch closed with margin, then the core drawn
 
 Figures are from the schematic; the block figures from `signoff sim signoff/biquad.toml BENCH
 --corner C` on the cut named (the dvcc's from its two design rounds, run on their branches).
 
-### ta
+### 2.1 ta
 1. **f0 moved 2.5% from 2.7 to 3.6 V at tt, 27 C (review D3).**  Cause: gm(TA) rose 4.7% with the
    supply: the NMOS pair's source sits at vcm - V_gs with its body at vss while its gm reference,
    the bias cell's M1, has its source at vss, so the slope factors differ and move with vcm = vdd/2
@@ -84,7 +84,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    (V_sb = 0), tail from vbp: 1.73% (`signoff sim ... trim --corner tt --at vdd=2.7,3.6 --at
    temp=27`, supply_pct).  The second part is the bias cell's (below).
 
-### dvcc (two design rounds)
+### 2.2 dvcc (two design rounds)
 1. **Loop gain about 30 after degenerating the x stage** (gain 0.969, rx 490 ohm).  Cause: the x
    PMOS's gain into R must stay near 0.5 for noise, and a mirror-loaded first stage gives only about
    100.  Fix: a folded-cascode first stage: rx 6 ohm, gain 0.9996.
@@ -113,7 +113,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
     Fix: numeric cases.  **Bench: `let` figures vanished when the plot changed** and a later check
     read a missing vector.  Fix: each figure kept in a `set` variable.
 
-### benches
+### 2.3 benches
 2. **Per-device noise from ngspice's integrated-noise plot didn't add up** (1620 uVrms of devices
    against a 209 uVrms total).  Cause: for the kit's OSDI devices the vector under the device's own
    name is not the sum of its generators; the generators (…_flicker, …_idid, …) are.  Fix:
@@ -124,12 +124,12 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    four fixtures each time, each op through gmin stepping.  Left as it is (about 2 minutes a
    corner); the op's convergence is item op-fallback.
 
-### tgate
+### 2.4 tgate
 2. **The series switches measured 157 ohm at ss, 2.7 V, 125 C (m = 40) against 100 (R6).**  Cause:
    sized at tt.  Fix: m = 72 (88 ohm there, benches/tgate_ron.sp), output mux m = 8 (0.79 kohm),
    clamps m = 7 (0.90 kohm): sized at the hot slow corner, where R_on is largest.
 
-### capbank
+### 2.5 capbank
 2. **Open trim units' bottom plates floated to 3.42 V at ff, 3.6 V, 125 C** (bot at 1.8 V: a 1.6 V,
    3.3 pC step into n1/n2 when a bit is switched while running).  Cause: the off switch's PMOS
    junction leakage to its n-well.  First fix: a pmos pseudo-resistor (two diode-connected 4u/0.4u
@@ -141,7 +141,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    at zero current is about zero); without them ngspice's transient fallback still converged
    there.  Fix: the holds taken out; the finding is open again (signoff/pending, capbank-hold).
 
-### bias (two design rounds)
+### 2.6 bias (two design rounds)
 1. **Start-up deadlock.**  Cause: the cascode branch vpc was biased from vbn, so its cascode stayed
    off while the injector held vbp low: the core stuck at vbn = 0 with 90 uA in MP1.  Fix: that
    branch gated from a node fed from vbp.
@@ -162,7 +162,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
 7. **Without hysteresis the ready detector has a half-way DC state in the macro** (rdyb about 1.6 V):
    the buffer's pd switches then draw from vbn (1 uA there costs 16% of I_U).  Kept the hysteresis.
 
-### buffer (second round)
+### 2.7 buffer (second round)
 1. **Class-AB source and sink from different unit types differed by 1 uA at ff_hot** (-6..-10 mV of
    offset).  Fix: the sink mirrored from a PMOS unit.
 2. **Cascoding that PMOS reference made a zero-current loop** (two bias nodes each waiting for the
@@ -177,7 +177,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    start from off threw vout 387 mV (tt) and 657 mV (ss_cold) past its final value within 200 ns of
    rdy: a second round on the buffer's start-up order (see below or signoff/pending).
 
-### layout (two rounds)
+### 2.8 layout (two rounds)
 1. **Pins 0.5 um off; x, zp and zm shorted to half the DVCC.**  Cause: Tcl's integer division on
    whole-number coordinates.  Fix: divide by 2.0, use double().
 2. **Resistors missing from LVS.**  Cause: Magic writes rppd without EXTBlock (111/0).  Fix: added
@@ -206,7 +206,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
     stepping in 4.6 s.  Not solved: the macro's benches simulate the schematic core in CI
     (signoff/pending, core-extracted-macro).
 
-### benches
+### 2.9 benches
 5. **The trim bench measured every corner at 3.3 V** after it was moved onto code.inc: its deck's
    own `.param vdd=3.3` came after the corner's header.  Seen as equal f0 at 2.7 and 3.6 V in a dry
    run.  Fix: the deck's vdd is the corner's (SIGNOFF_VDD).
@@ -222,7 +222,7 @@ Figures are from the schematic; the block figures from `signoff sim signoff/biqu
    at the four corners.  The same in the trim bench broke the bias's ready detector (its nodes run
    on nanoamperes) at 7 of 10 mismatch samples: not taken there.
 
-### operating point
+### 2.10 operating point
 Runs by hand on copies of the trim deck of tt, -40 C, mismatch sample 5 (signoff sim of 5b9f0ee
 failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15.
 1. **The -40 C samples fail all four of ngspice's methods.**  Newton and gmin stepping diverge (the
@@ -262,7 +262,7 @@ failed there), and on 12 decks of the three failing samples at codes 0, 7 and 15
    fallback) and took 70..115 s a run.  Landed for the schematic (a6f791e); the macro's benches
    stay on the schematic core (signoff/pending, core-extracted-macro).
 
-### dvcc headroom (merged at 77dfe74)
+### 2.11 dvcc headroom (merged at 77dfe74)
 The bias's unit current rose from 6.6 to 7.5 uA and the DVCC's cascode biases, tuned on the first
 bias, left xm25 (zm's standing-current cascode) at -25.5 mV at ss_hot and xm42 at 42.5 mV at
 ff_hot.  Landed: R31 355u, R49 296u, the nb units M10/M47/M14/M18/M26 20u/2u, M28/M30 13.5u/1u,
@@ -277,7 +277,7 @@ tt/ss_cold/ss_hot/ff_hot (dvcc_dc runs on that branch).  Attempts that failed, f
 6. **R31 = 333u** made the operating point at vcm - 150 mV fail at ss_cold (dvcc_dc left that
    NaN out of headroom_min_mv instead of failing: the bench now exits 1 there).
 
-### buffer idle current and start-up (merged at 5cbedbc)
+### 2.12 buffer idle current and start-up (merged at 5cbedbc)
 Landed: replica stacks at half a unit, output devices at 1.5 I_U, Cc 3.75 pF; a static start-up
 order (held at the replica levels under the vout clamp while pd is high, live once pd is low and
 its own bias detector sees over 40% of the unit current, off with vout floating and Cc kept
@@ -289,7 +289,7 @@ from the notes kept: a start-up sequencer
 with a latch and timer cut the overshoot to 38..52 mV but made the macro's operating point fail
 at some trim codes (signoff/pending then, wake-glitch).
 
-### capbank (merged at 7039efe)
+### 2.13 capbank (merged at 7039efe)
 1. **Hold by rppd to the driven side (the review's proposal): not built.**  Cause: an open unit's
    1/(wC) is only 80..620 kohm at 1 MHz, so the rppd shows as a 1/R loss: at 7 Mohm each, Q falls
    1.3% at code 0 (ideal resistor, scratch run at tt) and the eight resistors take about 56,000 um2
@@ -307,7 +307,7 @@ at some trim codes (signoff/pending then, wake-glitch).
    the hold switch's share does not scale.  Fix: sizes refitted from that run (unit 13.3u, fixed
    part 30.073 units).
 
-### bias ready detector (a branch at 522d4c8, not merged and since lost)
+### 2.14 bias ready detector (a branch at 522d4c8, not merged and since lost)
 The branch's cut: det pulled up by a replica of the core's own equation (seven PMOS units at vbp
 under R_D = R_B, cascoded at vpc) against one NMOS unit at vbn (cascoded at vcn), so ready comes
 only once vbn's current passes 0.877 I_U (0.875..0.878 over the corners); det held high in pd;
@@ -327,9 +327,9 @@ regenerated (the rppd array's lines moved).  Failed attempts, from the branch's 
    trim on main with the branch merged, 16 runs, shared machine), which would take CI well over
    30 minutes.  Not merged for that reason; ready-early stays on signoff/pending.
 
-## One ready edge, the operating point without aids, the macro on the extraction
+## 3. One ready edge, the operating point without aids, the macro on the extraction
 
-### bias ready detector and vbn's start
+### 3.1 bias ready detector and vbn's start
 The detector of the first cut compared a vbp copy against four vbn sinks behind a Schmitt stage.
 The review of the drawn core (E1) found rdy rising 45..163 ns after release with vbn near 0,
 falling, and rising again 0.9..2.0 us later.  The start-up pulls vbp down long before vbn rises,
@@ -363,7 +363,7 @@ and vbn carries 1712 um2 of gate (1664 of them the DVCC's 52u/16u tails) fed by 
    starts running, see below): the post read rdy's first high sample, at t = 0.  Fix: edges and
    overshoot are read after the release only, and the post fails if rdy is high at the release.
 
-### operating point without aids
+### 3.2 operating point without aids
 The review (E2) traced two mechanisms: gmin stepping and rshunt return every node to node 0, so
 the nodes beside R_B leak enough to starve the beta multiplier (ss_cold), and the Schmitt's
 hysteresis folds the gmin path.  Removed here: the hysteresis (above), rshunt and the transient
@@ -389,7 +389,7 @@ fallback of code.inc.
    release, sample 0.9 us, iq 9.9 us).  The DC state asleep is left undefined; pd holds on those
    nets would define it (not built).
 
-### the macro on the drawn core's extraction
+### 3.3 the macro on the drawn core's extraction
 1. **119 extracted nets with only sign-off's 1e15 ohm Rfloat** (names like net_0_42_93) made
    every factorisation about 40 times slower (trim at tt, 27 C: 382 s a run).  They are one per
    rppd unit (103 in the DVCC, 16 in the array of R, R_B and the old detector's sink): Magic puts each rppd body's
@@ -410,7 +410,7 @@ fallback of code.inc.
    44.4..55.2 MHz and -30.7..-31.3 dB at 10 MHz over the four corners (signoff sim of modes and
    x_loop on the extraction).
 
-### benches
+### 3.4 benches
 1. **dvcc_dc's power-down check was the wrong way round** once its operating point asleep became
    a transient (470c4f3): it called a run failed when ngspice's strcmp of the plot names returned
    1, not when it returned 0 (no new plot).  It passed because strcmp returned another nonzero
