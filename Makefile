@@ -54,6 +54,7 @@ corners: netlist
 # The drawn core: layout/core.tcl (Magic, the kit's device generators) writes build/layout/core.gds;
 # rppd's EXTBlock (111/0), which Magic leaves out, is added over each resistor's pSD.  LVS reads
 # the drawn cells' netlists (build/netlist), which carry no estimated wire loads: extraction gives them.
+# layout/rules.py then prints the core's latch-up tie distance (LU.b) and wide-line spaces.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 layout: netlist
@@ -61,6 +62,7 @@ layout: netlist
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@grep 'core.tcl:' build/layout/magic.log
 	$(PYTHON_EXE) -c 'import sys, pya; ly = pya.Layout(); ly.read(sys.argv[1]); p, s, e = ly.layer(14, 0), ly.layer(28, 0), ly.layer(111, 0); [c.shapes(e).insert(pya.Region(c.shapes(p)).interacting(pya.Region(c.shapes(s)))) for c in ly.each_cell()]; ly.write(sys.argv[1])' build/layout/core.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/core.gds
 
 # DRC, LVS, extraction (capacitance only) and the core's own row, on the drawn core; then the
 # macro's trim bench at every point of the rows f0_trimmed and q (tt, ss_cold, ff_hot; -40 and

@@ -1,9 +1,7 @@
-# Writes doc/core_layout.png (a generated file) from build/layout/core.gds (make layout first):
-#   klayout -zz -r doc/core_png.py     (from the project root)
-# The drawn core, 581 x 87 um: row 1 (below) the DVCC (its X loop's chain at the right end), row 2 (above)
-# the rest of its bias resistors, the vbn array, the bias's logic, the vbp array with the TA pair,
-# the TA's mirror, the rppd array of R, R_B and the ready replica's R_D, the MIMs; each row's Metal3
-# channel under it, the risers at the right.
+# ---------------------------------------------------------------------------------------------
+# core_png.py: picture of the drawn core for the datasheet
+# ---------------------------------------------------------------------------------------------
+# run from the project root after make layout: klayout -zz -r doc/core_png.py
 import os
 import pya
 view = pya.LayoutView()

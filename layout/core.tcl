@@ -1,32 +1,27 @@
-# The drawn core of tupelo-biquad (dvcc + ta + bias + R) on IHP SG13G2, for Magic:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# writes build/layout/core.mag (with the generated device cells beside it) and core.gds.
-#
-# Structure: two rows of devices, each device from the kit's generator (a MOS in its own guard
-# ring: a substrate tap ring around an NMOS, an n-well tap ring around a PMOS), each row with a
-# routing channel under it.  Every terminal drops straight into its row's channel to its net's
-# horizontal Metal3 track: sources, drains, taps and resistor bottoms on Metal2, gates, resistor
-# tops and MIM plates on Metal4 (over the device), with a via where it meets the track.  Nets
-# whose spans do not overlap share a track; a net in both rows climbs from one channel to the
-# other on a Metal4 riser right of row 1.  Matched groups sit side by side in a row (common
-# centroid along the row), with dummies at their ends.
+# ---------------------------------------------------------------------------------------------
+# core.tcl: drawn core, DVCC, TA, bias and R
+# ---------------------------------------------------------------------------------------------
 
 set top core
 set ports {y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss}
 
-# Start from an empty cell: Magic reads back any stale .mag it finds.
+# Stale .mag files are deleted first, because Magic reads them back.
 file mkdir build/layout
 cd build/layout
 foreach f [glob -nocomplain *.mag *.ext *.gds] { file delete $f }
 load $top -silent
 snap internal
 
-set X 0.0          ;# the row's cursor (um)
-set row 0          ;# the row being placed; row 2 is placed far above, then moved down
-set pins {}        ;# {net layer x y row}: a terminal to drop into its row's channel
-set shapes {}      ;# {layer x1 y1 x2 y2 row}: drawn with the row once it is in place
+set X      0.0
+set row    0
+set pins   {}
+set shapes {}
 
-# A new row: row 2 is placed far above row 1, and moved down once its channel's height is known.
+# ---------------------------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------------------------
+
+# Row 2 is placed far above row 1 and moved down once its channel's height is known.
 proc row {} {
     incr ::row; set ::X 0.0; set ::last ""
     set ::base($::row) [expr {($::row - 1) * 2000.0}]
@@ -42,10 +37,12 @@ proc place {type name args} {
     magic::gencell sg13g2::$type $name {*}$args
     lappend ::cells($::row) $name
     set bb [bbox $name]
+    set ::xc($name) [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
     extent [lindex $bb 1] [expr {[lindex $bb 3] + 0.6}]
     return $bb
 }
 
+# grid, paint, deferred shapes
 proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc draw {layer x1 y1 x2 y2} {
     box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
@@ -55,9 +52,8 @@ proc rect {layer x1 y1 x2 y2} {
     lappend ::shapes [list $layer $x1 $y1 $x2 $y2 $::row]
     extent $y1 $y2
 }
-# a square contact (vias imply the metals above and below)
 proc via {layer x y {h 0.15}} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
-# Metal2 to Metal4 on a terminal's pad; the Metal3 between is made long enough for its area rule
+# Metal2 to Metal4 stack
 proc stack {x y} {
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.45}]
     foreach v {via2 via3} { rect $v [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}] }
@@ -65,8 +61,7 @@ proc stack {x y} {
 proc pin {net layer x y} { lappend ::pins [list $net $layer [q $x] [q $y] $::row] }
 proc bbox {name} { select cell $name; return [box values] }
 
-# Space before a device, from the kinds of it and its left neighbour: PMOS sharing a well net abut
-# (their wells merge), PMOS of different well nets keep the wells apart, NMOS rings sit close.
+# space before a device
 set last ""
 proc space {kind} {
     set a $::last; set ::last $kind
@@ -81,20 +76,24 @@ proc space {kind} {
     set ::X [expr {$::X + $g}]
 }
 
-# MOS: one finger (w is the finger's width) in its guard ring, gate contacts at both ends (with
-# the top one alone the ring comes too close to the gate's other end: pSD.i, pSD.j); the top one
-# is used.  Pins: drain (left stripe) and source (right stripe) on Metal2, just clear of the
-# bottom gate pad, gate on Metal4 from its pad, ring (body) from its lower left corner on Metal2.
+# ---------------------------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------------------------
+
+# MOS finger in guard ring
+# Gate contacts are drawn at both ends, although only the top one is used, because with the top
+# one alone the ring comes too close to the gate's far end (pSD.i, pSD.j).
 proc mos {name type w l d g s b} {
     space [expr {$type eq "sg13_hv_pmos" ? "p:$b" : "n"}]
-    # narrow and short (a 0.5u/0.4u PMOS): the stripes' own via pads come within 0.19 um of the
-    # gate pads' Metal2 (M2.b), so the stripes get no via from the generator; each is widened
-    # outward on Metal1 (0.18 um from the ring) and takes its via there, 0.08 um out.
+    # On narrow short devices (0.5u/0.4u) the stripes' own via pads would come within 0.19 um of
+    # the gate pads' Metal2 (M2.b), so each stripe takes its via on widened Metal1 instead.
     set side [expr {$w < 0.6 && $l < 0.45}]
     set sv [expr {$side ? 0 : 100}]
     lassign [place $type $name w $w l $l nf 1 guard 1 topc 1 botc 1 viasrc $sv viadrn $sv] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
     set o [expr {$l / 2.0 + 0.24}]
+
+    # drain and source
     if {$side} {
         pin $d m2 [expr {$cx - $l / 2.0 - 0.27}] $cy
         pin $s m2 [expr {$cx + $l / 2.0 + 0.27}] $cy
@@ -102,7 +101,6 @@ proc mos {name type w l d g s b} {
         pin $d m2 [expr {$cx - $o}] $cy
         pin $s m2 [expr {$cx + $o}] $cy
     }
-    # the stripes' centres (k = -1 drain, 1 source)
     foreach k {-1 1} {
         set sx [expr {$cx + $k * ($l / 2.0 + 0.19)}]
         if {$side} {
@@ -110,15 +108,15 @@ proc mos {name type w l d g s b} {
                         [expr {max($sx + $k * 0.25, $sx - $k * 0.15)}] [expr {$cy + 0.18}]
             via via1 [expr {$sx + $k * 0.08}] $cy
         } elseif {$w < 0.5} {
-            # a stripe under 0.5 um holds too little Metal1 (M1.d, 0.09 um2): pad it outward,
-            # clear of the ring (0.18 um) and of the gate pads
+            # A stripe under 0.5 um holds too little Metal1 for M1.d, so it is padded outward.
             rect metal1 [expr {min($sx + $k * 0.25, $sx - $k * 0.05)}] [expr {$cy - 0.2}] \
                         [expr {max($sx + $k * 0.25, $sx - $k * 0.05)}] [expr {$cy + 0.2}]
         }
     }
+
+    # gate contact and pin
     set gy [expr {$cy + $w / 2.0 + 0.22}]
-    # short gates: the gate pads' Metal2 is under its minimum area, so lengthen it away from
-    # the stripes (up at the used top pad, down at the unused bottom one)
+    # Under 1 um of length the pads' Metal2 is below its minimum area and is lengthened.
     if {$l < 1.0} {
         set hw [expr {max($l / 2.0 - 0.11, 0.13)}]
         rect metal2 [expr {$cx - 0.1}] [expr {$gy - 0.15}] [expr {$cx + 0.1}] [expr {$gy + 0.6}]
@@ -127,14 +125,15 @@ proc mos {name type w l d g s b} {
     }
     stack $cx $gy
     pin $g m4 $cx $gy
+
+    # body from the ring's corner
     set bx [expr {$cx - $l / 2.0 - 0.8}]; set by [expr {$cy - $w / 2.0 - 0.59}]
     via via1 $bx $by
     pin $b m2 $bx $by
     set ::X $x2
 }
 
-# rppd of w = 1u: n units of l/n in series, side by side, joined head to head on Metal2.
-# Pins: a at the first unit's top (Metal4), b at the last unit's free end.
+# rppd as series units
 proc res {name l a b {n 1}} {
     set lu [expr {double($l) / $n}]
     set heads {}
@@ -146,13 +145,16 @@ proc res {name l a b {n 1}} {
         lappend heads [list $cx [expr {$y2 - 0.15}] [expr {$y1 + 0.15}]]
         set ::X $x2
     }
-    # unit k joins unit k+1 at the bottom for odd k, at the top for even k
+
+    # joins at alternating ends
     for {set k 0} {$k < $n - 1} {incr k} {
         lassign [lindex $heads $k] xa ta ba
         lassign [lindex $heads [expr {$k + 1}]] xb tb bb
         set y [expr {$k % 2 == 0 ? $ba : $ta}]
         rect metal2 [expr {$xa - 0.43}] [expr {$y - 0.185}] [expr {$xb + 0.43}] [expr {$y + 0.185}]
     }
+
+    # end terminals
     lassign [lindex $heads 0] xa ta ba
     stack $xa $ta
     pin $a m4 $xa $ta
@@ -165,43 +167,53 @@ proc res {name l a b {n 1}} {
     }
 }
 
-# MIM (cap_cmim): top plate (TopMetal1) carried right by a tab to a Metal5 island, bottom plate
-# (Metal5) by a tab below the plate; both reach the channel on Metal4.
+# MIM with plates on Metal4
 proc mim {name w l top bot} {
     space c
     lassign [place cap_cmim $name w $w l $l] x1 y1 x2 y2
     set cy [expr {($y1 + $y2) / 2.0}]
-    # top plate: TopMetal1 tab to an island right of the plate
+
+    # top plate to Metal5 island
     rect metal6 [expr {$x2 - 2.5}] [expr {$cy - 0.9}] [expr {$x2 + 2.9}] [expr {$cy + 0.9}]
     rect via5   [expr {$x2 + 1.35}] [expr {$cy - 0.5}] [expr {$x2 + 2.35}] [expr {$cy + 0.5}]
     rect metal5 [expr {$x2 + 1.2}] [expr {$cy - 1.6}] [expr {$x2 + 2.5}] [expr {$cy + 0.75}]
     via via4 [expr {$x2 + 1.85}] [expr {$cy - 1.3}]
     pin $top m4 [expr {$x2 + 1.85}] [expr {$cy - 1.3}]
-    # bottom plate: Metal5 tab under the plate's lower left corner
+
+    # bottom plate tab
     rect metal5 [expr {$x1 + 0.3}] [expr {$y1 - 1.0}] [expr {$x1 + 1.3}] [expr {$y1 + 0.3}]
     via via4 [expr {$x1 + 0.8}] [expr {$y1 - 0.6}]
     pin $bot m4 [expr {$x1 + 0.8}] [expr {$y1 - 0.6}]
     set ::X [expr {$x2 + 2.9}]
 }
 
-# ---------------------------------------------------------------------------------------------
-# The devices.  Nets are the core's (ports y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss, and
-# vbp, r1..r3); inside a child they carry its prefix (d_ dvcc, t_ ta, b_ bias).
-
 proc pmos {name w l d g s {b vdd}} { mos $name sg13_hv_pmos $w $l $d $g $s $b }
 proc nmos {name w l d g s {b vss}} { mos $name sg13_hv_nmos $w $l $d $g $s $b }
 
-# Row 1: the DVCC.  The X loop's chain sits at the row's right end, next to the risers, in its
-# order: tails, input pairs, fold, load mirror, g with its compensation, the output copies, and
-# x's cascodes last, so that fa, fg, a, g and x stay short in the channel; the bias sinks and
-# zm's mirrors are left of it.  Each degeneration resistor sits beside the devices it degenerates.
+# centroid of placed devices
+proc centroid {args} {
+    set sum 0.0; set n 0
+    foreach pattern $args {
+        foreach name [array names ::xc $pattern] { set sum [expr {$sum + $::xc($name)}]; incr n }
+    }
+    if {$n == 0} { puts "core.tcl: no device placed as $args"; exit 1 }
+    return [format %.2f [expr {$sum / $n}]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Row 1: DVCC
+# ---------------------------------------------------------------------------------------------
+
+# The X loop's chain sits at the row's right end beside the risers, in signal order, to keep
+# fa, fg, a, g and x short in the channel.  Child nets carry the prefix d_, t_ or b_.
 row
 
-# Power-down switches of the zm standing source and of pdb (PMOS, wells on vdd).
+# zm and pdb power-down
 pmos d_M38 1 0.4 d_pzd d_pdb vdd
 pmos d_M39 0.6 0.4 d_pdb pd vdd
-# The nb mirror's degeneration (each unit its own) and zm's NMOS mirror's (rppd, w = 1u, long
-# ones as units in series of at most 28 um, the height of the 26u tails).
+
+# nb and zm mirror degeneration
+# Long units are split in series so that none outgrows the 28 um of the tails.
 res d_R10 180 d_snb vss 7
 res d_R47 180 d_rpf vss 7
 res d_R14 90 d_rx vss 4
@@ -209,8 +221,8 @@ res d_R18 90 d_rzp vss 4
 res d_R26 90 d_rzr vss 4
 res d_R22 45 d_rzi vss 2
 res d_R24 45 d_rzo vss 2
-# nb mirror (20u/2u): M10 the diode, M47 one unit, M14, M18, M26 two units each, interleaved
-# about the diode with dummies at the ends; each unit on its own degeneration resistor.
+
+# nb mirror about M10
 nmos d_dn3 20 2 vss vss vss
 nmos d_M14a 20 2 d_sx d_nb d_rx
 nmos d_M18a 20 2 d_szp d_nb d_rzp
@@ -221,38 +233,44 @@ nmos d_M26b 20 2 d_nzr d_nb d_rzr
 nmos d_M18b 20 2 d_szp d_nb d_rzp
 nmos d_M14b 20 2 d_sx d_nb d_rx
 nmos d_dn4 20 2 vss vss vss
-# zm's NMOS mirror M22:M24 (2u/2u, m = 2) in A B B A; power-down switches; the NMOS cascodes on
-# vcn (8u/1u) of zm's branches.
+
+# zm NMOS mirror, A B B A
 nmos d_M22a 2 2 d_zms d_zmd d_rzi
 nmos d_M24a 2 2 d_zmo d_zmd d_rzo
 nmos d_M24b 2 2 d_zmo d_zmd d_rzo
 nmos d_M22b 2 2 d_zms d_zmd d_rzi
+
+# power-down switches
 nmos d_M36 1 0.45 d_zmd pd vss
 nmos d_M37 1 0.45 d_nb pd vss
 nmos d_M40 0.5 0.45 d_pdb pd vss
+
+# zm NMOS cascodes
 nmos d_M25 8 1 d_pzd d_vcn d_nzr
 nmos d_M21 8 1 d_zmd d_vcn d_zms
 nmos d_M23 8 1 zm d_vcn d_zmo
-# zm's PMOS mirror M28 (diode) : M30, 1:1, with its degeneration R28, R30 just left, and its
-# cascodes M27, M29 (6.5u/0.5u).
+
+# zm PMOS mirror and cascodes
 res d_R28 60 vdd d_pzs 3
 res d_R30 60 vdd d_pzo 3
 pmos d_M28 13.5 1 d_dzd d_pzd d_pzs
 pmos d_M30 13.5 1 d_dzo d_pzd d_pzo
 pmos d_M27 6.5 0.5 d_pzd d_vcp d_dzd
 pmos d_M29 6.5 0.5 zm d_vcp d_dzo
-# The fold sources' degeneration (R7, R8) and their diode's (R48).
+
+# fold source degeneration
 res d_R7 55 vdd d_sfa 2
 res d_R8 55 vdd d_sfg 2
 res d_R48 110 vdd d_spf 4
-# Tails M5/M6 (52u/16u, the gain's spread), halves of 26u in A B B A, beside the pairs.
+
+# tails M5, M6, A B B A
 nmos d_M5a 26 16 d_t1 vbn vss
 nmos d_M6a 26 16 d_t2 vbn vss
 nmos d_M6b 26 16 d_t2 vbn vss
 nmos d_M5b 26 16 d_t1 vbn vss
-# DVCC input pairs M1/M2 (y1, y2 on tail t1) and M3/M4 (xs, vcm on tail t2), 7u/0.7u each,
-# split in halves of 3.5u and placed A B C D D C B A between dummies: both pairs on one
-# common centroid, so a gradient moves neither pair's offset.
+
+# input pairs, A B C D D C B A
+# Both pairs share one centroid, so a gradient moves neither pair's offset.
 nmos d_dm1 3.5 0.7 vss vss vss
 nmos d_M1a 3.5 0.7 d_fg y1 d_t1
 nmos d_M2a 3.5 0.7 d_fa y2 d_t1
@@ -263,8 +281,8 @@ nmos d_M3b 3.5 0.7 d_fa xs d_t2
 nmos d_M2b 3.5 0.7 d_fa y2 d_t1
 nmos d_M1b 3.5 0.7 d_fg y1 d_t1
 nmos d_dm2 3.5 0.7 vss vss vss
-# Folding PMOS sources M7/M8 (16u/2u, m = 2 each) in A B B A with dummies, on the pf
-# diode M48 (its unit): their match sets the fold currents.  Right beside the pairs' drains.
+
+# fold sources on pf
 pmos d_dp1 16 2 vdd vdd vdd
 pmos d_M7a 16 2 d_fa d_pf d_sfa
 pmos d_M8a 16 2 d_fg d_pf d_sfg
@@ -272,26 +290,25 @@ pmos d_M48 16 2 d_pf d_pf d_spf
 pmos d_M8b 16 2 d_fg d_pf d_sfg
 pmos d_M7b 16 2 d_fa d_pf d_sfa
 pmos d_dp2 16 2 vdd vdd vdd
-# Folded cascodes M41/M42 (20u/0.5u) side by side, next to the fold (fa, fg short).
+
+# folded cascodes
 pmos d_M41 20 0.5 d_a d_vcf d_fa
 pmos d_M42 20 0.5 d_g d_vcf d_fg
-# The load mirror's NMOS cascodes M43/M45 (8u/1u, on vcn) and the mirror M44/M46 (2u/1u) side
-# by side, their degeneration R44/R46 right after (ra, rg short).
+
+# load mirror and its degeneration
 nmos d_M43 8 1 d_a d_vcn d_ma
 nmos d_M45 8 1 d_g d_vcn d_mg
 nmos d_M44 2 1 d_ma d_a d_ra
 nmos d_M46 2 1 d_mg d_a d_rg
 res d_R44 150 d_ra vss 6
 res d_R46 150 d_rg vss 6
-# The X loop's compensation on g, beside g's devices: Cc (g to cz) and Rz (cz to vdd); g's
-# power-down pull-up M35.
+
+# compensation on g
 pmos d_M35 1 0.4 d_g d_pdb vdd
 mim d_Cc 7 7 d_g d_cz
 res d_Rz 120 d_cz vdd 6
-# Output PMOS copies on g (8u/1u, one unit each for x, zp and zm's branch) between dummies,
-# their degeneration R11, R15, R19 just left, their lead MIMs Cl1..3 just right (g short); then
-# the copies' PMOS cascodes (4u/0.5u), and x's and zp's NMOS cascodes (8u/1u) last, at the
-# row's end next to the risers: x, the X loop's second pole (R on it), is kept short.
+
+# output copies on g
 res d_R11 20 vdd d_px
 res d_R15 20 vdd d_pzp
 res d_R19 20 vdd d_pzc
@@ -303,28 +320,33 @@ pmos d_dp4 8 1 vdd vdd vdd
 mim d_Cl1 18 18 d_px vdd
 mim d_Cl2 18 18 d_pzp vdd
 mim d_Cl3 18 18 d_pzc vdd
+
+# output cascodes
+# x and zp's NMOS cascodes end the row next to the risers, because x carries the X loop's
+# second pole and must stay short.
 pmos d_M20 4 0.5 d_zmd d_vcp d_dzc
 pmos d_M16 4 0.5 zp d_vcp d_dzp
 pmos d_M12 4 0.5 x d_vcp d_dx
 nmos d_M13 8 1 x d_vcn d_sx
 nmos d_M17 8 1 zp d_vcn d_szp
 
-# Row 2: the rest of the DVCC's bias resistors with their diodes; the vbn array; the bias's logic; the vbp array
-# with the TA; the rppd array of R, R_B and R_D; the MIMs.
+# ---------------------------------------------------------------------------------------------
+# Row 2: bias, TA and resistors
+# ---------------------------------------------------------------------------------------------
+
 row
 
+# DVCC cascode bias
+# These diodes sit in row 2 beside their resistors so that row 1, and with it x, stays short.
 res d_R33 330 vdd d_vcpr 12
 res d_R49 296 vdd d_vcfr 12
-# The DVCC's cascode-bias diodes beside their resistors (row 1 kept short, so x is): vcp's M34 on
-# R33, vcf's M50 on R49, vcn's M32 on R31.
 pmos d_M34 3.5 0.5 d_vcp d_vcp d_vcpr
 pmos d_M50 20 0.5 d_vcf d_vcf d_vcfr
 res d_R31 355 d_vcnr vss 14
 nmos d_M32 4 1 d_vcn d_vcn d_vcnr
 
-# vbn sinks (NMOS 8u/2u, the bias's NMOS unit): the diode MN2 at the centre between its mirror
-# MN1 (into MP1) and the ready detector's sink MDN, the DVCC's vcp and vcf sinks beside, dummies
-# at both ends.  MDN is weighed against MN1's copy in MP1, so the two sit symmetric about MN2.
+# vbn sinks about MN2
+# MDN is weighed against MN1's copy in MP1, so the two sit symmetric about MN2.
 nmos n_d1 8 2 vss vss vss
 nmos d_M33 8 2 d_vcp vbn vss
 nmos b_MN1 8 2 b_dn1 vbn vss
@@ -332,9 +354,8 @@ nmos b_MN2 8 2 vbn vbn vss
 nmos b_MDN 8 2 b_dn vbn vss
 nmos d_M49 8 2 d_vcf vbn vss
 nmos n_d2 8 2 vss vss vss
-# The bias's cascodes: MNC1 and MDC (8u/2u, at vcn) on MN1 and MDN, and the quarter units of
-# their cascode biases (2u/2u NMOS, 6u/2u PMOS), with the TA's own cascode bias MB, MBC, MBD of
-# the same units.
+
+# bias and TA cascodes
 nmos b_MNC1 8 2 vbp b_vcn b_dn1
 nmos b_MDC 8 2 b_det b_vcn b_dn
 nmos b_MNC3 2 2 b_vcn b_vcn b_c3
@@ -347,7 +368,8 @@ pmos b_MP5 6 2 b_vcn vbp vdd
 pmos b_MP4 6 2 b_p4 b_p4 vdd
 pmos b_MPC4 6 2 b_vpc b_vpc b_p4 b_p4
 pmos b_MPC2 24 2 vbn b_vpc b_dp2 b_dp2
-# Start-up injector and power-down (NMOS, then PMOS).
+
+# start-up and power-down
 nmos b_MNS 2 2 b_s vbn vss
 nmos b_MND 0.5 8 b_s b_s vss
 nmos b_M11 2.5 4 vbp b_s vss
@@ -363,8 +385,7 @@ pmos b_M8 2.4 0.4 vbp b_pdb vdd
 pmos b_MPU 0.5 0.4 b_u1 pd vdd
 pmos b_MPW 0.3 10 b_s b_vcn b_u1
 
-# Ready detector: the excess diode MDD with the booster's copy MBM and the comparator MCN on det,
-# then p -> a -> rdy -> rdyb (NMOS, then PMOS), CF from rdy back to p and CD, p's delay to vss.
+# ready detector
 nmos b_MDD 2 2 b_det b_det vss
 nmos b_MBM 2 2 b_bp b_det vss
 nmos b_MCN 8 2 b_p b_det vss
@@ -378,49 +399,45 @@ pmos b_M28 0.5 4 rdyb rdy vdd
 mim b_CF 3 3 rdy b_p
 mim b_CD 6 6 b_p vss
 
-# vbn booster: MBX and the diode MBD on bp, the diode between the two outputs MBO1, MBO2.
+# vbn booster
 pmos b_MBX 12 2 b_bp vbp vdd
 pmos b_MBO1 24 2 vbn b_bp vdd
 pmos b_MBD 6 2 b_bp b_bp vdd
 pmos b_MBO2 24 2 vbn b_bp vdd
 
-# vbp sources (PMOS 24u/2u, the gm reference's unit), one array with dummies at both ends: the
-# bias's K = 9 units MP2a..i (wells on rbl) and the ready replica's five MR1..5 (wells on rd) on
-# both sides of the gm reference MP1 (well on vdd), with the vdd-well copies on vbp beside MP1
-# (the TA's tail sources M5/M6, the DVCC's M9 and M31); then the TA pair M1/M2 (inp = vcm, inn =
-# zp) of the same unit in halves of 12u, A B B A in its own well on the tail, between dummies.
-# P R R P P P P | centre | P R R R P P P: both MP2's and MR's centroids on MP1, with the same
-# well changes (a 2.5 um gap each) on either side.
+# vbp array
+# f0 rests on gm(TA)/gm(MP1), so MP1 is drawn as the TA pair's 12u halves and interleaved with
+# them on one centroid (M1 M2 MP1 MP1 M2 M1), the tail sources M5, M6 mirrored about it.  The
+# odd counts of MP2 (K = 9, wells on rbl) and MR (five, wells on rd) cannot be mirrored, so
+# their order is chosen to put both centroids within 0.1 um of MP1's with the well gaps drawn.
 pmos b_dl 24 2 b_rbl b_rbl b_rbl b_rbl
 pmos b_MP2a 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_MR1 24 2 b_det vbp b_rd b_rd
-pmos b_MR2 24 2 b_det vbp b_rd b_rd
 pmos b_MP2b 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2c 24 2 b_dp2 vbp b_rbl b_rbl
 pmos b_MP2d 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_MP2e 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MR1 24 2 b_det vbp b_rd b_rd
+pmos b_MR2 24 2 b_det vbp b_rd b_rd
+pmos b_MR3 24 2 b_det vbp b_rd b_rd
 pmos d_M9 24 2 d_nb vbp vdd
 pmos t_M5 24 2 t_tail vbp vdd
-pmos b_MP1 24 2 vbp vbp vdd
-pmos t_M6 24 2 t_tail vbp vdd
-pmos d_M31 24 2 d_vcn vbp vdd
-pmos b_MP2f 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_MR3 24 2 b_det vbp b_rd b_rd
-pmos b_MR4 24 2 b_det vbp b_rd b_rd
-pmos b_MR5 24 2 b_det vbp b_rd b_rd
-pmos b_MP2g 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_MP2h 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_MP2i 24 2 b_dp2 vbp b_rbl b_rbl
-pmos b_dr 24 2 b_rbl b_rbl b_rbl b_rbl
-pmos t_dl 12 2 t_tail t_tail t_tail t_tail
 pmos t_M1a 12 2 t_mir vcm t_tail t_tail
 pmos t_M2a 12 2 to zp t_tail t_tail
+pmos b_MP1a 12 2 vbp vbp vdd
+pmos b_MP1b 12 2 vbp vbp vdd
 pmos t_M2b 12 2 to zp t_tail t_tail
 pmos t_M1b 12 2 t_mir vcm t_tail t_tail
-pmos t_dr 12 2 t_tail t_tail t_tail t_tail
+pmos t_M6 24 2 t_tail vbp vdd
+pmos d_M31 24 2 d_vcn vbp vdd
+pmos b_MP2e 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2f 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2g 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MP2h 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_MR4 24 2 b_det vbp b_rd b_rd
+pmos b_MR5 24 2 b_det vbp b_rd b_rd
+pmos b_MP2i 24 2 b_dp2 vbp b_rbl b_rbl
+pmos b_dr 24 2 b_rbl b_rbl b_rbl b_rbl
 
-# The TA's wide-swing NMOS mirror M3:M4 (8u/2u, 1:1) between dummies, with its cascodes MC3, MC4
-# (8u/2u at t_vcn) beside.
+# TA mirror and cascodes
 nmos t_dn1 8 2 vss vss vss
 nmos t_M3 8 2 t_d3 t_mir vss
 nmos t_M4 8 2 t_d4 t_mir vss
@@ -428,10 +445,9 @@ nmos t_dn2 8 2 vss vss vss
 nmos t_MC3 8 2 t_mir t_vcn t_d3
 nmos t_MC4 8 2 to t_vcn t_d4
 
-# One array of identical rppd units (1u x 15.1u): the filter resistor R (x -> r1 -> r2 -> r3 ->
-# vcm, R), the bias's R_B (vdd -> rb1 .. rb5 -> rbl, B) and the ready replica's R_D (vdd -> rd1
-# .. rd5 -> rd, D) interleaved D B R D B R B D D B R B D R B D, a common centroid for all three,
-# so that gm R (Q of the filter) is a ratio of like units; a dummy unit (on vss) at each end.
+# R, R_B and R_D array
+# One array of like units on one centroid (D B R D B R B D D B R B D R B D), so that gm R, and
+# with it Q, is a ratio of like resistors.
 res r_d1 15.1 vss vss
 res b_RD1 15.1 vdd b_rd1
 res b_RB1 15.1 vdd b_rb1
@@ -451,17 +467,29 @@ res b_RB6 15.1 b_rb5 b_rbl
 res b_RD6 15.1 b_rd5 b_rd
 res r_d2 15.1 vss vss
 
-# MIMs: the DVCC's bias-node decoupling.
+# DVCC bias decoupling
 mim d_Cb1 8 8 d_vcp vdd
 mim d_Cb2 8 8 d_vcf vdd
 mim d_Cb3 8 8 d_vcn vss
 
 # ---------------------------------------------------------------------------------------------
-# The channels: under each row, each net of the row on one Metal3 track (width 0.3 um, pitch
-# 0.6 um); nets that do not overlap along the row share a track (left edge first).  A net of both
-# rows runs on to its riser, a Metal4 line right of row 1 (clear of row 2's Metal4 drops) from one
-# channel to the other.
+# Matched centroids
+# ---------------------------------------------------------------------------------------------
 
+puts "core.tcl: centroid MP1 [centroid {b_MP1[ab]}] um, TA M1 [centroid {t_M1[ab]}] um,\
+ TA M2 [centroid {t_M2[ab]}] um, tail [centroid t_M5 t_M6] um, MP2 [centroid {b_MP2[a-i]}] um,\
+ MR [centroid {b_MR[1-5]}] um"
+puts "core.tcl: centroid DVCC M1 [centroid {d_M1[ab]}] um, M2 [centroid {d_M2[ab]}] um,\
+ M3 [centroid {d_M3[ab]}] um, M4 [centroid {d_M4[ab]}] um"
+puts "core.tcl: centroid R [centroid {R_[1-4]}] um, R_B [centroid {b_RB[1-6]}] um,\
+ R_D [centroid {b_RD[1-6]}] um"
+
+# ---------------------------------------------------------------------------------------------
+# Channels
+# ---------------------------------------------------------------------------------------------
+
+# Under each row every net runs on one Metal3 track (0.3 um wide, 0.6 um pitch), shared by nets
+# whose spans do not overlap.  A net of both rows climbs on its Metal4 riser right of row 1.
 array set rows {}
 set xend1 0
 foreach p $pins {
@@ -469,7 +497,8 @@ foreach p $pins {
     lappend rows($net) $r
 }
 foreach c $cells(1) { set bb [bbox $c]; if {[lindex $bb 2] > $xend1} { set xend1 [lindex $bb 2] } }
-# risers: right of row 1, clear of row 2's Metal4 drops
+
+# risers past row 2's drops
 set m4x {}
 foreach p $pins { lassign $p net layer x y r; if {$r == 2 && $layer eq "m4"} { lappend m4x $x } }
 set xr [expr {$xend1 + 3.0}]
@@ -479,16 +508,18 @@ foreach net [lsort [array names rows]] {
     set riser($net) $xr
     set xr [expr {$xr + 0.6}]
 }
-# ports are labelled on the lowest channel that holds them, 1 um left of their first pin
+
+# port labels
 foreach net $ports {
     if {[info exists rows($net)]} { set lab($net) [lindex [lsort -integer $rows($net)] 0] }
 }
 
-# The DVCC's gain node g (the output copies' gates) and zm's mirror diode zmd run with their
-# neighbouring tracks left empty: 13 fF between them on adjacent tracks fed vin into n1 past the
-# filter and lifted the low-pass response at 10 MHz from -34 to -28 dB on the extraction.
+# The gain node g and zm's diode zmd keep empty tracks beside them.  13 fF between them on
+# adjacent tracks fed vin into n1 past the filter and lifted the low-pass response at 10 MHz
+# from -34 to -28 dB on the extraction.
 set guarded {d_g d_zmd}
 
+# track assignment, left edge first
 set ntracks 0
 foreach r {1 2} {
     array unset lo; array unset hi
@@ -533,7 +564,7 @@ foreach r {1 2} {
     incr ntracks $nt($r)
 }
 
-# Row 1 stays where it is; row 2 comes down to just above row 1 and its own channel.
+# row 2 moved down
 set dy(1) 0.0
 set top1 $ymax(1)
 set ymin2 [expr {$top1 + 1.0 + 0.15 + ($nt(2) - 1) * 0.6 + 1.2}]
@@ -543,6 +574,8 @@ foreach c $cells(2) {
     move to [q $x1]um [q [expr {$y1 + $dy(2)}]]um
 }
 foreach r {1 2} { set ytop($r) [expr {$ymin($r) + $dy($r) - 1.2}] }
+
+# shapes, tracks, drops and risers
 foreach sh $shapes {
     lassign $sh layer x1 y1 x2 y2 r
     draw $layer $x1 [expr {$y1 + $dy($r)}] $x2 [expr {$y2 + $dy($r)}]
@@ -569,7 +602,10 @@ foreach net [array names riser] {
     foreach y [list $y1 $y2] { draw via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
 }
 
-# Ports: labelled on their Metal3 track, in the schematic's order.
+# ---------------------------------------------------------------------------------------------
+# Ports and output
+# ---------------------------------------------------------------------------------------------
+
 set i 0
 foreach net $ports {
     if {![info exists lab($net)]} { puts "core.tcl: port $net has no pin"; continue }
