@@ -339,12 +339,15 @@ mending them.
      - The TA pair sat 8..10 devices from MP1, and the K groups' centroid
        at 7.7 units against MP1's 8.
      - medium
-     - MP1 and the TA pair of one finger geometry, interleaved on one
-       centroid in the vbp array; the K = 9 and replica groups centred
-       on MP1.
+     - MP1 as two 12u/2u halves, the TA pair's finger, in the order
+       M1 M2 MP1 MP1 M2 M1 at the vbp array's centre; the tail sources
+       mirrored about it; the K = 9 and replica groups ordered onto its
+       centroid.
      - ``layout/core.tcl`` prints each group's centroid; DRC, LVS and
        x_loop_pm in ``signoff/core.toml``
-     - Open (``signoff/pending``, ta-centroid).
+     - Met. Centroids of MP1, the TA's M1 and M2 and the tail at
+       407.62 um, MP2 at 407.66 um and MR at 407.53 um; DRC and LVS
+       clean, gmr 0.998..1.007 (core sign-off at d49689d, layout).
    * - Q over the codes
      - Q moves 1.3% over the sixteen codes.
      - low
