@@ -8,7 +8,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist spiceinit typ corners layout pex test pytest signoff clean
+.PHONY: netlist spiceinit typ corners crossings layout pex test pytest signoff clean
 
 netlist: $(NETLISTS) build/netlist/leaves.spice spiceinit
 
@@ -50,6 +50,13 @@ typ: netlist layout
 # trim bench, recorded in doc/corners.md by its generator (about 405 runs; not part of CI).
 corners: netlist
 	$(PYTHON) doc/corners.py -j $(shell nproc)
+
+# Each block's shortest bench once at the crossings of process, passives, supply and temperature
+# beside the sign-off corners (eight of them), on the drawn core's extraction: recorded in
+# doc/crossings.md by its generator, misses too (not part of CI).
+CROSSINGS_J ?= $(shell nproc)
+crossings: netlist layout
+	$(PYTHON) doc/crossings.py -j $(CROSSINGS_J)
 
 # The drawn core: layout/core.tcl (Magic, the kit's device generators) writes build/layout/core.gds;
 # rppd's EXTBlock (111/0), which Magic leaves out, is added over each resistor's pSD.  LVS reads
