@@ -186,7 +186,7 @@ def record(results: dict, rows: list[dict], stamp: str) -> tuple[str, int]:
         "the one that `signoff sim` printed.  A missed figure is in **bold**, and a run that gave no figure is "
         "a miss, with its reason below the table.", "",
     ]
-    misses = []
+    misses, count = [], 0
     for number, bench in enumerate(BENCHES, 1):
         table = {name: entries(bench, rows, *results[name][:2]) for name in names}
         plain = sorted({part for name in names for part in results[name][2]})
@@ -194,31 +194,38 @@ def record(results: dict, rows: list[dict], stamp: str) -> tuple[str, int]:
                   f"The figures of {bench} at each crossing, from {view(bench, plain)}, are given in the table below.", "",
                   "| figure | row or budget | limit | " + " | ".join(names) + " |",
                   "|---" * (3 + len(names)) + "|"]
-        notes = []
         for index, first in enumerate(table[names[0]]):
             held = budgets.get(first["row"], first["row"])
-            values = []
-            for name in names:
-                entry = table[name][index]
-                values.append(cell(entry))
-                if entry["status"] == "missed":
-                    misses.append((name, bench, first["figure"], held, first["limit"], entry))
-                    if entry["value"] is None:
-                        notes.append(f"At {name}, {first['figure']} has no figure: {entry['reason'].rstrip('.')}.")
-            lines.append(f"| {first['figure']} | {held} | {first['limit']} | " + " | ".join(values) + " |")
-        lines += [""] + (notes + [""] if notes else [])
+            lines.append(f"| {first['figure']} | {held} | {first['limit']} | " +
+                         " | ".join(cell(table[name][index]) for name in names) + " |")
+        lines.append("")
+
+        # a failed run is one miss line, with every figure it lost
+        for name in names:
+            missed = [entry for entry in table[name] if entry["status"] == "missed"]
+            count += len(missed)
+            failed = results[name][0].get(bench, "signoff sim reported no run")
+            if isinstance(failed, str) and missed:
+                reason = failed.rstrip(".").replace("|", "/")
+                lines += [f"At {name} the run of {bench} gave no figure: {reason}.", ""]
+                figures = f"{len(missed)} figures" if len(missed) > 1 else missed[0]["figure"]
+                held = [entry["row"] for entry in missed if entry["row"] not in budgets]
+                spent = len(missed) - len(held)
+                held = ", ".join(held) + (" and " if held and spent else "") + (f"{spent} budgets" if spent > 1 else "a budget" if spent else "")
+                misses.append((name, bench, figures, held, "", f"no figure: the run failed (section 2.{number})"))
+                continue
+            for entry in missed:
+                found = f"{entry['value']:.4g}" if entry["value"] is not None else "no figure: " + entry["reason"].replace("|", "/")
+                misses.append((name, bench, entry["figure"], budgets.get(entry["row"], entry["row"]), entry["limit"], found))
 
     lines += ["## 3. Misses", ""]
     if not misses:
         lines += ["No figure was missed at any crossing.", ""]
     else:
-        lines += ["Every figure missed at a crossing is listed in the table below.", "",
+        lines += [f"The {count} figures missed at the crossings are listed in the table below.", "",
                   "| crossing | bench | figure | row or budget | limit | figure or reason |", "|---|---|---|---|---|---|"]
-        for name, bench, figure, held, limit, entry in misses:
-            found = f"{entry['value']:.4g}" if entry["value"] is not None else "no figure: " + entry["reason"].replace("|", "/")
-            lines.append(f"| {name} | {bench} | {figure} | {held} | {limit} | {found} |")
-        lines.append("")
-    return "\n".join(lines), len(misses)
+        lines += ["| " + " | ".join(miss) + " |" for miss in misses] + [""]
+    return "\n".join(lines), count
 
 
 # ------------------------------------------------------------------------------

@@ -102,6 +102,7 @@ def test_bench_never_reported_is_a_miss_in_the_record():
     unreported = len(crossings.BENCHES) - 1
     assert misses == (1 + unreported) * len(crossings.CROSSINGS)
     assert "| ss_wcs_2v7_m40 | x_loop | ugf_mhz | budget: dvcc, X-loop unity-gain frequency | >= 45 MHz | 44.1 |" in text
-    assert "| ff_wcs_3v6_125 | trim | (run) |  |  | no figure: signoff sim reported no run |" in text
+    assert "| ff_wcs_3v6_125 | trim | (run) |  |  | no figure: the run failed (section 2.7) |" in text
+    assert "At ff_wcs_3v6_125 the run of trim gave no figure: signoff sim reported no run." in text
     silent = crossings.entries("trim", [{"name": "q", "figure": "trim.q", "min": 0.85, "max": 1.15}], runs, verdicts)
     assert [(entry["status"], entry["value"]) for entry in silent] == [("missed", None)]
