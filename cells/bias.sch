@@ -4,23 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {bias: constant-gm (beta-multiplier) reference built on the TA's own pair device, a start-up that restarts, a vbn booster and a ready detector.
-gm reference MP1: one pmos 24u/2u unit, diode, well on its source (vdd), at I_U: the TA pair device at the same current and V_sb = 0.
-MP2a..i: K = 9 units, well on their source rbl, R_B = six filter-R units (23.9 kohm = 1.5 R) from vdd to rbl: gm(MP1) R = 1.007 with R four units.
-R_B's upper end is vdd, its lower end the net rbl: I_U = (v(vdd) - v(rbl)) / R_B from nets.  Any PMOS unit at vbp sources I_U, any NMOS unit (8u/2u) at vbn sinks I_U.
-Cascodes: MNC1 (gate vcn) holds MN1's drain at vbn's level, MPC2 (gate vpc) holds MP2's drain at vbp's level, so MN1 sees V_ds = V_gs as the diode MN2
-and MP2 sees V_sd = V_sg as the diode MP1: gm(MP1) R_B moves 0.03% from 2.7 to 3.6 V.  vcn and vpc come from quarter branches fed from vbp alone.
-Start-up: s is pulled up by MPW (gate at vcn: some uA while the core is off, under 1 uA once it runs) into the diode MND; M11 mirrors it 10 times out
-of vbp and M11B pulls vpc down.  The sense MNS (a quarter NMOS unit at vbn) takes the pull-up current once the core runs: s falls, the injector stops.
-It senses the core, so a core that collapses with pd = 0 restarts; it draws only the pull-up current (0.4 uA at tt) once started.
-Ready: det takes the replica of the core's own equation (MR1..5, five units under R_D = R_B: 0.87 I_U) against one NMOS unit at vbn (MDN);
-the excess e flows into the diode MDD, and p compares 4 e with a sixteenth of a vbp unit.  rdy rises once vbn's unit carries about 0.87 I_U.
-MDN's cascode sits at vcn (from vbp), and CD holds p back about 0.1 us: both sides carry at least 0.89 of their final currents when rdy rises.
-No static hysteresis: p has one DC state at every input (a Schmitt here folded the macro's operating point on ngspice's gmin path); CF speeds the edge.
-Booster: MBM copies e, MBX takes half a vbp unit from it, MBO1/2 source 8 times the rest into vbn.  The DVCC's tails put 1712 um2 of gate on vbn,
-which the core alone charged with a few uA (vbn at 95% 1.2 us after release at ss_cold); the booster fades near 0.47 I_U, so vbn does not overshoot.
-pd = 1: vbn at vss, vbp at vdd, s, vcn, det and p held low, the pull-up cut: nothing drawn.
-Then p -> a -> rdy -> rdyb, every pull-up long (l = 2u..8u).} 0 -472 0 0 0.3 0.3 {}
+T {==========================================================================
+bias.sch -- constant-gm bias with start-up and ready detector
+==========================================================================} -280 -420 0 0 0.3 0.3 {}
+T {Beta multiplier on the TA's pair unit (MP1, K = 9, R_B of six R units), so gm(MP1) R = 1.007.
+The start-up senses the core, so a core that collapses with pd = 0 restarts.
+rdy rises once vbn's unit carries about 0.87 I_U and the vbp side has followed.} -280 -330 0 0 0.2 0.2 {}
 C {devices/opin.sym} -200 -100 0 0 {name=p1 lab=vbn}
 C {devices/opin.sym} -200 -80 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -200 -60 0 0 {name=p3 lab=rdy}
@@ -33,13 +22,14 @@ C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 100 0 1 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {MP1: the gm reference, exactly the TA pair unit (24u/2u), diode, V_sb = 0; its gate is vbp} 150 50 0 0 0.15 0.15 {}
+T {MP1 gm reference, the TA pair unit, V_sb = 0} 150 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 100 0 0 {name=MP2a l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l5 lab=rbl}
 C {devices/lab_pin.sym} 980 100 0 1 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l7 lab=dp2}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l8 lab=rbl}
-T {MP2a..i: K = 9 units, well on rbl (V_sb = 0); gm(MP1) R: K = 8 0.972, K = 9 1.007 at tt, 0.998..1.011 over the corners} 1050 50 0 0 0.15 0.15 {}
+T {MP2a..i, K = 9 units, wells on rbl
+gm(MP1) R is 0.972 at K = 8, 1.007 at K = 9 (0.998..1.011 over the corners).} 1050 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 0 {name=MP2b l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 70 0 0 {name=l9 lab=rbl}
 C {devices/lab_pin.sym} 1880 100 0 1 {name=l10 lab=vbp}
@@ -91,7 +81,7 @@ T {unit of K = 9} 150 500 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1000 550 0 0 {name=RB1 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 520 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1000 580 0 0 {name=l42 lab=rb1}
-T {RB1..RB6: R_B, six filter-R units (1u x 15.1u) in series, from vdd to rbl} 1050 500 0 0 0.15 0.15 {}
+T {RB1..RB6, R_B of six filter-R units} 1050 500 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1900 550 0 0 {name=RB2 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1900 520 0 0 {name=l43 lab=rb1}
 C {devices/lab_pin.sym} 1900 580 0 0 {name=l44 lab=rb2}
@@ -117,139 +107,145 @@ C {devices/lab_pin.sym} 1020 820 0 0 {name=l53 lab=dp2}
 C {devices/lab_pin.sym} 980 850 0 1 {name=l54 lab=vpc}
 C {devices/lab_pin.sym} 1020 880 0 0 {name=l55 lab=vbn}
 C {devices/lab_pin.sym} 1020 850 0 0 {name=l56 lab=dp2}
-T {MPC2: cascode, holds dp2 at the level of vbp (p4), so MP2 sees V_sd = V_sg as MP1 does} 1050 800 0 0 0.15 0.15 {}
+T {MPC2 cascode, MP2 at V_sd = V_sg as MP1} 1050 800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 850 0 0 {name=MN2 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 820 0 0 {name=l57 lab=vbn}
 C {devices/lab_pin.sym} 1880 850 0 1 {name=l58 lab=vbn}
 C {devices/lab_pin.sym} 1920 880 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1920 850 0 0 {name=l60 lab=vss}
-T {MN2: the NMOS unit, diode at I_U; its gate is vbn} 1950 800 0 0 0.15 0.15 {}
+T {MN2 NMOS unit, diode} 1950 800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=MN1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 970 0 0 {name=l61 lab=dn1}
 C {devices/lab_pin.sym} 80 1000 0 1 {name=l62 lab=vbn}
 C {devices/lab_pin.sym} 120 1030 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 120 1000 0 0 {name=l64 lab=vss}
-T {MN1: mirror of MN2 into MP1} 150 950 0 0 0.15 0.15 {}
+T {MN1 mirror of MN2 into MP1} 150 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MNC1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 970 0 0 {name=l65 lab=vbp}
 C {devices/lab_pin.sym} 980 1000 0 1 {name=l66 lab=vcn}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l67 lab=dn1}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l68 lab=vss}
-T {MNC1: cascode, holds dn1 at the level of vbn (c3): MN1 sees V_ds = V_gs as MN2} 1050 950 0 0 0.15 0.15 {}
+T {MNC1 cascode, MN1 at V_ds = V_gs as MN2} 1050 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1000 0 0 {name=MP5 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 970 0 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1880 1000 0 1 {name=l70 lab=vbp}
 C {devices/lab_pin.sym} 1920 1030 0 0 {name=l71 lab=vcn}
 C {devices/lab_pin.sym} 1920 1000 0 0 {name=l72 lab=vdd}
-T {MP5: quarter PMOS unit, I_U/4 into the vcn stack} 1950 950 0 0 0.15 0.15 {}
+T {MP5 quarter unit into the vcn stack} 1950 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1150 0 0 {name=MNC3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1120 0 0 {name=l73 lab=vcn}
 C {devices/lab_pin.sym} 80 1150 0 1 {name=l74 lab=vcn}
 C {devices/lab_pin.sym} 120 1180 0 0 {name=l75 lab=c3}
 C {devices/lab_pin.sym} 120 1150 0 0 {name=l76 lab=vss}
-T {MNC3: quarter of MNC1 at I_U/4: vcn = V_gs + V_gs} 150 1100 0 0 0.15 0.15 {}
+T {MNC3 quarter of MNC1, vcn = 2 V_gs} 150 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1150 0 0 {name=MN3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1120 0 0 {name=l77 lab=c3}
 C {devices/lab_pin.sym} 980 1150 0 1 {name=l78 lab=c3}
 C {devices/lab_pin.sym} 1020 1180 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1020 1150 0 0 {name=l80 lab=vss}
-T {MN3: quarter NMOS unit, diode: c3 at the level of vbn} 1050 1100 0 0 0.15 0.15 {}
+T {MN3 quarter unit diode, c3 at vbn's level} 1050 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1150 0 0 {name=MP4 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1120 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1880 1150 0 1 {name=l82 lab=p4}
 C {devices/lab_pin.sym} 1920 1180 0 0 {name=l83 lab=p4}
 C {devices/lab_pin.sym} 1920 1150 0 0 {name=l84 lab=vdd}
-T {MP4: quarter PMOS unit, diode: p4 at the level of vbp} 1950 1100 0 0 0.15 0.15 {}
+T {MP4 quarter unit diode, p4 at vbp's level} 1950 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1300 0 0 {name=MPC4 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 0 {name=l85 lab=p4}
 C {devices/lab_pin.sym} 80 1300 0 1 {name=l86 lab=vpc}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l87 lab=vpc}
 C {devices/lab_pin.sym} 120 1300 0 0 {name=l88 lab=p4}
-T {MPC4: quarter of MPC2, diode, well on p4} 150 1250 0 0 0.15 0.15 {}
+T {MPC4 quarter of MPC2, diode, well on p4} 150 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1300 0 0 {name=MN4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1270 0 0 {name=l89 lab=vpc}
 C {devices/lab_pin.sym} 980 1300 0 1 {name=l90 lab=c3}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l92 lab=vss}
-T {MN4: quarter NMOS unit on c3 (mirror of MN3, so fed from vbp): I_U/4 out of the vpc stack} 1050 1250 0 0 0.15 0.15 {}
+T {MN4 quarter unit on c3, fed from vbp} 1050 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1300 0 0 {name=MPI l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1270 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1880 1300 0 1 {name=l94 lab=pd}
 C {devices/lab_pin.sym} 1920 1330 0 0 {name=l95 lab=pdb}
 C {devices/lab_pin.sym} 1920 1300 0 0 {name=l96 lab=vdd}
-T {MPI, MNI: the cell own pd inverter; MPI long so pdb charges with under 15 uA on wake} 1950 1250 0 0 0.15 0.15 {}
+T {MPI pd inverter
+long, so pdb charges with under 15 uA on wake} 1950 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1450 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1420 0 0 {name=l97 lab=pdb}
 C {devices/lab_pin.sym} 80 1450 0 1 {name=l98 lab=pd}
 C {devices/lab_pin.sym} 120 1480 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 120 1450 0 0 {name=l100 lab=vss}
-T {MNI: pd inverter nmos} 150 1400 0 0 0.15 0.15 {}
+T {MNI pd inverter nmos} 150 1400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1450 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1420 0 0 {name=l101 lab=vbn}
 C {devices/lab_pin.sym} 980 1450 0 1 {name=l102 lab=pd}
 C {devices/lab_pin.sym} 1020 1480 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1020 1450 0 0 {name=l104 lab=vss}
-T {M7: pd pulls vbn to vss} 1050 1400 0 0 0.15 0.15 {}
+T {M7 pd pulls vbn to vss} 1050 1400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1450 0 0 {name=M8 l=0.4u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1420 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1880 1450 0 1 {name=l106 lab=pdb}
 C {devices/lab_pin.sym} 1920 1480 0 0 {name=l107 lab=vbp}
 C {devices/lab_pin.sym} 1920 1450 0 0 {name=l108 lab=vdd}
-T {M8: pd pulls vbp to vdd} 1950 1400 0 0 0.15 0.15 {}
+T {M8 pd pulls vbp to vdd} 1950 1400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1600 0 0 {name=MPU l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1570 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 80 1600 0 1 {name=l110 lab=pd}
 C {devices/lab_pin.sym} 120 1630 0 0 {name=l111 lab=u1}
 C {devices/lab_pin.sym} 120 1600 0 0 {name=l112 lab=vdd}
-T {MPU: pd cuts the pull-up} 150 1550 0 0 0.15 0.15 {}
+T {MPU pd cuts the pull-up} 150 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1600 0 0 {name=MPW l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1570 0 0 {name=l113 lab=u1}
 C {devices/lab_pin.sym} 980 1600 0 1 {name=l114 lab=vcn}
 C {devices/lab_pin.sym} 1020 1630 0 0 {name=l115 lab=s}
 C {devices/lab_pin.sym} 1020 1600 0 0 {name=l116 lab=vdd}
-T {MPW: weak pull-up of s, gate at vcn: 2..3 uA with the core off (vcn low); once vcn is up 0.4 uA at tt, 0.01..0.7 over the corners} 1050 1550 0 0 0.15 0.15 {}
+T {MPW weak pull-up of s, gate at vcn
+2..3 uA with the core off, 0.4 uA at tt once it runs} 1050 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1600 0 0 {name=MNS l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1570 0 0 {name=l117 lab=s}
 C {devices/lab_pin.sym} 1880 1600 0 1 {name=l118 lab=vbn}
 C {devices/lab_pin.sym} 1920 1630 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1920 1600 0 0 {name=l120 lab=vss}
-T {MNS: sense, quarter NMOS unit at vbn (I_U/4): takes the pull-up current once the core runs, s falls} 1950 1550 0 0 0.15 0.15 {}
+T {MNS sense, quarter unit at vbn
+It takes the pull-up current once the core runs, so s falls.} 1950 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1750 0 0 {name=MNP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1720 0 0 {name=l121 lab=s}
 C {devices/lab_pin.sym} 80 1750 0 1 {name=l122 lab=pd}
 C {devices/lab_pin.sym} 120 1780 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 120 1750 0 0 {name=l124 lab=vss}
-T {MNP: pd holds s low (injector off)} 150 1700 0 0 0.15 0.15 {}
+T {MNP pd holds s low} 150 1700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1750 0 0 {name=MNV l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1720 0 0 {name=l125 lab=vcn}
 C {devices/lab_pin.sym} 980 1750 0 1 {name=l126 lab=pd}
 C {devices/lab_pin.sym} 1020 1780 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1020 1750 0 0 {name=l128 lab=vss}
-T {MNV: pd holds vcn low, so MPW pulls s up at full strength on release} 1050 1700 0 0 0.15 0.15 {}
+T {MNV pd holds vcn low
+MPW then pulls s up at full strength on release.} 1050 1700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1750 0 0 {name=MND l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1720 0 0 {name=l129 lab=s}
 C {devices/lab_pin.sym} 1880 1750 0 1 {name=l130 lab=s}
 C {devices/lab_pin.sym} 1920 1780 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1920 1750 0 0 {name=l132 lab=vss}
-T {MND: diode, takes the pull-up current: s sits one V_gs up while the core is off} 1950 1700 0 0 0.15 0.15 {}
+T {MND diode of the pull-up current} 1950 1700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1900 0 0 {name=M11 l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1870 0 0 {name=l133 lab=vbp}
 C {devices/lab_pin.sym} 80 1900 0 1 {name=l134 lab=s}
 C {devices/lab_pin.sym} 120 1930 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 120 1900 0 0 {name=l136 lab=vss}
-T {M11: injector, mirror of MND: 10 times the pull-up current (20..30 uA) out of vbp, so MP1 pulls vbp down} 150 1850 0 0 0.15 0.15 {}
+T {M11 injector, 10 times MND out of vbp} 150 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1900 0 0 {name=M11B l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1870 0 0 {name=l137 lab=vpc}
 C {devices/lab_pin.sym} 980 1900 0 1 {name=l138 lab=s}
 C {devices/lab_pin.sym} 1020 1930 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1020 1900 0 0 {name=l140 lab=vss}
-T {M11B: second leg (2 times), pulls vpc down so MPC2 passes MP2 current into vbn early: faster start at ss_hot} 1050 1850 0 0 0.15 0.15 {}
+T {M11B injector into vpc, 2 times MND
+MPC2 then passes MP2's current into vbn early, for a faster start at ss_hot.} 1050 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1900 0 0 {name=MR1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1870 0 0 {name=l141 lab=rd}
 C {devices/lab_pin.sym} 1880 1900 0 1 {name=l142 lab=vbp}
 C {devices/lab_pin.sym} 1920 1930 0 0 {name=l143 lab=det}
 C {devices/lab_pin.sym} 1920 1900 0 0 {name=l144 lab=rd}
-T {MR1..5: replica of the equation, five PMOS units at vbp under R_D = R_B (well on rd): 0.87 I_U where the core's nine give I_U, 13% below MDN's unit, so mismatch can't hold ready low} 1950 1850 0 0 0.15 0.15 {}
+T {MR1..5 replica of the equation under R_D
+Five units give 0.87 I_U, 13% below MDN's unit, so mismatch can't hold ready low.} 1950 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 2050 0 0 {name=MR2 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 2020 0 0 {name=l145 lab=rd}
 C {devices/lab_pin.sym} 80 2050 0 1 {name=l146 lab=vbp}
@@ -277,7 +273,7 @@ T {replica unit} 150 2150 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 100 2350 0 0 {name=RD1 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 2320 0 0 {name=l169 lab=vdd}
 C {devices/lab_pin.sym} 100 2380 0 0 {name=l170 lab=rd1}
-T {RD1..RD6: R_D, six filter-R units in series, as R_B} 150 2300 0 0 0.15 0.15 {}
+T {RD1..RD6, R_D as R_B} 150 2300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1000 2350 0 0 {name=RD2 w=1u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 2320 0 0 {name=l171 lab=rd1}
 C {devices/lab_pin.sym} 1000 2380 0 0 {name=l172 lab=rd2}
@@ -303,49 +299,54 @@ C {devices/lab_pin.sym} 120 2620 0 0 {name=l181 lab=dn}
 C {devices/lab_pin.sym} 80 2650 0 1 {name=l182 lab=vbn}
 C {devices/lab_pin.sym} 120 2680 0 0 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 120 2650 0 0 {name=l184 lab=vss}
-T {MDN: one NMOS unit at vbn, the vbn side's current against the replica} 150 2600 0 0 0.15 0.15 {}
+T {MDN vbn unit against the replica} 150 2600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2650 0 0 {name=MDC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2620 0 0 {name=l185 lab=det}
 C {devices/lab_pin.sym} 980 2650 0 1 {name=l186 lab=vcn}
 C {devices/lab_pin.sym} 1020 2680 0 0 {name=l187 lab=dn}
 C {devices/lab_pin.sym} 1020 2650 0 0 {name=l188 lab=vss}
-T {MDC: cascode at vcn, which comes from vbp: with the vbp side off, MDN can't pull det down} 1050 2600 0 0 0.15 0.15 {}
+T {MDC cascode at vcn
+vcn comes from vbp, so MDN can't pull det down while the vbp side is off.} 1050 2600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2650 0 0 {name=MDD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 2620 0 0 {name=l189 lab=det}
 C {devices/lab_pin.sym} 1880 2650 0 1 {name=l190 lab=det}
 C {devices/lab_pin.sym} 1920 2680 0 0 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1920 2650 0 0 {name=l192 lab=vss}
-T {MDD: diode, takes the replica's excess e over MDN (det is then a V_gs, low and fast); off once MDN wins} 1950 2600 0 0 0.15 0.15 {}
+T {MDD diode of the replica's excess e
+It keeps det low and fast, and turns off once MDN wins.} 1950 2600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 2800 0 0 {name=M13P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 2770 0 0 {name=l193 lab=det}
 C {devices/lab_pin.sym} 80 2800 0 1 {name=l194 lab=pd}
 C {devices/lab_pin.sym} 120 2830 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 120 2800 0 0 {name=l196 lab=vss}
-T {M13P: det low in pd (e = 0)} 150 2750 0 0 0.15 0.15 {}
+T {M13P det low in pd} 150 2750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2800 0 0 {name=MBM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2770 0 0 {name=l197 lab=bp}
 C {devices/lab_pin.sym} 980 2800 0 1 {name=l198 lab=det}
 C {devices/lab_pin.sym} 1020 2830 0 0 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 1020 2800 0 0 {name=l200 lab=vss}
-T {MBM: booster, copy of e out of bp} 1050 2750 0 0 0.15 0.15 {}
+T {MBM booster copy of e} 1050 2750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2800 0 0 {name=MBX l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 2770 0 0 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 1880 2800 0 1 {name=l202 lab=vbp}
 C {devices/lab_pin.sym} 1920 2830 0 0 {name=l203 lab=bp}
 C {devices/lab_pin.sym} 1920 2800 0 0 {name=l204 lab=vdd}
-T {MBX: half a PMOS unit at vbp into bp: MBD takes e - I_P/2, so the booster fades once vbn carries about 0.47 I_U, far from an overshoot} 1950 2750 0 0 0.15 0.15 {}
+T {MBX half a unit at vbp into bp
+The booster fades once vbn carries about 0.47 I_U, far from an overshoot.} 1950 2750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 2950 0 0 {name=MBD l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 2920 0 0 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 80 2950 0 1 {name=l206 lab=bp}
 C {devices/lab_pin.sym} 120 2980 0 0 {name=l207 lab=bp}
 C {devices/lab_pin.sym} 120 2950 0 0 {name=l208 lab=vdd}
-T {MBD: quarter PMOS unit, diode of the booster mirror} 150 2900 0 0 0.15 0.15 {}
+T {MBD booster mirror diode} 150 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2950 0 0 {name=MBO1 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2920 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 980 2950 0 1 {name=l210 lab=bp}
 C {devices/lab_pin.sym} 1020 2980 0 0 {name=l211 lab=vbn}
 C {devices/lab_pin.sym} 1020 2950 0 0 {name=l212 lab=vdd}
-T {MBO1, MBO2: booster into vbn, 8 (e - I_P/2): 30..90 uA on release, the DVCC's 52u/16u tails charge in about 0.1 us} 1050 2900 0 0 0.15 0.15 {}
+T {MBO1, MBO2 booster into vbn, 8 (e - I_P/2)
+The DVCC's tails put 1712 um2 of gate on vbn, which the core alone
+took 1.2 us to charge at ss_cold.} 1050 2900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2950 0 0 {name=MBO2 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 2920 0 0 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 1880 2950 0 1 {name=l214 lab=bp}
@@ -357,60 +358,66 @@ C {devices/lab_pin.sym} 120 3070 0 0 {name=l217 lab=vdd}
 C {devices/lab_pin.sym} 80 3100 0 1 {name=l218 lab=vbp}
 C {devices/lab_pin.sym} 120 3130 0 0 {name=l219 lab=p}
 C {devices/lab_pin.sym} 120 3100 0 0 {name=l220 lab=vdd}
-T {MCP: a sixteenth of a PMOS unit at vbp, pull-up of p: p stays low while the vbp side is off} 150 3050 0 0 0.15 0.15 {}
+T {MCP pull-up of p, a sixteenth unit at vbp
+p stays low while the vbp side is off.} 150 3050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3100 0 0 {name=MCN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3070 0 0 {name=l221 lab=p}
 C {devices/lab_pin.sym} 980 3100 0 1 {name=l222 lab=det}
 C {devices/lab_pin.sym} 1020 3130 0 0 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 1020 3100 0 0 {name=l224 lab=vss}
-T {MCN: 4 e out of p: p rises once e < I_P / 64, vbn's unit at about 0.87 I_U} 1050 3050 0 0 0.15 0.15 {}
+T {MCN 4 e out of p
+p rises once vbn's unit carries about 0.87 I_U.} 1050 3050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3100 0 0 {name=MCD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3070 0 0 {name=l225 lab=p}
 C {devices/lab_pin.sym} 1880 3100 0 1 {name=l226 lab=pd}
 C {devices/lab_pin.sym} 1920 3130 0 0 {name=l227 lab=vss}
 C {devices/lab_pin.sym} 1920 3100 0 0 {name=l228 lab=vss}
-T {MCD: p low in pd} 1950 3050 0 0 0.15 0.15 {}
+T {MCD p low in pd} 1950 3050 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 100 3250 0 0 {name=CF model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3220 0 0 {name=l229 lab=rdy}
 C {devices/lab_pin.sym} 100 3280 0 0 {name=l230 lab=p}
-T {CF: rdy to p, speeds p's edge; no static hysteresis, so the detector has one DC state at every input} 150 3200 0 0 0.15 0.15 {}
+T {CF rdy to p, speeds the edge
+The detector has no static hysteresis, because a Schmitt here folded
+the macro's operating point on ngspice's gmin path.} 150 3200 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 3550 0 0 {name=CD model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 3520 0 0 {name=l255 lab=p}
 C {devices/lab_pin.sym} 1000 3580 0 0 {name=l256 lab=vss}
-T {CD: delays p's rise by about 0.1 us (MCP charges it with I_U / 16), so rdy waits for vbp's side too: at least 0.89 of final at ss_hot} 1050 3500 0 0 0.15 0.15 {}
+T {CD delays p's rise by about 0.1 us
+rdy then waits for the vbp side too, at least 0.89 of final at ss_hot.} 1050 3500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3250 0 0 {name=MAP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3220 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 980 3250 0 1 {name=l232 lab=p}
 C {devices/lab_pin.sym} 1020 3280 0 0 {name=l233 lab=a}
 C {devices/lab_pin.sym} 1020 3250 0 0 {name=l234 lab=vdd}
-T {MAP, MAN: p -> a, long: crowbar under 1 uA while p crosses} 1050 3200 0 0 0.15 0.15 {}
+T {MAP p to a, long for a crowbar under 1 uA} 1050 3200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3250 0 0 {name=MAN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3220 0 0 {name=l235 lab=a}
 C {devices/lab_pin.sym} 1880 3250 0 1 {name=l236 lab=p}
 C {devices/lab_pin.sym} 1920 3280 0 0 {name=l237 lab=vss}
 C {devices/lab_pin.sym} 1920 3250 0 0 {name=l238 lab=vss}
-T {MAN: p -> a nmos} 1950 3200 0 0 0.15 0.15 {}
+T {MAN p to a nmos} 1950 3200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 3400 0 0 {name=M18 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 3370 0 0 {name=l239 lab=vdd}
 C {devices/lab_pin.sym} 80 3400 0 1 {name=l240 lab=a}
 C {devices/lab_pin.sym} 120 3430 0 0 {name=l241 lab=rdy}
 C {devices/lab_pin.sym} 120 3400 0 0 {name=l242 lab=vdd}
-T {M18, M19: a -> rdy; l = 8u: charges rdy with under 15 uA} 150 3350 0 0 0.15 0.15 {}
+T {M18 a to rdy, l = 8u for under 15 uA} 150 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3400 0 0 {name=M19 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3370 0 0 {name=l243 lab=rdy}
 C {devices/lab_pin.sym} 980 3400 0 1 {name=l244 lab=a}
 C {devices/lab_pin.sym} 1020 3430 0 0 {name=l245 lab=vss}
 C {devices/lab_pin.sym} 1020 3400 0 0 {name=l246 lab=vss}
-T {M19: rdy nmos} 1050 3350 0 0 0.15 0.15 {}
+T {M19 rdy nmos} 1050 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 3400 0 0 {name=M28 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 3370 0 0 {name=l247 lab=vdd}
 C {devices/lab_pin.sym} 1880 3400 0 1 {name=l248 lab=rdy}
 C {devices/lab_pin.sym} 1920 3430 0 0 {name=l249 lab=rdyb}
 C {devices/lab_pin.sym} 1920 3400 0 0 {name=l250 lab=vdd}
-T {M28, M29: rdy -> rdyb (60 fF of clamp enables): M29 pulls down in 3 ns, M28 (long) rises in about 20 ns on pd} 1950 3350 0 0 0.15 0.15 {}
+T {M28 rdy to rdyb, long
+M29 pulls the 60 fF of clamp enables down in 3 ns.} 1950 3350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 3550 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 3520 0 0 {name=l251 lab=rdyb}
 C {devices/lab_pin.sym} 80 3550 0 1 {name=l252 lab=rdy}
 C {devices/lab_pin.sym} 120 3580 0 0 {name=l253 lab=vss}
 C {devices/lab_pin.sym} 120 3550 0 0 {name=l254 lab=vss}
-T {M29: rdyb nmos} 150 3500 0 0 0.15 0.15 {}
+T {M29 rdyb nmos} 150 3500 0 0 0.15 0.15 {}

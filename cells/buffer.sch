@@ -4,30 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {buffer: two-stage Miller op-amp with a class-AB output, wired by the level above as a unity follower
-(inn = out) into the ADC's switched 5 pF sampling capacitor; inn is a port so that buffer_loop can break the loop there.
-Stage 1: PMOS pair M1/M2 (each in its own well, tied to the tail: no body effect, so the input reaches
-vcm + 250 mV at 2.7 V) on an NMOS mirror M3/M4 whose diode side is cascoded (MC3). Output gn.
-Stage 2 (class AB, design review D6): MN (gate gn) pulls down, MP (gate gp) pulls up, each able to give mA;
-gn and gp are joined by the floating pair MAP/MAN, fed by MIP into gp and MIN out of gn; the gates of MAP/MAN
-(fp, fn) come from replica stacks at I_U/2 (MRN1..3, MRP1..3), so that the loops vss-MN-MAN-vbnab and
-vdd-MP-MAP-vbpab set MN = MP = 1.5 I_U nominal (20 uA at tt, 2.7 I_U, from the V_ds errors; 12..30 uA over the
-corners), and the idle device never turns off.
-Sign: inp up -> M2 less current -> gn falls -> MN less, gp falls too (MAN) -> MP more -> out rises (inp non-inverting).
-Currents from vbn only, in I_U: 1 (MR/MD) + 7 (tail) + 0.5 (MIP) + 0.5 (MPF) + 1 (replica stacks) + 0.2 (detector)
-+ 2.7 (output) = 13 I_U: 102 uA at tt (68 at ss_cold, 156 at ff_hot); the output's idle current is what was cut
-(127 uA before: replicas at I_U, MN = MP = 5.2 I_U).
-Compensation: Cc = C1 (cap_cmim, 3.75 pF) in series with Rz = R1 (rppd, 3.6 kohm) and MS1, gn to out.
-Start-up order (pd is the bias's rdyb; the buffer's own currents run whenever vbn does, so that it is biased
-before the level above opens its vout clamp):
-  hold (pd = 1, vout clamped): MHN ties gn to rn and MHP gp to rp, the replicas' gates of MN and MP: the output
-    stage idles at its quiescent point into the clamp and Cc is charged to gn - out as in operation;
-  live (pd = 0, detector reads the bias above 40%): the holds open and the loop starts from its own operating
-    point, so vout follows bufin without a slew (before: gn started at vss and vout overshot by 446..758 mV);
-  off (pd = 0 while the detector reads the bias below 40%: the bias's rdy rises early while it still starts):
-    MS3 pulls gn to vss, MS6 and MS8 turn the floating pair off (MIP holds gp at vdd), MS1 opens Cc from gn and
-    MS2 keeps Cc's gn side at rn: vout floats, Cc stays charged for the next hold or live.
-Every switch is static logic of pd and det: the operating point is one state, no latch or timer.} -120 -1760 0 0 0.3 0.3 {}
+T {==========================================================================
+buffer.sch -- two-stage Miller buffer with class-AB output
+==========================================================================} -200 -1600 0 0 0.3 0.3 {}
+T {Class-AB output on replica biases (D6).  The floating pair MAP, MAN sets MN = MP = 1.5 I_U, so the idle device never turns off.
+The buffer's currents run whenever vbn does, so it is biased before the macro opens the vout clamp.
+pd (the bias's rdyb) and det set three static states:
+  hold (pd = 1), gn and gp tied to the replicas' levels and Cc kept charged under the vout clamp
+  live (pd = 0, bias above 40%), the loop starts from its own operating point, so vout does not slew
+  off (pd = 0, bias below 40%), gn at vss and the floating pair off, so vout floats and Cc stays charged
+The states have no latch or timer, so the operating point is one state.} -200 -1510 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -100 -880 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -100 -860 0 0 {name=p3 lab=out}
@@ -35,22 +21,22 @@ C {devices/ipin.sym} -100 -840 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -100 -820 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} -100 -800 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -100 -780 0 0 {name=p7 lab=vss}
-T {tail: 7 pmos units (24u/2u, the bias PMOS unit) = 7 I_U, about 52 uA at tt:
-gm1 for noise and a UGB of 18..27 MHz over the corners} 160 -700 0 0 0.2 0.2 {}
+T {tail, 7 PMOS units (52 uA at tt)
+sized for gm1's noise and a UGB of 18..27 MHz} 160 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -640 0 0 {name=M5 l=2u w=24u ng=1 m=7 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -670 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 -640 0 0 {name=l2 lab=vbpl}
 C {devices/lab_pin.sym} 120 -610 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 120 -640 0 0 {name=l4 lab=vdd}
-T {tail capacitor: cap_cmim 18u x 18u, about 0.5 pF to vdd: when the sampling capacitor pulls out (= inn)
-to a rail, the tail must not follow M1's gate down, or M2's gate charge (accumulation, well = tail) is drawn
-from the filter node (D6 kick 33 -> 18 mV at tt); larger would cost HD at 1 MHz (CM current x error)} 560 -820 0 0 0.2 0.2 {}
+T {tail capacitor, 0.5 pF to vdd
+When the sampling capacitor pulls out to a rail, the tail must not follow, or M2's gate
+charge is drawn from the filter node (D6 kick 33 to 18 mV).  Larger would cost distortion at 1 MHz.} 560 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=CT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -730 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 400 -670 0 0 {name=l6 lab=vdd}
-T {pair: 80u/0.5u, 8 fingers; weak inversion (gm/Id about 17) for gm1 = 0.4 mS: noise
-and UGB; short l keeps Cgs (induced gate noise) and inp load small; bulk on the tail.
-Separate instances so that mismatch draws apart. M1 (inn) on the diode side.} 160 -520 0 0 0.2 0.2 {}
+T {pair 80u/0.5u, weak inversion, bulk on the tail
+Short l keeps Cgs and the inp load small.  M1 (inn) is on the diode side.
+separate instances for mismatch} 160 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -490 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} -20 -460 0 0 {name=l8 lab=inn}
@@ -61,16 +47,16 @@ C {devices/lab_pin.sym} 220 -490 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 180 -460 0 0 {name=l12 lab=inp}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=gn}
 C {devices/lab_pin.sym} 220 -460 0 0 {name=l14 lab=tail}
-T {mirror cascode: nmos 28u/1u, 2 fingers, the density of MRN2 (4u/1u at I_U/2) at 3.5 I_U, gate vbnab:
-M3's drain sits at Vgs of MRN3, the replica of MN, i.e. at gn's own level, so M3 and M4 see the same V_ds
-(systematic offset; M4 near triode at ff_hot without it)} 560 -380 0 0 0.2 0.2 {}
+T {mirror cascode MC3 at vbnab
+M3's drain then sits at gn's level, so M3 and M4 see the same V_ds
+(M4 near triode at ff_hot without it).} 560 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MC3 l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l15 lab=d1}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l16 lab=vbnab}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=l17 lab=s3}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=l18 lab=vss}
-T {mirror: nmos 5u/2u, strong inversion so that its gm (noise) stays under a third of gm1;
-w so that M4 saturates with its drain at gn (about 0.5 V at ff_hot)} 160 -260 0 0 0.2 0.2 {}
+T {mirror 5u/2u, strong inversion
+Its gm stays under a third of gm1, for noise.} 160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -220 0 0 {name=M3 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l19 lab=s3}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l20 lab=d1}
@@ -81,35 +67,33 @@ C {devices/lab_pin.sym} 220 -250 0 0 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 180 -220 0 0 {name=l24 lab=d1}
 C {devices/lab_pin.sym} 220 -190 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l26 lab=vss}
-T {output nmos: 120u/0.5u, 8 fingers; weak inversion at 1.5..2.7 I_U (gm about 0.5 mS) and mA of pull-down at
-gn near vdd; l = 0.5u keeps its Cgs on gn small} 1360 -520 0 0 0.2 0.2 {}
+T {output nmos 120u/0.5u, weak inversion at 1.5..2.7 I_U
+mA of pull-down with gn near vdd, short l for a small Cgs on gn} 1360 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -460 0 0 {name=MN l=0.5u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -490 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 1280 -460 0 0 {name=l28 lab=gn}
 C {devices/lab_pin.sym} 1320 -430 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1320 -460 0 0 {name=l30 lab=vss}
-T {output pmos: 96u/0.5u, 8 fingers; the same quiescent current; pulls the 5 pF up from vss
-with mA (gp down near gn), where the class-A source gave 48 uA (D6)} 1360 -720 0 0 0.2 0.2 {}
+T {output pmos 96u/0.5u
+mA of pull-up into the 5 pF, where the class-A source gave 48 uA (D6)} 1360 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -660 0 0 {name=MP l=0.5u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -690 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1280 -660 0 0 {name=l32 lab=gp}
 C {devices/lab_pin.sym} 1320 -630 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1320 -660 0 0 {name=l34 lab=vdd}
-T {Rz: rppd 1u x 14u, about 3.6 kohm, with MS1 (about 0.3 kohm) in series: the zero of Cc in the left
-half-plane near the UGB; with Cc 3.75 pF, pm 62..68 deg into 5 pF over the corners at the halved output
-current (2.8 pF gave 52 deg at ff_hot, a larger Rz less)} 1360 -380 0 0 0.2 0.2 {}
+T {Rz about 3.6 kohm, with MS1 in series
+The zero of Cc sits near the UGB, for 62..68 deg into 5 pF over the corners.} 1360 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=R1 w=1u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l35 lab=gz}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l36 lab=cz}
-T {Cc: cap_cmim 50u x 50u, about 3.75 pF: UGB = gm1/(2 pi Cc) 18..27 MHz over the corners, under the
-output pole that 1.5 I_U per device leaves. Top plate (c0, Metal3) on cz; bottom plate, with its substrate
-capacitance, on out} 1360 -250 0 0 0.2 0.2 {}
+T {Cc 3.75 pF, UGB 18..27 MHz
+top plate on cz, bottom plate and its substrate capacitance on out} 1360 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -290 0 0 {name=l37 lab=cz}
 C {devices/lab_pin.sym} 1200 -230 0 0 {name=l38 lab=out}
-T {class-AB sources: half pmos and nmos units (12u/2u, 4u/2u) = I_U/2 each: least current and noise
-(their noise enters gn directly); MIN mirrors MPF (a pmos unit like MIP) through MNF, so the source
-into gp and the sink out of gn match at every corner and carry the bias's noise alike} 560 -1000 0 0 0.2 0.2 {}
+T {class-AB sources, half units (I_U/2)
+MIN mirrors MPF through MNF, so the source into gp and the sink out of gn
+match at every corner and carry the bias's noise alike.} 560 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -940 0 0 {name=MIP l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -970 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 680 -940 0 0 {name=l40 lab=vbpl}
@@ -130,14 +114,13 @@ C {devices/lab_pin.sym} 720 -250 0 0 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 680 -220 0 0 {name=l52 lab=vbnf}
 C {devices/lab_pin.sym} 720 -190 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 720 -220 0 0 {name=l54 lab=vss}
-T {vbnf filter: cap_cmim 18u x 18u, about 0.5 pF: the noise of MPF and MNF, which reaches gn
-through MIN and gp through MRP1 and MAP, is cut above about 10 MHz (vn_buf 58 -> 56 uVrms at ss_hot)} 1000 -780 0 0 0.2 0.2 {}
+T {vbnf filter, 0.5 pF
+cuts the noise of MPF and MNF above about 10 MHz} 1000 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -820 0 0 {name=CNF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -850 0 0 {name=l55 lab=vbnf}
 C {devices/lab_pin.sym} 1100 -790 0 0 {name=l56 lab=vss}
-T {floating pair: pmos 6u/1u (2 fingers) and nmos 2u/1u, each I_U/4: the densities of MRP2 and MRN2
-(at I_U/2), so each gate loop reproduces its replica; l = 1u for matching. Gates fp, fn: vbpab, vbnab
-through MS7, MS5 (live and hold), held off by MS8, MS6 (off)} 760 -560 0 0 0.2 0.2 {}
+T {floating pair at I_U/4, the replicas' densities, l = 1u for matching
+gates fp, fn from vbpab, vbnab through MS7, MS5, held off by MS8, MS6} 760 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -620 0 0 {name=MAP l=1u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -650 0 0 {name=l57 lab=gp}
 C {devices/lab_pin.sym} 680 -620 0 0 {name=l58 lab=fp}
@@ -148,9 +131,8 @@ C {devices/lab_pin.sym} 720 -470 0 0 {name=l61 lab=gp}
 C {devices/lab_pin.sym} 680 -440 0 0 {name=l62 lab=fn}
 C {devices/lab_pin.sym} 720 -410 0 0 {name=l63 lab=gn}
 C {devices/lab_pin.sym} 720 -440 0 0 {name=l64 lab=vss}
-T {nmos replica stack: a half pmos unit (12u/2u, I_U/2) into MRN2 (4u/1u, the MAN density) on MRN3
-(40u/0.5u, 2 fingers, MN / 3): vbnab = Vgs(MRN3) + Vgs(MRN2), so MN carries 1.5 I_U; rn is MN's gate
-level, which MHN and MS2 hand to gn and Cc outside operation. Half the current of the first cut (I_U)} 1760 -1000 0 0 0.2 0.2 {}
+T {nmos replica stack at I_U/2
+vbnab = Vgs(MRN3) + Vgs(MRN2), so MN carries 1.5 I_U.  rn is MN's gate level.} 1760 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -940 0 0 {name=MRN1 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -970 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1680 -940 0 0 {name=l66 lab=vbpl}
@@ -166,9 +148,8 @@ C {devices/lab_pin.sym} 1720 -730 0 0 {name=l73 lab=rn}
 C {devices/lab_pin.sym} 1680 -700 0 0 {name=l74 lab=rn}
 C {devices/lab_pin.sym} 1720 -670 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1720 -700 0 0 {name=l76 lab=vss}
-T {pmos replica stack: a half nmos unit (4u/2u) at vbnf sinks I_U/2 through MRP2 (12u/1u, 2 fingers,
-the MAP density) under MRP3 (32u/0.5u, 2 fingers, MP / 3): MP carries 1.5 I_U; rp is MP's gate level
-(MHP). On vbnf, vbpab comes up with the pmos side (vbpl), as vbnab does} 1760 -580 0 0 0.2 0.2 {}
+T {pmos replica stack at I_U/2
+MP carries 1.5 I_U and rp is its gate level.  On vbnf, vbpab comes up with vbpl.} 1760 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MRP3 l=0.5u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -530 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l78 lab=rp}
@@ -184,9 +165,8 @@ C {devices/lab_pin.sym} 1720 -290 0 0 {name=l85 lab=vbpab}
 C {devices/lab_pin.sym} 1680 -260 0 0 {name=l86 lab=vbnf}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1720 -260 0 0 {name=l88 lab=vss}
-T {PMOS reference: one nmos unit (8u/2u) at the bias's vbn sinks I_U from one pmos unit diode;
-vbpl then gives I_U per pmos unit. No pd switches: the buffer runs whenever the bias does
-(vbn at vss in power-down turns every current off)} 2160 -1000 0 0 0.2 0.2 {}
+T {PMOS reference, one NMOS unit at vbn
+No pd switches, because vbn at vss in power-down turns every current off.} 2160 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -940 0 0 {name=MD l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -970 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 2080 -940 0 0 {name=l90 lab=vbpl}
@@ -197,12 +177,10 @@ C {devices/lab_pin.sym} 2120 -850 0 0 {name=l93 lab=vbpl}
 C {devices/lab_pin.sym} 2080 -820 0 0 {name=l94 lab=vbn}
 C {devices/lab_pin.sym} 2120 -790 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2120 -820 0 0 {name=l96 lab=vss}
-T {bias detector: MKP, four quarter pmos units (6u/2u, m = 4, I_U at full bias) at vbpl
-over RK (rppd 0.5u x 160u, about 83 kohm), against MKN, a quarter nmos unit (2u/2u) at vbnf
-(I_U/4). At low current the four units win: det high (bias low). Above 37..42% of I_U
-(DC sweep at the four corners) RK starves them and MKN pulls det low (bias up). Both sides
-follow MR through the buffer's own mirrors, the sink later (vbnf and its filter), so that
-det reads low current while the bias starts. About 1.3 uA at tt} 3060 -1180 0 0 0.2 0.2 {}
+T {bias detector, about 1.3 uA at tt
+Four quarter PMOS units over RK against a quarter NMOS unit at vbnf.
+det falls once the bias passes 37..42% of I_U.  The sink follows later (vbnf),
+so det reads low current while the bias starts.} 3060 -1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -940 0 0 {name=MKP l=2u w=6u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -970 0 0 {name=l97 lab=kd}
 C {devices/lab_pin.sym} 2980 -940 0 0 {name=l98 lab=vbpl}
@@ -216,8 +194,8 @@ C {devices/lab_pin.sym} 3020 -850 0 0 {name=l103 lab=det}
 C {devices/lab_pin.sym} 2980 -820 0 0 {name=l104 lab=vbnf}
 C {devices/lab_pin.sym} 3020 -790 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 3020 -820 0 0 {name=l106 lab=vss}
-T {logic, least hv sizes (gates only): pdb = not pd (MI1, MI2);
-offb = nand(pdb, det) (MA1..MA4), low only in the off state; off = not offb (MI5, MI6)} 3060 -740 0 0 0.2 0.2 {}
+T {logic, least hv sizes
+pdb = not pd, offb = nand(pdb, det), off = not offb} 3060 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -640 0 0 {name=MI1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -670 0 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 2980 -640 0 0 {name=l108 lab=pd}
@@ -258,9 +236,8 @@ C {devices/lab_pin.sym} 3620 -550 0 0 {name=l135 lab=off}
 C {devices/lab_pin.sym} 3580 -520 0 0 {name=l136 lab=offb}
 C {devices/lab_pin.sym} 3620 -490 0 0 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 3620 -520 0 0 {name=l138 lab=vss}
-T {hold switches (pd = 1): MHN nmos 2u/0.45u ties gn to rn (about 0.6 V),
-MHP pmos 4u/0.4u ties gp to rp (about vdd - 0.65 V); about 1 kohm each,
-they carry only the replicas' error currents} 2260 -760 0 0 0.2 0.2 {}
+T {hold switches, about 1 kohm each
+They carry only the replicas' error currents.} 2260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -640 0 0 {name=MHN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -670 0 0 {name=l139 lab=gn}
 C {devices/lab_pin.sym} 2180 -640 0 0 {name=l140 lab=pd}
@@ -271,12 +248,9 @@ C {devices/lab_pin.sym} 2420 -670 0 0 {name=l143 lab=rp}
 C {devices/lab_pin.sym} 2380 -640 0 0 {name=l144 lab=pdb}
 C {devices/lab_pin.sym} 2420 -610 0 0 {name=l145 lab=gp}
 C {devices/lab_pin.sym} 2420 -640 0 0 {name=l146 lab=vdd}
-T {off switches: MS1 nmos 4u/0.45u joins gn to Cc's side gz, open only in off
-(its 0.3 kohm adds to Rz); MS2 1u/0.45u keeps gz at rn in off; MS3 2u/0.45u pulls gn
-to vss against the first stage (up to its 52 uA tail). MS5, MS7 pass vbnab, vbpab to fn, fp
-(nmos 2u/0.45u: fp is 0.8..2.3 V, at least 1.3 V under vdd; 2u, not 0.5u, so that their
-channel noise on the floating pair's gates stays small: vn_buf 56.2 -> 55.5 uVrms at
-ss_hot); MS6, MS8 hold fn at vss and fp at vdd in off (least sizes)} 2260 -480 0 0 0.2 0.2 {}
+T {off switches
+MS1 (0.3 kohm) adds to Rz.  MS3 pulls gn to vss against the 52 uA tail.
+MS5 and MS7 are 2u wide to keep their channel noise off the floating pair's gates.} 2260 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -260 0 0 {name=MS1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -290 0 0 {name=l147 lab=gn}
 C {devices/lab_pin.sym} 2180 -260 0 0 {name=l148 lab=offb}
@@ -312,8 +286,8 @@ C {devices/lab_pin.sym} 2820 -170 0 0 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 2780 -140 0 0 {name=l172 lab=offb}
 C {devices/lab_pin.sym} 2820 -110 0 0 {name=l173 lab=fp}
 C {devices/lab_pin.sym} 2820 -140 0 0 {name=l174 lab=vdd}
-T {wire loads (cparasitic, estimated from the wiring): out 20f (to the vout pin), gn 10f and gp 10f (the output gates' 8 fingers),
-d1 3f, tail 5f (pair, tail and wells), cz 3f, vbpl 5f (gate line), vbnab 3f, vbpab 3f, vbnf 2f (class-AB gate lines)} 0 -80 0 0 0.2 0.2 {}
+T {wire load estimates
+out 20f, gn and gp 10f, tail and vbpl 5f, the others 2f to 3f} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l175 lab=out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l176 lab=vss}

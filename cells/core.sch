@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {core: the DVCCTA with its bias and the filter resistor R -- the block that is drawn (layout/core.tcl).
-DVCC: v(x) - v(vcm) = v(y1) - v(y2); zp sources +i_x, zm -i_x, i_x = (v(x) - v(vcm))/R.
-TA: out (to) sources gm (v(vcm) - v(zp)): inp = vcm, inn = zp = n2 (design review R1).
-x and xs are ports of their own, joined at the level above (at R's terminal: a Kelvin sense),
-so that the X loop can be broken there on the drawn core (benches/x_loop.sp).
-The bias cell's R_B is made of R's own rppd unit: gm R is a ratio of like resistors.
-No wire loads here or in dvcc, ta, bias: the drawn core's extraction gives them.} -400 -620 0 0 0.3 0.3 {}
-T {R = 15.9 kohm: four rppd units w = 1u, l = 15.1u (3.975 kohm each at tt),
-the unit of the bias cell's R_B; interleaved with R_B in the layout} 700 120 0 0 0.2 0.2 {}
+T {==========================================================================
+core.sch -- DVCCTA with its bias and resistor, as drawn
+==========================================================================} -440 -720 0 0 0.3 0.3 {}
+T {x and xs are separate ports, joined at R in the macro, so that x_loop can break
+the X loop on the drawn core.  The cells here carry no wire loads, because the
+extraction gives them.} -440 -620 0 0 0.2 0.2 {}
+T {R = 15.9 kohm, four rppd units (3.975 kohm at tt)
+The bias's R_B is made of the same unit and interleaved with R in the layout,
+so gm R is a ratio of like resistors.} 700 120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -360 -400 0 0 {name=p1 lab=y1}
 C {devices/ipin.sym} -360 -380 0 0 {name=p2 lab=y2}
 C {devices/ipin.sym} -360 -360 0 0 {name=p3 lab=vcm}

@@ -4,18 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {dvcc: differential voltage current conveyor, class A.  v(x) - v(vcm) = v(y1) - v(y2); zp sources +i_x, zm sources -i_x,
-with i_x the current leaving x into R (15.9 kohm to vcm).  xs senses x at R's terminal (Kelvin; joined above) and drives gates only.
-Input: two nmos pairs (y1/y2, xs/vcm) folded into degenerated pmos sources and cascodes onto a degenerated nmos mirror; the folded
-stage gives the X loop its gain.  y2 and xs drain into fa (the mirror's diode side a), y1 and vcm into fg (the output g): xs up -> g up
--> x down.  g drives three degenerated pmos copies: x, zp, and a 1:1 copy into an nmos mirror that makes zm sink I_S + i_x.
-Standing currents: one vbp unit feeds a local degenerated nmos line nb; the x and zp sinks and zm's standing source (nb units into
-a pmos diode mirrored onto zm) all copy nb, so the bias cell's noise and V_ds error cancel at zp and zm (review D1, D2).  Every
-output branch is cascoded (vcn, vcp made here from one unit each; vcf for the fold cascodes).
-pd = 1: g to vdd, the zm mirror gate and nb to vss, the zm standing source's gate to vdd; the bias pulls vbn to vss, vbp to vdd.
-Current at tt (I_U = 7.5 uA): fold 2 x 15 (the tails' 2 x 7.5 flow in it), x, zp, zm copy, zm out, zm reference 5 x 15, nb, pf, vcn, vcp, vcf 5 x 7.5 = 143 uA.
-Headroom (design review R4, dvcc_dc): the cascode lines and diodes re-derived for I_U = 7.5 uA (they were set at 6.6 uA, and left -25 mV at ss_hot, 43 mV at ff_hot):
-each line is I_U on an rppd (vcn 0.69 V, vcp 0.66 V, vcf 0.60 V from the rails at tt), and the devices that stand between a line and a V_gs-set node are widened; least 122 mV (ss_cold), 125 (ss_hot), 124 (ff_hot), 169 (tt).} -300 -1400 0 0 0.3 0.3 {}
+T {==========================================================================
+dvcc.sch -- class-A differential voltage current conveyor
+==========================================================================} -380 -1400 0 0 0.3 0.3 {}
+T {xs senses x at R's terminal (Kelvin, joined in the macro) and drives gates only.
+xs and y2 drain into the mirror's diode side fa, y1 and vcm into g, so the X loop is negative.
+Every cascode line is I_U on an rppd, so it tracks the drops it must clear (R4).} -380 -1300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -680 0 0 {name=p1 lab=y1}
 C {devices/ipin.sym} -300 -660 0 0 {name=p2 lab=y2}
 C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=vcm}
@@ -33,7 +27,9 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l_M1a lab=fg}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_M1g lab=y1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l_M1b lab=t1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l_M1k lab=vss}
-T {pairs 7u/0.7u at I_U/2 each: weak inversion, gm about 45 uS (input noise, X-loop speed); drains on the low-impedance fold nodes, so y1 sees no Miller capacitance. 20u/2u put the x pole (xs gate on 15.9 kohm) near 100 MHz. Separate instances for mismatch} 40 50 0 0 0.15 0.15 {}
+T {pairs 7u/0.7u, weak inversion at I_U/2
+Drains on the fold nodes, so y1 sees no Miller capacitance.
+separate instances for mismatch} 40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2 l=0.7u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l_M2a lab=fa}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l_M2g lab=y2}
@@ -54,7 +50,9 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l_M5a lab=t1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l_M5g lab=vbn}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l_M5b lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l_M5k lab=vss}
-T {tail: one vbn unit (I_U), 52u/16u (832 um2, the unit density): the y-to-x gain is the ratio of the two tails currents (pairs in weak inversion), so their area sets its spread (0.3% at tt, 10 samples; 8u/2u gave 1.6%)} 1640 50 0 0 0.15 0.15 {}
+T {tail, one vbn unit at 52u/16u
+The y-to-x gain is the ratio of the two tail currents, so their area
+sets its spread (0.3% at tt, 1.6% at 8u/2u).} 1640 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M6 l=16u w=52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l_M6a lab=t2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l_M6g lab=vbn}
@@ -66,7 +64,8 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l_M7a lab=sfa}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l_M7g lab=pf}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l_M7b lab=fa}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l_M7k lab=vdd}
-T {fold sources: two pf units (2 I_U) each, 16u/2u for low V_dsat, 19 kohm rppd (0.25 V) so their noise referred to the input is below a pair device} 2440 50 0 0 0.15 0.15 {}
+T {fold sources, two pf units
+The 19 kohm degeneration keeps their noise under a pair device's.} 2440 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R7 w=1u l=55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 -30 0 0 {name=l_R7a lab=vdd}
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l_R7b lab=sfa}
@@ -83,7 +82,9 @@ C {devices/lab_pin.sym} 820 290 0 0 {name=l_M41a lab=fa}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l_M41g lab=vcf}
 C {devices/lab_pin.sym} 820 350 0 0 {name=l_M41b lab=a}
 C {devices/lab_pin.sym} 820 320 0 0 {name=l_M41k lab=vdd}
-T {fold cascodes 20u/0.5u at vcf: the folded stage gives the X loop its gain (rx 4 ohm, gain 0.9998). 20u, not 8u: V_dsat 0.19 V at ff_hot (0.24 at 8u), since g sits only a copy's V_sg (1.03 V) plus 0.12 V below vdd there while fg is I_U R49 (0.81 V) below it: M42 keeps 124 mV at ff_hot (43 at 8u); wider puts more on g (UGF 71 MHz at 20u, 79 at 8u)} 840 370 0 0 0.15 0.15 {}
+T {fold cascodes 20u/0.5u at vcf
+20u for V_dsat at ff_hot, where g sits only 1.15 V below vdd
+(M42 keeps 124 mV, 43 mV at 8u).} 840 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=M42 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l_M42a lab=fg}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=l_M42g lab=vcf}
@@ -94,7 +95,8 @@ C {devices/lab_pin.sym} 1620 290 0 0 {name=l_M43a lab=a}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l_M43g lab=vcn}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l_M43b lab=ma}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l_M43k lab=vss}
-T {fold mirror: one 2u/1u device on 39 kohm rppd (0.30 V) each side, wide-swing cascoded at vcn; the rppd cuts its 1/f noise (13% of the output at 2u/1u on 5 kohm)} 1640 370 0 0 0.15 0.15 {}
+T {fold mirror, 2u/1u on 39 kohm, cascoded at vcn
+The rppd cuts the mirror's 1/f noise (13% of the output on 5 kohm).} 1640 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 290 0 0 {name=l_M44a lab=ma}
 C {devices/lab_pin.sym} 1980 320 0 0 {name=l_M44g lab=a}
@@ -119,23 +121,28 @@ C {devices/lab_pin.sym} 400 670 0 0 {name=l_R46b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 640 0 0 {name=Cc model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 610 0 0 {name=l_Cca lab=g}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l_Ccb lab=cz}
-T {C_c 7u x 7u (74 fF) with R_z 31 kohm: dominant pole at g and a lead zero against the x pole (15.9 kohm on x, about 39 fF of wiring as drawn); g's channel track has empty neighbours, since 13 fF from g to zmd fed vin into n1 past the filter (low-pass -28 dB at 10 MHz); 58.7 deg, 51.9 MHz at tt as drawn} 840 690 0 0 0.15 0.15 {}
+T {C_c 74 fF, dominant pole at g
+g's track has empty neighbours, because 13 fF from g to zmd fed vin
+into n1 past the filter (low-pass -28 dB at 10 MHz).} 840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=Rz w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 610 0 0 {name=l_Rza lab=cz}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l_Rzb lab=vdd}
-T {R_z: lead zero of C_c} 1240 690 0 0 0.15 0.15 {}
+T {R_z, lead zero against the x pole} 1240 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 640 0 0 {name=M9 l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 610 0 0 {name=l_M9a lab=vdd}
 C {devices/lab_pin.sym} 1580 640 0 0 {name=l_M9g lab=vbp}
 C {devices/lab_pin.sym} 1620 670 0 0 {name=l_M9b lab=nb}
 C {devices/lab_pin.sym} 1620 640 0 0 {name=l_M9k lab=vdd}
-T {one vbp unit feeds the local nmos line nb: every standing current of x, zp and zm is a copy of nb, so the bias cell noise and its V_ds error cancel at zp and zm (review D1, D2)} 1640 690 0 0 0.15 0.15 {}
+T {nb line, one vbp unit
+Every standing current of x, zp and zm copies nb, so the bias cell's
+noise and V_ds error cancel at zp and zm (D1, D2).} 1640 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 610 0 0 {name=l_M10a lab=nb}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l_M10g lab=nb}
 C {devices/lab_pin.sym} 2020 670 0 0 {name=l_M10b lab=snb}
 C {devices/lab_pin.sym} 2020 640 0 0 {name=l_M10k lab=vss}
-T {nb diode: the sink unit, 20u/2u on 47 kohm rppd (0.35 V at I_U): V_dsat 0.12 V at ss_cold, 0.16 at tt (8u/2u: 0.16, 0.20), so that the sinks keep 129 mV at ss_cold under a vcn line low enough for the cascodes above them at ss_hot and ff_hot} 2040 690 0 0 0.15 0.15 {}
+T {nb diode, 20u/2u on 47 kohm
+20u for V_dsat, so the sinks keep 129 mV at ss_cold.} 2040 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2400 640 0 0 {name=R10 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 610 0 0 {name=l_R10a lab=snb}
 C {devices/lab_pin.sym} 2400 670 0 0 {name=l_R10b lab=vss}
@@ -144,7 +151,7 @@ C {devices/lab_pin.sym} 2820 610 0 0 {name=l_M47a lab=pf}
 C {devices/lab_pin.sym} 2780 640 0 0 {name=l_M47g lab=nb}
 C {devices/lab_pin.sym} 2820 670 0 0 {name=l_M47b lab=rpf}
 C {devices/lab_pin.sym} 2820 640 0 0 {name=l_M47k lab=vss}
-T {pf: one nb unit (20u/2u) into a degenerated pmos diode, the fold sources line} 2840 690 0 0 0.15 0.15 {}
+T {pf, one nb unit into a pmos diode} 2840 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R47 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l_R47a lab=rpf}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l_R47b lab=vss}
@@ -161,7 +168,8 @@ C {devices/lab_pin.sym} 1220 930 0 0 {name=l_M11a lab=px}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l_M11g lab=g}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l_M11b lab=dx}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l_M11k lab=vdd}
-T {x pmos 8u/1u on 5.2 kohm rppd (0.07 V at I_S): small gate (UGF) and g to x gain about 0.6, which bounds the copies noise to about that of R; I_S + i_x} 1240 1010 0 0 0.15 0.15 {}
+T {x pmos 8u/1u on 5.2 kohm
+A g-to-x gain near 0.6 bounds the copies' noise to about that of R.} 1240 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 960 0 0 {name=R11 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l_R11a lab=vdd}
 C {devices/lab_pin.sym} 1600 990 0 0 {name=l_R11b lab=px}
@@ -180,7 +188,8 @@ C {devices/lab_pin.sym} 2820 930 0 0 {name=l_M14a lab=sx}
 C {devices/lab_pin.sym} 2780 960 0 0 {name=l_M14g lab=nb}
 C {devices/lab_pin.sym} 2820 990 0 0 {name=l_M14b lab=rx}
 C {devices/lab_pin.sym} 2820 960 0 0 {name=l_M14k lab=vss}
-T {x sink: two nb units (I_S = 2 I_U = 15 uA), 23 kohm rppd (0.35 V): noise near 4kT/R_s, offset set by the rppd} 2840 1010 0 0 0.15 0.15 {}
+T {x sink, two nb units (I_S = 15 uA)
+The 23 kohm degeneration sets its noise and offset.} 2840 1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R14 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1250 0 0 {name=l_R14a lab=rx}
 C {devices/lab_pin.sym} 0 1310 0 0 {name=l_R14b lab=vss}
@@ -189,7 +198,7 @@ C {devices/lab_pin.sym} 420 1250 0 0 {name=l_M15a lab=pzp}
 C {devices/lab_pin.sym} 380 1280 0 0 {name=l_M15g lab=g}
 C {devices/lab_pin.sym} 420 1310 0 0 {name=l_M15b lab=dzp}
 C {devices/lab_pin.sym} 420 1280 0 0 {name=l_M15k lab=vdd}
-T {zp: the x branch copied; sources (I_S + i_x) - I_S = +i_x} 440 1330 0 0 0.15 0.15 {}
+T {zp, copy of the x branch} 440 1330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 1280 0 0 {name=R15 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 1250 0 0 {name=l_R15a lab=vdd}
 C {devices/lab_pin.sym} 800 1310 0 0 {name=l_R15b lab=pzp}
@@ -216,7 +225,7 @@ C {devices/lab_pin.sym} 2820 1250 0 0 {name=l_M19a lab=pzc}
 C {devices/lab_pin.sym} 2780 1280 0 0 {name=l_M19g lab=g}
 C {devices/lab_pin.sym} 2820 1310 0 0 {name=l_M19b lab=dzc}
 C {devices/lab_pin.sym} 2820 1280 0 0 {name=l_M19k lab=vdd}
-T {zm: a full copy of the x pmos (1:1, no 1:2 gain on its noise)} 2840 1330 0 0 0.15 0.15 {}
+T {zm, 1:1 copy of the x pmos} 2840 1330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R19 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l_R19a lab=vdd}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l_R19b lab=pzc}
@@ -230,7 +239,7 @@ C {devices/lab_pin.sym} 820 1570 0 0 {name=l_M21a lab=zmd}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l_M21g lab=vcn}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l_M21b lab=zms}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l_M21k lab=vss}
-T {zm nmos mirror 1:1, 2u/2u m = 2 on 12 kohm rppd (it carries I_S + i_x), wide-swing cascoded at vcn: zm sinks I_S + i_x; M21 keeps 126 mV at ff_hot, M22 127 at ss_cold} 840 1650 0 0 0.15 0.15 {}
+T {zm mirror 1:1 on 12 kohm, cascoded at vcn} 840 1650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M22 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l_M22a lab=zms}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l_M22g lab=zmd}
@@ -257,7 +266,8 @@ C {devices/lab_pin.sym} 20 1890 0 0 {name=l_M25a lab=pzd}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l_M25g lab=vcn}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l_M25b lab=nzr}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l_M25k lab=vss}
-T {zm standing current: two nb units (as the x sink) into a pmos diode mirrored onto zm: zm = I_S - (I_S + i_x) = -i_x (review D1). M25 sits between nzr (I_U R31) and the diode's gate pzd, a V_sg below vdd - I_S R28: 125 mV at ss_hot (2.7 V)} 40 1970 0 0 0.15 0.15 {}
+T {zm standing source, two nb units
+zm = I_S - (I_S + i_x) = -i_x (D1).  M25 keeps 125 mV at ss_hot.} 40 1970 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=M26 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1890 0 0 {name=l_M26a lab=nzr}
 C {devices/lab_pin.sym} 380 1920 0 0 {name=l_M26g lab=nb}
@@ -271,7 +281,9 @@ C {devices/lab_pin.sym} 1220 1890 0 0 {name=l_M27a lab=dzd}
 C {devices/lab_pin.sym} 1180 1920 0 0 {name=l_M27g lab=vcp}
 C {devices/lab_pin.sym} 1220 1950 0 0 {name=l_M27b lab=pzd}
 C {devices/lab_pin.sym} 1220 1920 0 0 {name=l_M27k lab=vdd}
-T {pmos diode of the standing source, wide-swing cascoded at vcp. M28, M30 13.5u/1u (8u before): V_sg 1.08 V at ss_hot (1.20 at 8u) lifts pzd for M25; M27, M29 6.5u/0.5u (V_dsat 0.31 V at ff_hot, 0.37 at 4u) keep M27 124 mV at ff_hot, where pzd is high; M28, M30 keep 142 mV at ss_cold} 1240 1970 0 0 0.15 0.15 {}
+T {standing-source diode, cascoded at vcp
+M28, M30 at 13.5u lift pzd for M25 at ss_hot.
+M27, M29 at 6.5u keep 124 mV at ff_hot.} 1240 1970 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=M28 l=1u w=13.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1890 0 0 {name=l_M28a lab=pzs}
 C {devices/lab_pin.sym} 1580 1920 0 0 {name=l_M28g lab=pzd}
@@ -298,13 +310,14 @@ C {devices/lab_pin.sym} 420 2210 0 0 {name=l_M31a lab=vdd}
 C {devices/lab_pin.sym} 380 2240 0 0 {name=l_M31g lab=vbp}
 C {devices/lab_pin.sym} 420 2270 0 0 {name=l_M31b lab=vcn}
 C {devices/lab_pin.sym} 420 2240 0 0 {name=l_M31k lab=vdd}
-T {vcn: one vbp unit into 92 kohm rppd (R31 355u, 0.69 V at tt) and a 4u/1u diode: sinks get V_ds 0.34 V at tt (I_U (R31 - 2 R14) tracks their drop); 355u, not 370u: the cascodes under pzd (M25, ss_hot) and zmd (M21, ff_hot) keep 125 mV} 440 2290 0 0 0.15 0.15 {}
+T {vcn, one vbp unit into R31
+R31 at 355u leaves the cascodes under pzd and zmd 125 mV.} 440 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2210 0 0 {name=l_M32a lab=vcn}
 C {devices/lab_pin.sym} 780 2240 0 0 {name=l_M32g lab=vcn}
 C {devices/lab_pin.sym} 820 2270 0 0 {name=l_M32b lab=vcnr}
 C {devices/lab_pin.sym} 820 2240 0 0 {name=l_M32k lab=vss}
-T {vcn diode: the density of the 8u/1u cascodes at 13.2 uA (4u/1u at I_U), its source on R31 so that its body effect is theirs: sx = vcn - V_gs13 = I_U R31} 840 2290 0 0 0.15 0.15 {}
+T {vcn diode, source on R31 for the cascodes' body effect} 840 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 2240 0 0 {name=R31 w=1u l=355u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 2210 0 0 {name=l_R31a lab=vcnr}
 C {devices/lab_pin.sym} 1200 2270 0 0 {name=l_R31b lab=vss}
@@ -313,13 +326,14 @@ C {devices/lab_pin.sym} 1620 2210 0 0 {name=l_M33a lab=vcp}
 C {devices/lab_pin.sym} 1580 2240 0 0 {name=l_M33g lab=vbn}
 C {devices/lab_pin.sym} 1620 2270 0 0 {name=l_M33b lab=vss}
 C {devices/lab_pin.sym} 1620 2240 0 0 {name=l_M33k lab=vss}
-T {vcp: one vbn unit from a 3.5u/0.5u pmos diode and 86 kohm rppd (0.66 V at tt): the copies get V_sd 0.52 V at tt, M28, M30 0.42 V} 1640 2290 0 0 0.15 0.15 {}
+T {vcp, one vbn unit from a diode and R33} 1640 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2240 0 0 {name=M34 l=0.5u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2210 0 0 {name=l_M34a lab=vcpr}
 C {devices/lab_pin.sym} 1980 2240 0 0 {name=l_M34g lab=vcp}
 C {devices/lab_pin.sym} 2020 2270 0 0 {name=l_M34b lab=vcp}
 C {devices/lab_pin.sym} 2020 2240 0 0 {name=l_M34k lab=vdd}
-T {vcp diode, source on R33 (body effect as the cascodes'): 3.5u/0.5u at I_U, near the density of M27, M29 (6.5u/0.5u at 2 I_U), so dzd = vdd - I_U R33; the copies' 4u/0.5u cascodes are denser and sit 60 mV higher (dx), which leaves them 240 mV at ss_hot over vcm and the copies 185 at ss_cold} 2040 2290 0 0 0.15 0.15 {}
+T {vcp diode, source on R33 for the cascodes' body effect
+The copies' denser cascodes sit 60 mV higher (dx).} 2040 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2400 2240 0 0 {name=R33 w=1u l=330u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 2210 0 0 {name=l_R33a lab=vdd}
 C {devices/lab_pin.sym} 2400 2270 0 0 {name=l_R33b lab=vcpr}
@@ -328,20 +342,21 @@ C {devices/lab_pin.sym} 2820 2210 0 0 {name=l_M49a lab=vcf}
 C {devices/lab_pin.sym} 2780 2240 0 0 {name=l_M49g lab=vbn}
 C {devices/lab_pin.sym} 2820 2270 0 0 {name=l_M49b lab=vss}
 C {devices/lab_pin.sym} 2820 2240 0 0 {name=l_M49k lab=vss}
-T {vcf: one vbn unit from a pmos diode and 77 kohm rppd (R49 296u, 0.60 V at tt): fold sources V_sd 0.38 V at tt, 124 mV headroom at ss_cold, M42 124 at ff_hot} 2840 2290 0 0 0.15 0.15 {}
+T {vcf, one vbn unit from a diode and R49} 2840 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=M50 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2530 0 0 {name=l_M50a lab=vcfr}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l_M50g lab=vcf}
 C {devices/lab_pin.sym} 20 2590 0 0 {name=l_M50b lab=vcf}
 C {devices/lab_pin.sym} 20 2560 0 0 {name=l_M50k lab=vdd}
-T {vcf diode: the fold cascodes density (20u/0.5u at I_U), source on R49: fa, fg = vdd - I_U R49} 40 2610 0 0 0.15 0.15 {}
+T {vcf diode, source on R49 at the fold cascodes' density} 40 2610 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 2560 0 0 {name=R49 w=1u l=296u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 2530 0 0 {name=l_R49a lab=vdd}
 C {devices/lab_pin.sym} 400 2590 0 0 {name=l_R49b lab=vcfr}
 C {sg13g2_pr/cap_cmim.sym} 800 2560 0 0 {name=Cb1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 2530 0 0 {name=l_Cb1a lab=vcp}
 C {devices/lab_pin.sym} 800 2590 0 0 {name=l_Cb1b lab=vdd}
-T {cascode lines held at AC ground (the copies Cgs would move them with i_x): MIM to their rail} 840 2610 0 0 0.15 0.15 {}
+T {cascode line decoupling
+The copies' Cgs would move the lines with i_x.} 840 2610 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 2560 0 0 {name=Cb2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2530 0 0 {name=l_Cb2a lab=vcf}
 C {devices/lab_pin.sym} 1200 2590 0 0 {name=l_Cb2b lab=vdd}
@@ -353,31 +368,32 @@ C {devices/lab_pin.sym} 2020 2530 0 0 {name=l_M35a lab=vdd}
 C {devices/lab_pin.sym} 1980 2560 0 0 {name=l_M35g lab=pdb}
 C {devices/lab_pin.sym} 2020 2590 0 0 {name=l_M35b lab=g}
 C {devices/lab_pin.sym} 2020 2560 0 0 {name=l_M35k lab=vdd}
-T {pd switches: least hv sizes; g to vdd turns off x, zp and the zm copy} 2040 2610 0 0 0.15 0.15 {}
+T {pd, g to vdd turns off x, zp and the zm copy} 2040 2610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2560 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2530 0 0 {name=l_M36a lab=zmd}
 C {devices/lab_pin.sym} 2380 2560 0 0 {name=l_M36g lab=pd}
 C {devices/lab_pin.sym} 2420 2590 0 0 {name=l_M36b lab=vss}
 C {devices/lab_pin.sym} 2420 2560 0 0 {name=l_M36k lab=vss}
-T {pd: zm mirror off} 2440 2610 0 0 0.15 0.15 {}
+T {pd, zm mirror off} 2440 2610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2560 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 2530 0 0 {name=l_M37a lab=nb}
 C {devices/lab_pin.sym} 2780 2560 0 0 {name=l_M37g lab=pd}
 C {devices/lab_pin.sym} 2820 2590 0 0 {name=l_M37b lab=vss}
 C {devices/lab_pin.sym} 2820 2560 0 0 {name=l_M37k lab=vss}
-T {pd: nb to vss} 2840 2610 0 0 0.15 0.15 {}
+T {pd, nb to vss} 2840 2610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=M38 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2850 0 0 {name=l_M38a lab=vdd}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l_M38g lab=pdb}
 C {devices/lab_pin.sym} 20 2910 0 0 {name=l_M38b lab=pzd}
 C {devices/lab_pin.sym} 20 2880 0 0 {name=l_M38k lab=vdd}
-T {pd: zm standing source off} 40 2930 0 0 0.15 0.15 {}
+T {pd, zm standing source off} 40 2930 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2880 0 0 {name=M39 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 2850 0 0 {name=l_M39a lab=vdd}
 C {devices/lab_pin.sym} 380 2880 0 0 {name=l_M39g lab=pd}
 C {devices/lab_pin.sym} 420 2910 0 0 {name=l_M39b lab=pdb}
 C {devices/lab_pin.sym} 420 2880 0 0 {name=l_M39k lab=vdd}
-T {pd inverter (nmos 0.5u: the narrowest the kit's Magic generator draws clean)} 440 2930 0 0 0.15 0.15 {}
+T {pd inverter
+nmos 0.5u, the narrowest the kit's Magic generator draws clean} 440 2930 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2880 0 0 {name=M40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M40a lab=pdb}
 C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M40g lab=pd}
@@ -386,7 +402,9 @@ C {devices/lab_pin.sym} 820 2880 0 0 {name=l_M40k lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 2880 0 0 {name=Cl1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2850 0 0 {name=l_Cl1a lab=px}
 C {devices/lab_pin.sym} 1200 2910 0 0 {name=l_Cl1b lab=vdd}
-T {lead: 18u x 18u MIM (0.49 pF) across each copy's degeneration R11, R15, R19 (5.2 kohm): a zero near 60 MHz, pole near 110 MHz, lifts the copies' gm at the X loop's crossing against the x pole (about +4 deg as drawn, at the same crossing); the same on all three, so zp and zm still copy x} 1240 2930 0 0 0.15 0.15 {}
+T {copy lead, 0.49 pF across R11, R15, R19
+A zero near 60 MHz lifts the copies' gm at the X loop's crossing.
+The same on all three, so zp and zm still copy x.} 1240 2930 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2880 0 0 {name=Cl2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 2850 0 0 {name=l_Cl2a lab=pzp}
 C {devices/lab_pin.sym} 1600 2910 0 0 {name=l_Cl2b lab=vdd}

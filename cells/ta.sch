@@ -4,20 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {ta: the DVCCTA's transconductor. One PMOS pair on a cascoded NMOS mirror; out SOURCES gm (v(inp) - v(inn)):
-the mirror's input sits on the inp side, so a rise of inp lowers the mirrored sink and raises M2's current.
-The core wires inp = vcm, inn = n2 (design review R1): it then sinks gm (v(n2) - v(vcm)) from n1.
-gm tracks 1/R: each pair device is the bias cell's gm reference unit (pmos 24u/2u, its n-well on its
-source) at the same current I_U and the same V_sb = 0, so gm(pair) = gm(ref), set by R_B of the filter
-resistor's rppd unit; the slope factor no longer moves with vcm (second review, D3).} -120 -700 0 0 0.3 0.3 {}
-T {pair: exactly the bias reference unit, pmos 24u/2u, at I_U each; n-well tied to the tail (V_sb = 0),
-as the reference's well is tied to its source.  Separate instances so that mismatch draws apart.} 140 -220 0 0 0.2 0.2 {}
-T {tail: two pmos reference units at vbp give 2 I_U.} 140 -100 0 0 0.2 0.2 {}
-T {load: nmos units 8u/2u at I_U, wide-swing cascoded (MC3, MC4 8u/2u at vcn): the output's drain
-sits at the input's whatever vcm is, so the mirror's ratio, and gm, no longer move with the supply
-(0.6% of gm from 2.7 to 3.6 V uncascoded); r_out >> 2 Mohm.} 140 -470 0 0 0.2 0.2 {}
-T {cascode bias: a quarter unit (pmos 6u/2u at vbp, I_U/4) into two stacked nmos 2u/2u diodes:
-vcn = V_gs + about 0.3 V, which keeps M3, M4 in saturation with the cascodes' V_gs over them.} 560 -560 0 0 0.2 0.2 {}
+T {==========================================================================
+ta.sch -- transconductor of the DVCCTA
+==========================================================================} -200 -860 0 0 0.3 0.3 {}
+T {out sources gm (v(inp) - v(inn)), because the mirror's input is on the inp side.
+The core wires inp = vcm and inn = n2 (R1), so that out sinks gm (v(n2) - v(vcm)) from n1.
+Each pair device is the bias cell's gm reference unit at the same current and V_sb = 0,
+so gm tracks 1/R whatever vcm is (D3).} -200 -760 0 0 0.2 0.2 {}
+T {pair, the bias's gm reference unit, wells on the tail
+separate instances for mismatch} 240 -230 0 0 0.2 0.2 {}
+T {mirror, 8u/2u units, wide-swing cascoded
+Uncascoded, the mirror's ratio moved gm by 0.6% from 2.7 to 3.6 V.} 240 -110 0 0 0.2 0.2 {}
+T {mirror, 8u/2u units, wide-swing cascoded
+Cascoded, the mirror holds gm within the supply range (0.6% moved uncascoded).} 240 -480 0 0 0.2 0.2 {}
+T {cascode bias, a quarter unit into two diodes
+vcn = V_gs + 0.3 V} 560 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -100 -420 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -100 -400 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -100 -380 0 0 {name=p3 lab=out}

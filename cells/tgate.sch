@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {tgate: CMOS transmission gate a-b, on when en = 1; its own inverter makes enb, which is also
-a port, so that the other half of a 2:1 mux (on when en = 0) takes it as its en: a driver, not logic.
-One unit: nmos 1u/0.45u, pmos 2.4u/0.4u; each use sets its size by the parameter units, the
-kit devices' m (not an m on this subcircuit, which ngspice can drop), so the switch, its inverter
-and the enb wire load scale together.
-wp = 2.4 wn: the hv pmos carries about 1/2.4 of the nmos current a square, so the two
-halves share R_on near vcm.} 0 -260 0 0 0.3 0.3 {}
-T {switch nmos: l = 0.45u, the least for hv nmos; w = 1u a unit} 100 -150 0 0 0.2 0.2 {}
-T {switch pmos: l = 0.4u, the least for hv pmos; w = 2.4u a unit} 100 -30 0 0 0.2 0.2 {}
-T {inverter: the least hv sizes; it drives only the switch gates} 460 -150 0 0 0.2 0.2 {}
+T {==========================================================================
+tgate.sch -- transmission gate with its own inverter
+==========================================================================} -200 -420 0 0 0.3 0.3 {}
+T {enb is a port, taken as en by the other half of a 2:1 mux.  Each use sets
+units, the kit devices' m, because ngspice can drop an m on this subcircuit.
+The pmos is 2.4 times wider than the nmos, for equal R_on near vcm.} -200 -330 0 0 0.2 0.2 {}
+T {switch nmos, 1u a unit} 140 -130 0 0 0.2 0.2 {}
+T {switch pmos, 2.4u a unit} 140 -10 0 0 0.2 0.2 {}
+T {inverter, least hv sizes} 500 -150 0 0 0.2 0.2 {}
+T {enb wire load} 540 -10 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -120 -200 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -120 -180 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} -120 -160 0 0 {name=p3 lab=en}
