@@ -1,18 +1,20 @@
-* bias_guard.inc: no figure unless the bias runs (design review D5).  A constant-gm cell also has
-* a zero-current solution, and an operating point there gives an offset of 0 mV and almost no
-* noise.  After the deck's op (or transient), this compares the bias current of each instance the
-* deck lists in `biased` (the path of each macro, e.g. xm.xdut) with that of xref, a bias cell of the same corner on
-* the deck's supply, from the voltage across R_B (vdd less the bias cell's net rbl; xref may sit on
-* a supply of its own, named in ref_supply): each within 10%, and xref's at least 20 mV (about 1.3 uA; started, it is
-* over 150 mV at every corner).  After a transient it reads the window guard_from..guard_to, which
-* the deck sets.  The nets' names inside the core come from core_nets.inc.  Prints ib_ratio (the
-* farthest from 1 of the instances).
+* ==========================================================================
+* bias_guard.inc -- no figure unless the bias runs
+* ==========================================================================
+* A constant-gm cell also has a zero-current state, in which the offset reads
+* 0 mV and the noise almost none (D5).  Each macro listed in biased must carry
+* within 10% of the current of xref, a bias cell on vdd or on ref_supply, read
+* across R_B.  After a transient, the deck sets the window guard_from..guard_to.
 .control
+
+* reference current
 if $?ref_supply
   let ib_ref_v = v($ref_supply) - v(xref.rbl)
 else
   let ib_ref_v = v(vdd) - v(xref.rbl)
 end
+
+* each macro against it
 let ib_ratio = 1
 foreach inst $biased
   let ib_inst_v = v(vdd) - v({$inst}.{$core_rbl})
@@ -24,6 +26,7 @@ foreach inst $biased
     let ib_now = ib_inst_v / ib_ref_v
     let ib_ref_now = ib_ref_v
   end
+  * xref started is over 150 mV at every corner
   if ib_ref_now lt 0.02
     echo "error: the reference bias xref is not running ($&ib_ref_now V across R_B)"
     quit 1

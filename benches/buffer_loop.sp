@@ -1,14 +1,7 @@
-buffer_loop: loop gain of the output buffer as a unity follower into 5 pF (Tian probe)
-* The buffer's inp sits at vcm (vdd/2 behind 100 ohm, then the 1 kohm of the selo mux).
-* The follower loop out -> inn is broken by a Tian probe between out (driver side) and inn
-* (load side): Vi in series (v(inn) - v(out) = Vi), Ii injected into inn. DC is undisturbed.
-* Run 1: Vi = 1, Ii = 0 gives Tv = -v(out)/v(inn); run 2: Vi = 0, Ii = 1 gives
-* Ti = -i_f/(i_f + 1), i_f the probe current from out to inn; then
-* T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's general feedback theorem, Tian's form).
-* Supply currents are the iq bench's (from a transient); this bench takes none from its .op.
-* Prints: vos_mv (out - inp at DC), dc_gain_db (T at 10 Hz),
-* ugb_mhz (where |T| = 1), pm_deg (180 + phase of T there), gm_db (-|T| where its phase is -180).
-
+buffer_loop testbench
+* ==========================================================================
+* buffer_loop.sp -- output buffer loop gain as a follower into 5 pF
+* ==========================================================================
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/bias.spice
 .lib cornerMOShv.lib mos_tt
@@ -16,33 +9,43 @@ buffer_loop: loop gain of the output buffer as a unity follower into 5 pF (Tian 
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
+* -- Circuit ---------------------------------------------------------------
 .include supply.inc
-* vcm = vdd/2 through 100 ohm; 1 kohm stands for the selo mux's R_on
-Vcm vcms vss {vdd/2}
-Rcm vcms vcm 100
-Rmux vcm inp 1k
 
-* bias: the macro's own bias cell, on a supply of its own so that Vdd feeds the buffer alone
-Vbs vbs vss {vdd}
-Vbpd bpd vss 0
+* vcm through the selo mux's 1 kohm
+Vcm  vcms vss {vdd/2}
+Rcm  vcms vcm 100
+Rmux vcm  inp 1k
+
+* bias on its own supply, so Vdd feeds the buffer alone
+Vbs   vbs vss {vdd}
+Vbpd  bpd vss 0
 Xbias vbn vbp rdy rdyb bpd vbs vss bias
 
-* pd = 0 through 1 kohm
+* pd low through 1 kohm
 Vpd pds vss 0
-Rpd pds pd 1k
+Rpd pds pd  1k
 
+* buffer into the ADC's 5 pF
 X1 inp inn out vbn pd vdd vss buffer
 CL out vss 5p
 
-* Tian probe
+* Tian probe between out and inn
 Vi inn out dc 0 ac 1
 Ii vss inn dc 0 ac 0
 
+* -- Analysis --------------------------------------------------------------
 .control
 save vdd#branch vi#branch out inn inp
+
+* offset
 op
 let vos_mv = (v(out) - v(inp))*1e3
 echo "vos_mv = $&vos_mv"
+
+* loop gain, Tian's form of Middlebrook's theorem
+* Run 1 drives Vi and gives Tv = -v(out)/v(inn).  Run 2 drives Ii and gives
+* Ti = -i_f/(i_f + 1).  T = (Tv Ti - 1)/(Tv + Ti + 2).
 ac dec 40 10 1g
 alter vi acmag=0
 alter ii acmag=1
@@ -56,7 +59,7 @@ let tph = 180/pi*cph(tl)
 let fr = real(frequency)
 let dc_gain_db = tdb[0]
 let n = length(tdb)
-* unity crossing: the first point where |T| falls through 0 dB (log-frequency interpolation)
+* unity crossing, interpolated on log frequency
 let k = 1
 let kx = 0
 while k < n
@@ -83,7 +86,7 @@ end
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
-* gain margin: the first point past the unity crossing where the phase falls through -180
+* gain margin where the phase falls through -180
 let k = kx
 let kg = 0
 while k < n

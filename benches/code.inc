@@ -1,20 +1,20 @@
-* code.inc: every whole-macro bench runs at the code that the trim picks at 27 C and 3.3 V on its
-* own corner and mismatch sample (design review D4), by the trim bench's rule: the band-pass .ac
-* at a code, then benches/code.py (biquad.trim) says which code to run next (codes 0 and 15,
-* then the code that the bracket's ends put at 1.00 MHz by interpolation on 1/f0; about four
-* runs) or which it chose, and that comes back as a vector.
-* The deck, before it includes this: supply.inc (the source vdd at {vdd}); .params code, m1 m2 m3
-* mo (its instances' mode pins) and pd0 (the level of pd before any release, 1 = down); one
-* fixture xm whose output net is out, fed by a source with ac 1.  This sets band-pass and pd0 = 0
-* for the search, then leaves code at the chosen one and vdd at the corner's: the deck puts back
-* its own mode and pd0 and resets.  Each run proves the bias runs by its ready output (review
-* D5), else no figure.  Prints code.
-* keepopinfo keeps each .ac's own operating point, so ready is read from the analysis that gave
-* the figure (rdyb, the clamps' enable, at the gate of clamp xk1's inverter nmos, whose vgs is
-* v(rdyb) against vss) and the operating point is solved once a code.
+* ==========================================================================
+* code.inc -- trim search of a whole-macro bench
+* ==========================================================================
+* Every whole-macro bench runs at the code that the trim bench's rule picks at
+* 27 C and 3.3 V on its own corner and sample (D4).  The deck must first set
+* up supply.inc, the params code, m1, m2, m3, mo and pd0, and one fixture xm
+* whose output is out, fed by a source with ac 1.
+* The search leaves code at the chosen one, vdd at the corner's and the mode
+* at band-pass with pd0 = 0, so the deck must then set its own mode and pd0
+* and reset.
 .control
+
+* keepopinfo, so that ready is read from each .ac's own operating point
 option keepopinfo
 set filetype=binary
+
+* band-pass at 27 C and 3.3 V
 let vdd_corner = @vdd[dc]
 alterparam vdd=3.3
 alterparam m1=0
@@ -22,6 +22,8 @@ alterparam m2=1
 alterparam m3=0
 alterparam mo=1
 alterparam pd0=0
+
+* one .ac a code until biquad.trim chooses
 set next_k = 0
 repeat 16
   alterparam code=$next_k
@@ -34,6 +36,7 @@ repeat 16
     echo "error: the band-pass search ran no new analysis at code $next_k"
     quit 1
   end
+  * rdyb as the vgs of clamp xk1's inverter nmos (D5)
   let rdyb_op = @n.xm.xdut.xk1.xm4.nsg13_hv_nmos[vgs]
   if rdyb_op gt 1.65
     echo "error: the bias did not report ready at code $next_k of the search (review D5)"
@@ -54,6 +57,8 @@ if $next_k ge 0
   echo "error: the band-pass search ran 16 times without choosing a code"
   quit 1
 end
+
+* chosen code at the corner's supply
 let code = trim_code
 alterparam code=$&code
 alterparam vdd=$&vdd_corner

@@ -1,9 +1,7 @@
-* dvcc_dc: DC and small-signal figures of the dvcc as a block: supply current, x offset,
-* the zp and zm DC error currents, headroom of every tail, sink, mirror and cascode,
-* y-to-x gain, rx, z copy errors and output resistance, capacitance at zp, zm and y1,
-* z copy lag at 1 MHz, and power-down leakage.  A sign-off bench: every figure comes from an
-* analysis that ran; if an operating point or sweep fails it prints an error and no figure
-* and exits 1.
+dvcc_dc testbench
+* ==========================================================================
+* dvcc_dc.sp -- DVCC DC operating point and small-signal figures
+* ==========================================================================
 .include ../build/netlist/dvcc.spice
 .include ../build/netlist/bias.spice
 .lib cornerMOShv.lib mos_tt
@@ -11,40 +9,49 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
+* -- Circuit ---------------------------------------------------------------
 .include supply.inc
+
+* vcm and inputs
 vcms vcms vss {vdd/2}
-rcm vcms vcm 100
-vy1 y1s vss {vdd/2} ac 0
-ry1 y1s y1 50
-vy2 y2s vss {vdd/2}
-ry2 y2s y2 50
+rcm  vcms vcm 100
+vy1  y1s  vss {vdd/2} ac 0
+ry1  y1s  y1  50
+vy2  y2s  vss {vdd/2}
+ry2  y2s  y2  50
+
+* pd raised at 0.1 us
 vpd pds vss pwl(0 0 0.1u 0 0.102u {vdd})
 rpd pds pd 1k
 
-* bias: the macro's own bias cell, on a supply of its own so that idd is the DVCC's alone
+* bias on its own supply, so idd is the DVCC's alone
 vddb vddb vss {vdd}
 vbpd bpd vss pwl(0 0 0.1u 0 0.102u {vdd})
 xbias vbn vbp rdy rdyb bpd vddb vss bias
 
-* xs joined to x at R's terminal (Kelvin); ix injects a test current into x
+* DVCC with xs on x, test current into x
 xdut y1 y2 vcm x x zp zm vbn vbp pd vdd vss dvcc
-ix vss x dc 0
-vmr x xr 0
-xr1 xr r1 vss rppd w=1u l=15.1u b=0 m=1
-xr2 r1 r2 vss rppd w=1u l=15.1u b=0 m=1
-xr3 r2 r3 vss rppd w=1u l=15.1u b=0 m=1
-xr4 r3 vcm vss rppd w=1u l=15.1u b=0 m=1
-* zp, zm held by ammeters (the filter's loop holds n1, n2 near vcm); vzp, vzm also carry the
-* .ac test voltage of the node-capacitance runs
-vhold hold vss {vdd/2}
-vzp zp hold 0 ac 0
-vzm zm hold 0 ac 0
+ix  vss x  dc 0
+vmr x   xr 0
 
+* R, four units
+xr1 xr r1  vss rppd w=1u l=15.1u b=0 m=1
+xr2 r1 r2  vss rppd w=1u l=15.1u b=0 m=1
+xr3 r2 r3  vss rppd w=1u l=15.1u b=0 m=1
+xr4 r3 vcm vss rppd w=1u l=15.1u b=0 m=1
+
+* zp and zm held at vcm by ammeters, as the filter's loop holds n1 and n2
+vhold hold vss  {vdd/2}
+vzp   zp   hold 0 ac 0
+vzm   zm   hold 0 ac 0
+
+* -- Analysis --------------------------------------------------------------
 .control
-* the zp and zm DC error currents are the copy errors, i(zp) - i_x and i(zm) + i_x (zp sources
-* +i_x, zm sources -i_x): in band-pass n2 sits (e_zp + e_zm)/gm from vcm, while the x offset
-* voltage (printed apart) moves n1 only.
 set fail = 0
+
+* operating point
+* The zp and zm error currents are i(zp) - i_x and i(zm) + i_x.  In band-pass
+* they move n2 by (e_zp + e_zm) / gm, while the x offset moves n1 only.
 set prev = $curplot
 op
 strcmp cres $curplot $prev
@@ -66,11 +73,10 @@ set f_ezp = "$&ezp"
 set f_ezm = "$&ezm"
 set f_vxos = "$&vxos"
 set f_isx = "$&isx"
-* headroom (design review R4): V_ds - V_dsat of every tail, sink, mirror, cascode and copy,
-* (a) at the operating point above (every input at vcm, zp and zm held at vcm), and (b) for the
-* input pairs' tails with the input common mode moved: y1 = y2 = vcm pin, with x and xs following
-* it through the loop, zp and zm held there too, at vcm - 150 mV and vcm + 150 mV.  The signal
-* swing of x is judged by the THD row, not here.  Each device's figure is printed as a note.
+
+* headroom at vcm (R4)
+* V_ds - V_dsat of every tail, sink, mirror, cascode and copy, each printed as
+* a note.  x's signal swing is judged by the THD row.
 set ndevs = ( xm5 xm6 xm10 xm13 xm14 xm17 xm18 xm21 xm22 xm23 xm24 xm25 xm26 xm43 xm44 xm45 xm46 xm47 xm33 xm49 )
 set pdevs = ( xm7 xm8 xm11 xm12 xm15 xm16 xm19 xm20 xm27 xm28 xm29 xm30 xm41 xm42 xm48 xm9 xm31 )
 set tdevs = ( xm5 xm6 )
@@ -102,6 +108,8 @@ foreach d $pdevs
     set hdev = "$d at vcm"
   end
 end
+
+* pair tails at vcm +/- 150 mV, the loop and the holds following
 foreach lev -0.15 0.15
   let vl = $vcs + $lev
   alter vcms dc = $&vl
@@ -141,7 +149,7 @@ alter vy2 dc = $vcs
 alter vhold dc = $vcs
 echo "note: least headroom in $hdev"
 
-* y-to-x gain and z copies: y1 swept +/- 300 mV about vcm
+* y-to-x gain and z copies over y1 = vcm +/- 300 mV
 let lo = $vcs - 0.3
 let hi = $vcs + 0.3
 set prev = $curplot
@@ -194,7 +202,7 @@ set f_zmel = "$&zmel"
 set f_ixa = "$&ixa"
 set f_ixb = "$&ixb"
 
-* rx: closed-loop x resistance, from a +/- 2 uA test current into x
+* rx from +/- 2 uA into x
 set prev = $curplot
 dc ix -2u 2u 0.1u
 strcmp cres $curplot $prev
@@ -211,7 +219,7 @@ if rx > 1e98
 end
 set f_rx = "$&rx"
 
-* z output resistance: zp, zm moved together +/- 100 mV about vcm
+* z output resistance over vcm +/- 100 mV
 let lo = $vcs - 0.1
 let hi = $vcs + 0.1
 set prev = $curplot
@@ -240,7 +248,7 @@ let rzm = 1e-6/gm0
 set f_rzp = "$&rzp"
 set f_rzm = "$&rzm"
 
-* z copies at 1 MHz: phase lag of zp and -zm against i_x, y1 driven
+* z copy lag at 1 MHz
 alter vy1 acmag = 1
 set prev = $curplot
 ac dec 20 10k 10meg
@@ -251,7 +259,7 @@ if $cres = 0
 end
 let php = 180/pi*cph(i(vzp)/i(vmr))
 let phm = 180/pi*cph(-i(vzm)/i(vmr))
-* y1's input capacitance (y1 is n1 in the filter): current into y1 over v(y1), at 1 MHz
+* y1 input capacitance, y1 being n1
 let cy = imag(-i(vy1)/v(y1))/(2*pi*frequency)*1e15
 let pp = 999
 let pmm = 999
@@ -273,8 +281,7 @@ set f_zpl = "$&zpl"
 set f_zml = "$&zml"
 set f_cy1 = "$&cy1"
 
-* capacitance at zp and at zm (the filter nodes n2, n1): the node admittance at 1 MHz from a
-* test voltage on the holding ammeter, y1 quiet
+* zp and zm capacitance from the holding ammeters
 alter vy1 acmag = 0
 alter vzp acmag = 1
 set prev = $curplot
@@ -309,10 +316,10 @@ end
 set f_czm = "$&czm"
 alter vzm acmag = 0
 
-* power-down: pd raised at 0.1 us at the DVCC and the bias (vbn to vss, vbp to vdd), zp and zm
-* still at vcm; read over 4..5 us.  A transient from the running state, not an operating point
-* asleep: asleep, the tails and cascode nets are held by junction leakage alone, and at -40 C
-* ngspice's gmin path finds no DC solution for them.
+* power-down leakage over 4..5 us
+* Power-down is entered by a transient from the running state, because
+* asleep, the tails and cascode nets are held by junction leakage alone and
+* at -40 C gmin stepping finds no DC solution for them.
 set prev = $curplot
 tran 10n 5u
 strcmp cres $curplot $prev
@@ -337,6 +344,7 @@ set f_lzp = "$&lzp"
 set f_lzm = "$&lzm"
 set f_ipd = "$&ipd"
 
+* figures
 if $fail = 1
   echo "error: a measure failed"
   quit 1

@@ -1,26 +1,32 @@
-* iq: the whole macro in band-pass mode with vin = vcm, at its trim code (code.inc, review D4);
-* supply current from a transient, with the bias proven running while active (bias_guard.inc, D5).
-* Running at the start, pd raised at 0.1 us, released at 10 us, active to 40 us, raised again at
-* 40 us: sleep entered from active (review case: the DVCC's outputs must turn off, not decay).
-* The run starts from the running operating point: asleep, the tails and cascode nets are held
-* by junction leakage alone, and at -40 C ngspice's gmin path finds no DC solution for them.
-*   idd_ua        mean supply current, 30..40 us (active, settled)
-*   ipd_first_ua  mean supply current, 5..10 us (the first sleep, 5 us after pd)
-*   ipd_after_ua  mean supply current, 45..70 us (asleep after being active)
-*   ipd_ua        the larger of the two sleep figures
+iq testbench
+* ==========================================================================
+* iq.sp -- supply current active and asleep
+* ==========================================================================
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.inc
 .param vdd=3.3 code=6 m1=0 m2=1 m3=0 mo=1 pd0=1
+
+* -- Circuit ---------------------------------------------------------------
 .include supply.inc
+
+* band-pass, vin at vcm
+* The run starts from the running state, because asleep the tails and cascode
+* nets are held by junction leakage alone and at -40 C gmin stepping finds no
+* DC for them.
+* pd rises at 0.1 us, falls at 10 us and rises again at 40 us, so the second
+* sleep is entered from active (second review, case 1).
 vpd pds vss pwl(0 0 0.1u 0 0.102u {vdd*pd0} 10u {vdd*pd0} 10.002u 0 40u 0 40.002u {vdd*pd0})
 vsig sig vss dc {vdd/2} ac 1
 xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code}
-* the reference bias of bias_guard.inc, on a supply of its own so that i(vdd) is the macro's
+
+* reference bias on its own supply, so i(vdd) is the macro's
 vddr vddr vss {vdd}
 xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vddr vss bias
+
+* -- Analysis --------------------------------------------------------------
 .include core_nets.inc
 .include code.inc
 .control
@@ -35,6 +41,8 @@ tran 10n 70u 0 20n
 .endc
 .include bias_guard.inc
 .control
+
+* active 30..40 us, asleep 5..10 us and 45..70 us
 meas tran i_active avg i(vdd) from=30u to=40u
 meas tran i_sleep1 avg i(vdd) from=5u to=10u
 meas tran i_sleep2 avg i(vdd) from=45u to=70u

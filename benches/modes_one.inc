@@ -1,13 +1,16 @@
-* modes_one.inc: one mode of benches/modes.sp on its one fixture xm: the mode pins from the
-* control variables s1 s2 s3 so, then the operating point (dev_now: the larger of |n1 - vcm| and
-* |n2 - vcm|, design review R1), the bias guard (review D5), and the .ac that the deck measures (no figure unless the .ac made
-* a new plot: a failed analysis would leave the operating point's plot current).
+* ==========================================================================
+* modes_one.inc -- one mode of the modes bench
+* ==========================================================================
 .control
+
+* mode pins from s1 s2 s3 so
 alterparam m1=$s1
 alterparam m2=$s2
 alterparam m3=$s3
 alterparam mo=$so
 reset
+
+* n1 and n2 against vcm (R1)
 op
 let dev_now = abs(v(xm.xdut.n1) - v(cm))
 let dev_n2 = abs(v(xm.xdut.n2) - v(cm))
@@ -18,6 +21,10 @@ set dev_now = "$&dev_now"
 .endc
 .include bias_guard.inc
 .control
+
+* mode response
+* A failed .ac leaves the operating point's plot current, so the deck stops
+* unless the .ac made a new plot.
 set plot_before = $curplot
 ac dec 40 1k 100meg
 strcmp plot_same $curplot $plot_before

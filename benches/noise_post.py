@@ -1,13 +1,6 @@
-"""Post-processing of benches/noise.sp: each block's share of the macro's output noise (review D1).
-
-noise.raw holds ngspice's integrated output noise (Vrms) of every noise generator of the deck (a
-device's name with _flicker, _idid, _thermal, ... after it) and a vector under each device's own
-name, which for the kit's OSDI devices is not the sum of its generators' power: only the
-generators are used (a device with none counts as its own generator).  Generators of the macro
-(instance xm) are grouped by the block they sit in; a block's share is its part of the total
-noise power, in %.  The generators must add up to ngspice's onoise_total within 2%, or no figure
-is printed.
-"""
+# ==========================================================================
+# noise_post.py -- each block's share of the output noise
+# ==========================================================================
 import os
 import re
 import sys
@@ -16,24 +9,32 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from biquad import read_raw  # noqa: E402
 
-# where a device sits -> its block; the first pattern that matches wins
+# block of each device, first match wins
 BLOCKS = (("dvcc", r"\.xcore[._]xdvcc[._]"), ("bias", r"\.xcore[._]xbias[._]"), ("ta", r"\.xcore[._]xta[._]"),
           ("r", r"\.xcore[._]xr\d"), ("buffer", r"\.xbuf[._]"), ("switches", r"\.x(m\d[ab]|mo[ab]|k[12o]|c[12])[._]"))
 
 (plot,) = read_raw(Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise.raw")
 prefix = "onoise_total_"
-# the writer wraps names in v( ), and leaves the ) off some generators of the kit's resistors
+# The raw writer wraps names in v( ) and leaves the ) off some generators of the kit's resistors.
 bare = {re.sub(r"^v\((.*?)\)?$", r"\1", n.lower()): n for n in plot.names}
 names = [n for n in bare if n.startswith(prefix)]
+
+# generators only
+# The kit's OSDI devices also write a vector under their own name that is not
+# the sum of their generators' power.  A device with no generator counts as one.
 extended = {o for o in names for n in names if n != o and n.startswith(o + "_")}
 generators = [n for n in names if n not in extended]
 power = {n[len(prefix):]: float(plot[bare[n]][0].real) ** 2 for n in generators}
+
+# the macro's generators must add up to ngspice's total within 2%
 macro = {d: p for d, p in power.items() if ".xm." in d}
 total = sum(macro.values())
 lone = sum(p for d, p in power.items() if ".xm." not in d)
 reported = float(plot[bare["onoise_total"]][0].real) ** 2
 if abs(total + lone - reported) > 0.02 * reported:
     sys.exit(f"noise_post: the generators' noise adds up to {1e6 * (total + lone) ** 0.5:.1f} uVrms, ngspice's total is {1e6 * reported ** 0.5:.1f}")
+
+# shares of the macro's noise power (D1)
 shares = dict.fromkeys([b for b, _ in BLOCKS] + ["other"], 0.0)
 for device, p in macro.items():
     block = next((b for b, pattern in BLOCKS if re.search(pattern, device)), "other")

@@ -1,26 +1,7 @@
-sample: the ADC's sampling load on vout (design review D6): a switched 5 pF, reset to a rail, then track
-* The whole macro through the fixture in low-pass mode with its fixed load gone (cl = 1f); vin
-* held at vcm + 100 mV.  Running at the start, pd is raised at 0.1 us and released at 1 us, and
-* the filter settles until 8 us; then four
-* conversions at 1 MS/s, each a reset of the 5 pF (cs) to vss, vdd, vss, vdd, then a track phase
-* of ttrack through the sampling switch, then hold.
-*   Sampling switch: a transmission gate of kit MOS as an ADC's would be (nmos 30u/0.45u, pmos
-*   60u/0.4u: about 95 ohm at tt, 200 ohm at ss, 2.7 V), gates driven by 2 ns edges through 100 ohm.
-*   Reset switches: an nmos 20u/0.45u to vss and a pmos 40u/0.4u to vdd, driven alike.
-* Cycle k (period 1 us, from tc = 8 us + k us): reset gate on tc .. tc + 100 ns; track gates on from
-* tc + 110 ns (edge start) for ttrack; the sample is taken where the off edge starts.
-* Prints:
-*   err_lsb      worst signed error over the four samples: v(cs) at the end of track minus vout's
-*                settled value (mean over 7.5..8 us, before any sampling), in LSB = vdd/4096
-*   err_vss_lsb, err_vdd_lsb   the same, for the second vss reset and the second vdd reset
-*   kick_mv      peak |v(n1) - settled n1| over the track phases
-*   t_track_ns   the track time used
-*   drift_lsb    vout at 11.95 us (last hold, loaded by nothing) minus its settled value: a check
-*                that the filter itself was settled (not a figure of the buffer)
-* and no figure unless the macro woke: the settled vout must be within 30 mV of vcm + 100 mV (a
-* macro whose bias never started keeps vout on its clamp at vcm, which would charge cs too).
-* At the trim code of its corner and sample (code.inc, review D4); the bias proven running over
-* the last conversion (bias_guard.inc, review D5).
+sample testbench
+* ==========================================================================
+* sample.sp -- ADC sampling load switched onto vout
+* ==========================================================================
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -29,15 +10,24 @@ sample: the ADC's sampling load on vout (design review D6): a switched 5 pF, res
 .param vdd=3.3 code=6 m1=1 m2=0 m3=1 mo=0 pd0=1
 .param ttrack=300n
 .param tedge=2n
+
+* -- Circuit ---------------------------------------------------------------
 .include supply.inc
+
+* low-pass, vin at vcm + 100 mV, no fixed load
+* The run starts from the running state, as in wake.sp, with pd raised at
+* 0.1 us and released at 1 us.
 vpd pds vss pwl(0 0 0.1u 0 0.102u {vdd*pd0} 1u {vdd*pd0} 1.002u 0)
 vsig sig vss dc {vdd/2+0.1} ac 1
 xm sig pds out cm vdd vss fixture sel1={m1} sel2={m2} sel3={m3} selo={mo} code={code} cl=1f
 xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vdd vss bias
 
-* sampling switch, out -> cs; phi (nmos gate) and phib (pmos gate) through 100 ohm
-xswn out phi cs vss sg13_hv_nmos w=30u l=0.45u ng=6 m=1
-xswp out phib cs vdd sg13_hv_pmos w=60u l=0.4u ng=12 m=1
+* sampling switch into cs (D6)
+* A kit tgate as an ADC's would be, about 95 ohm at tt and 200 ohm at ss, 2.7 V.
+* Four cycles of 1 us from t0 = 8 us, each a 100 ns reset to vss or vdd and a
+* track of ttrack from 110 ns.  The sample is taken where the off edge starts.
+xswn out phi  cs vss sg13_hv_nmos w=30u l=0.45u ng=6  m=1
+xswp out phib cs vdd sg13_hv_pmos w=60u l=0.4u  ng=12 m=1
 cs cs vss 5p
 .param t0=8u
 .param ton=110n
@@ -45,7 +35,7 @@ vphi phis vss pulse(0 {vdd} {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
 vphib phibs vss pulse({vdd} 0 {t0+ton} {tedge} {tedge} {ttrack-tedge} 1u 4)
 rphi phis phi 100
 rphib phibs phib 100
-* reset to vss before cycles 0 and 2, to vdd before cycles 1 and 3
+* reset to vss before cycles 0 and 2, to vdd before 1 and 3
 xrn cs rn vss vss sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 xrp cs rp vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8 m=1
 vrn rns vss pulse(0 {vdd} {t0} {tedge} {tedge} {100n-tedge} 2u 2)
@@ -56,9 +46,13 @@ rrp rps rp 100
 .csparam ttrack={ttrack}
 .csparam t0={t0}
 .csparam ton={ton}
+
+* -- Analysis --------------------------------------------------------------
 .include core_nets.inc
 .include code.inc
 .control
+
+* low-pass at the trim code
 alterparam m1=1
 alterparam m2=0
 alterparam m3=1
@@ -73,6 +67,10 @@ tran 0.5n 12u 0 0.5n
 .endc
 .include bias_guard.inc
 .control
+
+* settled vout over 7.5..8 us
+* A macro whose bias never started keeps vout on its clamp at vcm, which would
+* charge cs too, so vout must have settled at vcm + 100 mV.
 let lsb = (v(vdd) - v(vss))[0]/4096
 meas tran vset avg v(out) from=7.5u to=8u
 meas tran n1set avg v(xm.xdut.n1) from=7.5u to=8u
@@ -82,7 +80,8 @@ if abs(vset - cmset - 0.1) > 0.03
   echo "sample error: vout settled $&vset V, not vcm + 100 mV: the macro did not wake"
   quit 1
 end
-* the samples: cycle k's track ends (its off edge starts) at t0 + k us + ton + ttrack
+
+* samples against the settled vout, in LSB of 12 bits
 let ta = t0 + ton + ttrack
 let tb = ta + 1e-6
 let tc = ta + 2e-6
@@ -107,8 +106,11 @@ if abs(err3) > abs(err_lsb)
 end
 let err_vss_lsb = err2
 let err_vdd_lsb = err3
+
+* vout at the last hold against the settled one, a check of the filter alone
 let drift_lsb = (vend - vset)/lsb
-* kick: the peak |n1 - settled n1| while the switch is on (a mask over the four track phases)
+
+* kick on n1 over the track phases
 let tm = time
 let w = tm lt 0
 let k = 0

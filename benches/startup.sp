@@ -1,45 +1,46 @@
-* startup: bias cell start-up on supply ramps, on pd release and after a collapse with vdd steady;
-* I_U, ready delay and the level at which rdy rises, peak supply current on wake, power-down current.
-* Every current is read from nets: I_U = (v(vdd) - v(rbl)) / R_B, R_B's upper end being vdd (no device probe,
-* so the deck works on an extracted cell as well).
+startup testbench
+* ==========================================================================
+* startup.sp -- bias start-up, ready and restart
+* ==========================================================================
 .include ../build/netlist/bias.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
-* Run control, changed between the four runs with alterparam:
+* run control, set by alterparam
 *   tr     supply ramp time from 0
-*   pdrun  1: pd held high (at the vdd level) until tpd, then released with a 2 ns edge; 0: pd = 0 throughout
-*   tpd    pd release time (kept past tstop where unused)
-*   toff   restart case: the reference is forced off from toff for 1 us (vbp to vdd), and from toff + 10 us
-*          for 1 us (vbn to vss); kept past tstop where unused
+*   pdrun  1 holds pd high until tpd, then releases it in 2 ns
+*   tpd    pd release time
+*   toff   restart case, vbp forced to vdd from toff and vbn to vss from toff + 10 us
+* Unused times are kept past the stop time.
 .param tr=100u pdrun=0 tpd=200u toff=200u
 
-* Cell under test x1, with the macro's loads.
+* -- Circuit ---------------------------------------------------------------
+* bias cell under test
 vdd vdd 0 PWL(0 0 {tr} {vdd})
 vpd pdsrc 0 PWL(0 0 {tr} {vdd*pdrun} {tpd} {vdd*pdrun} {tpd+2n} 0)
 rpd pdsrc pd 1k
 x1 vbn vbp rdy rdyb pd vdd 0 bias
-* The macro's loads on vbn and vbp (its next stages), fed from supplies of their own with the same
-* ramp, so that i(vdd) is the cell's current alone.  vbn: the DVCC's tails (two 52u/16u, 1664 um2
-* of gate) and three NMOS units (its vcp and vcf sinks, the buffer's reference); vbp: four PMOS
-* units (the DVCC's M9 and M31, the TA's tail halves M5 and M6) and the TA's quarter unit MB.
-* i(vddn) is the vbn side's current into its loads, i(vddp) the vbp side's.
+
+* the macro's loads on vbn and vbp, on supplies of their own
+* vbn carries the DVCC's two tails (1664 um2 of gate) and three NMOS units, vbp
+* four PMOS units and the TA's quarter unit.  i(vddn) and i(vddp) are each
+* side's current into its loads, and i(vdd) is the cell's alone.
 vddn vddn 0 PWL(0 0 {tr} {vdd})
 vddp vddp 0 PWL(0 0 {tr} {vdd})
-xlt vddn vbn 0 0 sg13_hv_nmos w=52u l=16u ng=1 m=2
-xln vddn vbn 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=3
-xlp 0 vbp vddp vddp sg13_hv_pmos w=24u l=2u ng=1 m=4
-xlq 0 vbp vddp vddp sg13_hv_pmos w=6u l=2u ng=1 m=1
-* Macro routing of vbn, vbp (a few hundred um each).
-cwn vbn 0 40f
-cwp vbp 0 40f
-* rdyb: enables of the four clamp switches, 16 tgate units (switch and inverter gates, about 4 fF a unit).
+xlt vddn vbn 0    0    sg13_hv_nmos w=52u l=16u ng=1 m=2
+xln vddn vbn 0    0    sg13_hv_nmos w=8u  l=2u  ng=1 m=3
+xlp 0    vbp vddp vddp sg13_hv_pmos w=24u l=2u  ng=1 m=4
+xlq 0    vbp vddp vddp sg13_hv_pmos w=6u  l=2u  ng=1 m=1
+
+* routing of vbn and vbp, and the clamps' 16 tgate units on rdyb
+cwn   vbn  0 40f
+cwp   vbp  0 40f
 crdyb rdyb 0 60f
-crdy rdy 0 10f
-* Restart case: kit MOS switches, each driven by a pulse through 1 kohm with 2 ns edges.
-* xsp (pmos) shorts vbp to vdd from toff for 1 us; xsn (nmos) shorts vbn to vss from toff + 10 us for 1 us.
+crdy  rdy  0 10f
+
+* restart switches, pulsed through 1 kohm
 vgp gpsrc 0 PWL(0 0 {tr} {vdd} {toff} {vdd} {toff+2n} 0 {toff+1u} 0 {toff+1u+2n} {vdd})
 rgp gpsrc gp 1k
 xsp vbp gp vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 m=1
@@ -47,34 +48,35 @@ vgn gnsrc 0 PWL(0 0 {toff+10u} 0 {toff+10u+2n} {vdd} {toff+11u} {vdd} {toff+11u+
 rgn gnsrc gn 1k
 xsn vbn gn 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 
-* Reference xr: a copy surely in its started state. Its supply is up and pd = 0 from t = 0, and a
-* bench current ikick (10 uA out of vbp into vbn, independent of the cell's own start-up) starts
-* its core during the first 1 us; it is then removed. xr's state is read at the end of each run.
+* reference copy xr, surely started
+* Its supply is up from t = 0 and ikick starts its core within the first 1 us,
+* independent of the cell's own start-up.
 vddr vddr 0 {vdd}
 xr vbnr vbpr rdyr rdybr 0 vddr 0 bias
 ikick vbpr vbnr PWL(0 10u 1u 10u 1.1u 0)
 vddlr vddlr 0 {vdd}
-xltr vddlr vbnr 0 0 sg13_hv_nmos w=52u l=16u ng=1 m=2
-xlnr vddlr vbnr 0 0 sg13_hv_nmos w=8u l=2u ng=1 m=3
-xlpr 0 vbpr vddlr vddlr sg13_hv_pmos w=24u l=2u ng=1 m=4
-xlqr 0 vbpr vddlr vddlr sg13_hv_pmos w=6u l=2u ng=1 m=1
-cwnr vbnr 0 40f
-cwpr vbpr 0 40f
+xltr vddlr vbnr 0     0     sg13_hv_nmos w=52u l=16u ng=1 m=2
+xlnr vddlr vbnr 0     0     sg13_hv_nmos w=8u  l=2u  ng=1 m=3
+xlpr 0     vbpr vddlr vddlr sg13_hv_pmos w=24u l=2u  ng=1 m=4
+xlqr 0     vbpr vddlr vddlr sg13_hv_pmos w=6u  l=2u  ng=1 m=1
+cwnr   vbnr  0 40f
+cwpr   vbpr  0 40f
 crdybr rdybr 0 60f
-crdyr rdyr 0 10f
+crdyr  rdyr  0 10f
 
+* -- Analysis --------------------------------------------------------------
 .option method=gear reltol=1e-4
 .save v(vdd) v(pd) v(rdy) v(rdyb) v(vbn) v(vbp) i(vdd) v(x1.rbl) i(vddn) i(vddp)
 .save v(vddr) v(xr.rbl) i(vddr)
 
 .control
 set bad = 0
-* A failed meas keeps its old value, so each measure starts from a sentinel and is checked.
-* The voltage across R_B (vdd - rbl, R_B's upper end being vdd) is I_U R_B: ibias_ratio* = x1's over
-* the reference copy xr's at the same time; the same R_B on both, so R_B drops out. iu_ua divides by
-* six units at their tt value (3.975 kohm), a guide at other corners (gm_track prints I_U from a measured R).
 
-* ---- run 1: vdd ramped from 0 in 100 us, pd = 0; read at 129 us ----
+* Every current is read from nets, so the deck also runs on an extracted cell.
+* ibias_ratio is x1's voltage across R_B over xr's, so R_B drops out.  A
+* failed meas keeps its old value, so each starts from a sentinel.
+
+* run 1, 100 us ramp, pd low
 alterparam tr=100u
 alterparam pdrun=0
 alterparam tpd=200u
@@ -95,7 +97,7 @@ else
   echo "ibias_ratio = $&ibias_ratio"
 end
 
-* ---- run 2: vdd ramped from 0 in 1 us, pd = 0; read at 19 us ----
+* run 2, 1 us ramp, pd low
 alterparam tr=1u
 alterparam pdrun=0
 alterparam tpd=200u
@@ -115,8 +117,9 @@ else
   let ibias_ratio_fast = i2 / r2
   echo "ibias_ratio_fast = $&ibias_ratio_fast"
 end
-* the ramp with pd low: rdy's rising edges through half the final supply, and no figure unless
-* the bias current is within 15% of final at the last of them (not early on the ramp)
+
+* rdy edges on the ramp
+* No figure unless the bias is within 15% of final at the last edge.
 let vh2 = v(vdd)[length(v(vdd)) - 1] / 2
 let hi = v(rdy) gt vh2
 let n = length(hi)
@@ -143,7 +146,7 @@ else
   end
 end
 
-* ---- run 3: vdd ramped in 1 us with pd = 1, pd released at 10 us; read at 19 us ----
+* run 3, 1 us ramp, pd released at 10 us
 alterparam tr=1u
 alterparam pdrun=1
 alterparam tpd=10u
@@ -164,9 +167,9 @@ else
   let ibias_ratio_pd = i3 / r3
   echo "ibias_ratio_pd = $&ibias_ratio_pd"
 end
-* rdy's rising edges through vdd/2 after 9 us (one for a detector that waits for the bias); the
-* ready delay runs from pd's release to the last of them; there the bias current and the currents
-* of vbn's and vbp's loads must each be within 15% of final, else no figure
+
+* rdy edges after the release, and the ready delay to the last
+* No figure unless the bias and both sides' loads are then within 15% of final.
 let hi = v(rdy) gt vh
 let n = length(hi)
 let rise = (hi[1,n-1] - hi[0,n-2]) gt 0.5
@@ -213,7 +216,8 @@ else
     end
   end
 end
-* rdyb falling edge, 90% to 10% of vdd
+
+* rdyb fall time, 90% to 10%
 let vhi = 1.8 * vh
 let vlo = 0.2 * vh
 let tf = 1e99
@@ -225,7 +229,8 @@ else
   let rdyb_fall_ns = tf * 1e9
   echo "rdyb_fall_ns = $&rdyb_fall_ns"
 end
-* peak supply current of the cell on wake: pd release to 3 us after it
+
+* peak supply current on wake
 let ipk = 1e99
 meas tran ipk min i(vdd) from=10u to=13u
 if ipk > 1e98
@@ -234,7 +239,7 @@ if ipk > 1e98
 else
   let ipk_wake_ua = -ipk * 1e6
   echo "ipk_wake_ua = $&ipk_wake_ua"
-  * the same peak above the cell's settled current (the part the wake-up itself adds)
+  * and above the settled current
   let idd1 = 1e99
   meas tran idd1 avg i(vdd) from=15u to=19u
   if idd1 > 1e98
@@ -245,7 +250,8 @@ else
     echo "ipk_over_ua = $&ipk_over_ua"
   end
 end
-* reference state at the end of run 3: I_U (R_B at its tt value, a guide) and the cell's supply current
+
+* reference state, I_U with R_B at its tt value as a guide
 let iddr = 1e99
 meas tran iddr avg i(vddr) from=15u to=19u
 if iddr > 1e98
@@ -257,7 +263,8 @@ else
   let idd_ua = -iddr * 1e6
   echo "idd_ua = $&idd_ua"
 end
-* power-down current of the cell, averaged over 5..9.5 us (vdd up, pd = 1)
+
+* power-down current over 5..9.5 us
 let ipd = 1e99
 meas tran ipd avg i(vdd) from=5u to=9.5u
 if ipd > 1e98
@@ -268,8 +275,8 @@ else
   echo "ipd_ua = $&ipd_ua"
 end
 
-* ---- run 4: restart. vdd ramped in 1 us, pd = 0; vbp forced to vdd at 10..11 us, read at 19 us;
-* vbn forced to vss at 20..21 us, read at 29 us ----
+* run 4, restart with vdd steady
+* vbp is forced to vdd at 10..11 us and vbn to vss at 20..21 us.
 alterparam tr=1u
 alterparam pdrun=0
 alterparam tpd=200u
@@ -292,7 +299,7 @@ if (i4 > 1e98) | (r4 > 1e98) | (r4 < 1e-3) | (i5 > 1e98) | (r5 > 1e98) | (r5 < 1
   echo "ERROR: ibias_ratio_restart measure failed"
   set bad = 1
 else
-  * the current while forced off (near 0 shows the case really stopped the core)
+  * near 0 while forced off, so the core did stop
   let ibias_ratio_off = i4off / r4
   echo "ibias_ratio_off = $&ibias_ratio_off"
   let ibias_ratio_restart = i4 / r4
@@ -301,6 +308,7 @@ else
   echo "ibias_ratio_restart_vbn = $&ibias_ratio_restart_vbn"
 end
 
+* verdict
 if $bad = 1
   echo "ERROR: a measure failed"
   quit 1

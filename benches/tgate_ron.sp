@@ -1,28 +1,38 @@
-* tgate_ron: on-resistance of the transmission gates as the macro uses them (architecture section 3,
-* design review R6), with the signal at vcm = vdd/2, enable driven high through 1 kohm, 10 uA
-* drawn through the switch; largest of vcm - 150 mV, vcm and vcm + 150 mV.
-*   ron_series_ohm  units = 72: the in2, in3 muxes in series with C1, C2, and the trim bank's MSB switch
-*                   (cells/capbank.spice, units = 9 a unit; budget 100 ohm)
-*   ron_mux_ohm     units = 8: the output mux, n1 or n2 to the buffer (budget 1 kohm)
-*   ron_clamp_ohm   units = 7: the power-down clamps on n1, n2 (budget 1 kohm)
+tgate_ron testbench
+* ==========================================================================
+* tgate_ron.sp -- on-resistance of the macro's switches
+* ==========================================================================
 .include ../build/netlist/tgate.spice
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3 lvl=0
+
+* -- Circuit ---------------------------------------------------------------
 vdd vdd 0 {vdd}
-ven ens 0 {vdd}
+
+* enable high through 1 kohm, signal at vcm + lvl
+ven ens 0  {vdd}
 ren ens en 1k
-va a 0 {vdd/2+lvl}
+va  a   0  {vdd/2+lvl}
+
+* switches as the macro sizes them, 10 uA each (R6)
+*   xs  in2, in3 muxes and the trim MSB, in series with C1 and C2
+*   xm  output mux
+*   xc  clamps on n1, n2
 xs a bs en u1 vdd 0 tgate units=72
 xm a bm en u2 vdd 0 tgate units=8
 xc a bc en u3 vdd 0 tgate units=7
 is bs 0 10u
 im bm 0 10u
 ic bc 0 10u
+
+* -- Analysis --------------------------------------------------------------
 .control
 let rs = vector(3)
 let rm = vector(3)
 let rc = vector(3)
 let k = 0
+
+* largest over vcm and vcm +/- 150 mV
 foreach l -0.15 0 0.15
   alterparam lvl=$l
   reset

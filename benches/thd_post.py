@@ -1,4 +1,6 @@
-"""Post-processing of benches/thd.sp: THD of the last four whole periods of vout at 100 kHz."""
+# ==========================================================================
+# thd_post.py -- THD of the last four periods of thd.sp
+# ==========================================================================
 import os
 import sys
 from pathlib import Path

@@ -1,20 +1,6 @@
-"""trim: the sign-off's trim bench (a command bench: it must search).
-
-On this process corner and mismatch sample (sign-off's $SIGNOFF_HEADER), in one ngspice run:
-  1. at 27 C and 3.3 V, the band-pass .ac of the whole macro at codes 0 and 15 and then by
-     interpolation on 1/f0 between the bracket's ends, and the choice of the code whose f0 lies
-     nearest 1.00 MHz (benches/code.inc and biquad.trim, the same search that every whole-macro
-     bench runs; chosen once, as the specification says);
-  2. at the corner's own temperature and supply, the band-pass .ac at that code.
-One run keeps its mismatch sample across alterparam and reset.  f0 and Q come from a complex fit
-of vout/vin (biquad.fit_bandpass), never from -3 dB points.  Prints:
-  code, f0_mhz, q (at the corner's temp and vdd), f0_code0_mhz, f0_code15_mhz (at 27 C, 3.3 V),
-  trim_f0_mhz (f0 at the chosen code at 27 C, 3.3 V), supply_pct (design review D3: f0 at the
-  chosen code at 27 C, 3.6 V over 2.7 V, minus 1, in %).
-Every run proves the bias runs by its ready output (review D5).  Exits non-zero, printing no
-figure, if ngspice reports an error on either stream, if the runs were not at the temperatures asked, or if any raw file is missing, cut short, or not an analysis
-of its own (design review D7).
-"""
+# ==========================================================================
+# trim.py -- trim bench, code search then f0 and Q
+# ==========================================================================
 import os
 import re
 import subprocess
@@ -28,8 +14,8 @@ from biquad.trim import choose_code, next_code, ngspice_errors, search_fits  # n
 
 
 def deck(header, netlist, temp, vdd):
-    """The trim deck: the shared search, then the corner's run (its temperature and supply) and the
-    supply term at the chosen code.  The corner's supply is the deck's vdd (code.inc returns to it)."""
+    """The search of code.inc at 27 C and 3.3 V, then the chosen code at the corner's temperature
+    and supply, and at 27 C with 2.7 and 3.6 V for the supply term (D3)."""
     search = (ROOT / "benches" / "code.inc").read_text().replace("$ROOT", str(ROOT))
     checked = []
     for name, setting in (("corner", "reset"), ("supply_lo", "alterparam vdd=2.7\nreset\nset temp=27"),
@@ -73,8 +59,13 @@ def main():
     (folder / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temp, vdd))
     for stale in [*folder.glob("code*.raw"), *folder.glob("corner.raw"), *folder.glob("supply_*.raw")]:
         stale.unlink()
+
+    # one ngspice run, so the mismatch sample holds across alterparam and reset
     done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
+
+    # no figure on an error on either stream, a run at the wrong temperature, or a raw file
+    # that is missing, cut short or not an analysis of its own (D7)
     if done.returncode != 0 or (errors := ngspice_errors(done.stdout, done.stderr)):
         sys.exit(f"trim: ngspice failed (exit {done.returncode}): {'; '.join(ngspice_errors(done.stdout, done.stderr)[:2])}; see {folder / 'trim.log'}")
     ran = [float(x) for x in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)]
@@ -88,6 +79,8 @@ def main():
     printed = re.findall(r"(?m)^code = (\S+)", done.stdout)
     if [float(x) for x in printed] != [code]:
         sys.exit(f"trim: the deck ran at code {printed}, the search chooses {code}")
+
+    # f0 and Q from a complex fit, never from -3 dB points
     fits = {}
     for name in ("corner", "supply_lo", "supply_hi"):
         (plot,) = read_raw(folder / f"{name}.raw")

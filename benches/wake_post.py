@@ -1,10 +1,6 @@
-"""Post-processing of benches/wake.sp: wake-up time, start-up kick and the output's overshoot, on a
-macro that did wake.  overshoot_mv: after rdy first crosses vdd/2 after the release (the clamps open and the buffer
-starts), the greatest excursion of vout past its final value, on the far side from where vout
-stood at that instant (vcm, the clamp's level), in mV; 0 if vout never passes its final value.
-rdy_edges: the rising crossings of vdd/2 by rdy after the release (one, for a detector that does
-not report ready before the bias runs).  t_vbn_us: the release to the last time vbn is below 95% of
-its final value."""
+# ==========================================================================
+# wake_post.py -- wake-up figures from wake.sp
+# ==========================================================================
 import os
 import sys
 from pathlib import Path
@@ -20,6 +16,8 @@ T_RELEASE, KICK_WINDOW, STEP, FINAL_TOL, VDD = 2e-6, 1.5e-6, 0.1, 0.030, float(o
 t, out, cm = plot["time"], plot["v(out)"], plot["v(cm)"]
 rdy = plot["v(xm.xdut.rdy)"] - plot["v(vss)"]
 final, vcm = out[-1], cm[-1]
+
+# no figure unless the macro did wake
 errors = []
 if rdy[np.searchsorted(t, T_RELEASE)] > 0.1 * VDD:
     errors.append("rdy is high at the release: power-down did not take the macro down")
@@ -29,19 +27,27 @@ if abs(final - (vcm + STEP)) > FINAL_TOL:
     errors.append(f"the final vout is {1e3 * (final - vcm):.1f} mV from vcm, not 100 +/- 30 mV: the filter never woke")
 if errors:
     sys.exit("wake: " + "; ".join(errors))
+
+# kick on n1 and n2 after the release
 window = (t >= T_RELEASE) & (t <= T_RELEASE + KICK_WINDOW)
 kick = max(np.max(np.abs(plot["v(xm.xdut.n1)"][window] - cm[window])), np.max(np.abs(plot["v(xm.xdut.n2)"][window] - cm[window])))
+
+# overshoot once rdy has first risen, away from the clamp's level
 high = rdy >= VDD / 2
 after = t > T_RELEASE
 k_rdy = int(np.argmax(high & after))
 side = 1.0 if final >= out[k_rdy] else -1.0
 overshoot = max(0.0, float(np.max(side * (out[k_rdy:] - final))))
+
+# rising edges of rdy after the release
 edges = int(np.count_nonzero(high[1:] & ~high[:-1] & after[1:]))
 print(f"t_wake_us = {1e6 * settling_time(t, out, T_RELEASE, reference=vcm, tolerance=0.01, final=final):.4f}")
 print(f"kick_mv = {1e3 * kick:.2f}")
 print(f"overshoot_mv = {1e3 * overshoot:.2f}")
 print(f"final_mv = {1e3 * (final - vcm):.2f}")
 print(f"rdy_edges = {edges}")
+
+# release to vbn's last time under 95% of final
 vbn = plot["v(xm.xdut.vbn)"] - plot["v(vss)"]
 low = after & (vbn < 0.95 * vbn[-1])
 print(f"t_vbn_us = {1e6 * ((t[np.nonzero(low)[0][-1]] if low.any() else T_RELEASE) - T_RELEASE):.4f}")

@@ -1,49 +1,52 @@
-* x_loop: the DVCC's X loop on the core as drawn (cells/core.sch; its extraction once the core is
-* drawn), broken between x and xs by a Tian probe; the closed follower's lag at 1 MHz.
-* The core's x and xs are ports of their own, joined in the macro at R's terminal (a Kelvin
-* sense): here the probe sits at that join.  R is the core's own.  zp, zm (with the TA output, as
-* in the macro) into 10 pF to vcm with a 100 kohm DC hold.  The bias proven running
-* (bias_guard.inc, review D5).
+x_loop testbench
+* ==========================================================================
+* x_loop.sp -- DVCC X loop gain on the drawn core
+* ==========================================================================
 .include ../build/netlist/leaves.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
 
+* -- Circuit ---------------------------------------------------------------
 .include supply.inc
-* vcm: mid-supply behind 100 ohm; y1, y2: sources at vcm level behind 50 ohm
+
+* vcm behind 100 ohm, y1 and y2 behind 50 ohm
 vcms vcms vss {vdd/2}
-rcm vcms vcm 100
-vy1 y1s vss {vdd/2} ac 0
-ry1 y1s y1 50
-vy2 y2s vss {vdd/2}
-ry2 y2s y2 50
+rcm  vcms vcm 100
+vy1  y1s  vss {vdd/2} ac 0
+ry1  y1s  y1  50
+vy2  y2s  vss {vdd/2}
+ry2  y2s  y2  50
+
 * pd low through 1 kohm
 vpd pds vss 0
 rpd pds pd 1k
 
-* the core inside one level, as in the macro, so that its nets are named alike (core_nets.inc)
+* core one level down, so its nets are named as in the macro (core_nets.inc)
 .subckt xwrap y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss
 xcore y1 y2 vcm xs pd x zp zm to vbn rdy rdyb vdd vss core
 .ends
 xdut y1 y2 vcm xs pd x zn2 zn1 zn1 vbn rdy rdyb vdd vss xwrap
 xref ref_vbn ref_vbp ref_rdy ref_rdyb vss vdd vss bias
 
-* Tian probe at the Kelvin point: vt in series (x to xs), it shunt into x
-vt xs x dc 0 ac 0
+* Tian probe at the Kelvin point, where the macro joins x and xs
+vt xs  x dc 0 ac 0
 it vss x dc 0 ac 0
-* filter nodes: 10 pF to vcm, DC held at vcm through 100 kohm
-vhold hold vss {vdd/2}
-cn2 zn2 vcm 10p
-rn2 zn2 hold 100k
-cn1 zn1 vcm 10p
-rn1 zn1 hold 100k
 
+* filter nodes, 10 pF to vcm and a 100 kohm DC hold
+vhold hold vss  {vdd/2}
+cn2   zn2  vcm  10p
+rn2   zn2  hold 100k
+cn1   zn1  vcm  10p
+rn1   zn1  hold 100k
+
+* -- Analysis --------------------------------------------------------------
 .include core_nets.inc
 .control
-* every figure below comes from an analysis that ran (plot check) and a measure that
-* succeeded (sentinel check); otherwise an error is printed and the deck exits 1
 set fail = 0
+
+* operating point
 save v(x) v(xs) v(y1) v(y2) v(vcm) i(vt) vdd xref.rbl xdut.$core_rbl
 set biased = ( xdut )
 set prev = $curplot
@@ -60,9 +63,9 @@ end
 .include bias_guard.inc
 .control
 
-* loop gain T by Tian's probe: run 1 injects voltage (vt), run 2 current (it).
-* With a = v(x)/v(xs) from run 1 and i_f = -i(vt) (into xs) from run 2:
-* r = i_f (1 - a) is z_out/z_in at the cut, and T = -(a + r)/(1 + r).
+* loop gain by Tian's probe
+* Run 1 drives vt and gives a = v(x)/v(xs).  Run 2 drives the current source
+* it and gives i_f = -i(vt).  With r = i_f (1 - a), T = -(a + r)/(1 + r).
 alter vt acmag = 1
 alter it acmag = 0
 set prev = $curplot
@@ -112,9 +115,10 @@ else
     echo "ugf_mhz = $&ugfm"
   end
 end
-* below about 200 kHz T is not the X loop alone: x also reaches the vcm input through R and
-* the 100 ohm vcm source (gain A*100/(R+100), above 1 at DC), so T starts near -180 deg.
-* Above 1 MHz that path is below 0.01 and T is the X loop: |T| is reported at 1 MHz.
+
+* |T| at 1 MHz
+* Below about 200 kHz x also reaches the vcm input through R and the 100 ohm
+* source, so T starts near -180 deg.  Above 1 MHz that path is under 0.01.
 let tdb = 1e99
 meas ac tdb find vdb(t) at=1e6
 if tdb > 1e98
@@ -123,9 +127,8 @@ if tdb > 1e98
 else
   echo "loop_gain_db_1mhz = $&tdb"
 end
-* rx and the y-to-x gain are the DC figures of benches/dvcc_dc.sp, not repeated here.
 
-* closed follower: probe at 0 (loop closed), y1 driven
+* closed follower lag at 1 MHz
 alter it acmag = 0
 alter vy1 acmag = 1
 set prev = $curplot
