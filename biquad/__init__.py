@@ -1,4 +1,6 @@
-"""tupelo-biquad product code: ngspice raw-file reader, the f0/Q, THD and settling extractors, and the trim code choice (biquad.trim)."""
+# ==========================================================================
+# __init__.py -- raw reader, figure extractors, trim choice
+# ==========================================================================
 from .raw import RawFile, RawFileError, read_raw
 from .extract import BandPassFit, fit_bandpass, thd_db, settling_time
 

@@ -1,11 +1,6 @@
-"""Figure extractors: band-pass f0 and Q from a complex fit, THD by coherent FFT, settling time.
-
-fit_bandpass fits the measured complex response with a general biquad
-    H(s) = (b2 s^2 + b1 s + b0) / (s^2 + a1 s + a0),   w0 = sqrt(a0),   Q = sqrt(a0) / a1,
-by Levy's linearised least squares refined with Sanathanan-Koerner reweighting, over the band
-around the peak.  The numerator is left free, so feed-through and a small low- or high-pass
-part don't bias the poles; f0 and Q come from the denominator alone, never from -3 dB points.
-"""
+# ==========================================================================
+# extract.py -- f0 and Q fit, THD and settling time
+# ==========================================================================
 from __future__ import annotations
 
 import dataclasses
@@ -22,7 +17,13 @@ class BandPassFit:
 
 
 def fit_bandpass(freq, h, span: float = 3.0, iterations: int = 8) -> BandPassFit:
-    """f0 and Q of the poles of a measured band-pass response h(freq), over freq_peak/span..freq_peak*span."""
+    """f0 and Q of the poles of a measured band-pass response h(freq), over freq_peak/span..freq_peak*span.
+
+    The model is H(s) = (b2 s^2 + b1 s + b0) / (s^2 + a1 s + a0), with w0 = sqrt(a0) and
+    Q = sqrt(a0) / a1, fitted by Levy's linearised least squares with Sanathanan-Koerner
+    reweighting.  The free numerator absorbs feed-through and small low- or high-pass parts, so
+    f0 and Q come from the poles alone, never from -3 dB points.
+    """
     freq, h = np.asarray(freq, float), np.asarray(h, complex)
     if freq.ndim != 1 or freq.shape != h.shape or len(freq) < 8:
         raise ValueError("fit_bandpass needs matching 1-D frequency and response arrays of 8 points or more")

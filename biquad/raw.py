@@ -1,10 +1,6 @@
-"""Reader for ngspice raw files, binary and ASCII.
-
-A raw file holds one or more plots, each a header (Title, Date, Plotname, Flags, No. Variables,
-No. Points, Variables) followed by the data, after a "Binary:" or "Values:" line.  Real plots
-store float64 per value; complex plots two float64 (real, imaginary).  A file that ends early or
-whose header can't be read raises RawFileError: a figure is never taken from part of a run.
-"""
+# ==========================================================================
+# raw.py -- ngspice raw-file reader, binary and ASCII
+# ==========================================================================
 from __future__ import annotations
 
 import dataclasses
@@ -14,7 +10,7 @@ import numpy as np
 
 
 class RawFileError(ValueError):
-    """The raw file is truncated or malformed."""
+    """The raw file is truncated or malformed, so no figure is taken from part of a run."""
 
 
 @dataclasses.dataclass
@@ -84,6 +80,7 @@ def _read_plot(blob: bytes, pos: int, path) -> tuple[RawFile, int]:
         raise RawFileError(f"{path}: {nvars} variables announced, {len(names)} listed")
     is_complex = "complex" in header.get("flags", "").lower()
     width = 2 if is_complex else 1
+    # float64 a value, two for a complex one
     if key == "binary":
         size = nvars * npoints * width * 8
         if pos + size > len(blob):

@@ -1,22 +1,6 @@
-"""The trim code: chosen once, at 27 C and 3.3 V, as the code whose band-pass f0 lies nearest
-1.00 MHz (the specification), from a search over the sixteen codes in one ngspice run of one
-process corner and mismatch sample.
-
-The search is benches/code.inc: for each code k it runs the band-pass .ac and writes
-code_k.raw with v(out), v(xm.vin) and code_run, a vector that holds k.  f0 falls as the code
-rises (each code adds capacitance), so the search narrows a bracket: codes 0 and 15 first (the
-trim's reach), then the code that the bracket's ends put at 1.00 MHz, until two adjacent codes
-hold it (next_code says which code to run next).  Each code adds the same capacitance to C1 and
-to C2, so the period 1/f0 = 2 pi sqrt(R C1 C2 / gm) grows in equal steps with the code and the
-interpolation is on 1/f0: four runs in all at most corners (a bisection took six; each run is an
-operating point and an .ac of the whole macro).  The nearest of the codes run is the nearest of
-all sixteen as long as f0 falls with the code, which is checked.
-A search counts only if each run is an analysis of its own (design review D7): ngspice printed
-no error on either stream, every file is there and whole, each carries its own code, and no two
-hold the same response.  A failed analysis makes ngspice's `write` save the previous plot under
-the next name; code.inc also stops when the current plot did not change, and this is the second
-check.
-"""
+# ==========================================================================
+# trim.py -- trim code search and choice at 27 C, 3.3 V
+# ==========================================================================
 from __future__ import annotations
 
 import re
@@ -28,9 +12,9 @@ from .extract import BandPassFit, fit_bandpass
 from .raw import read_raw
 
 TARGET_HZ = 1.0e6
-CODES = tuple(range(16))
+CODES     = tuple(range(16))
 
-# ngspice's ways of saying that a result is worthless, on stdout or stderr.
+# ngspice errors on either stream
 _NGSPICE_ERROR = re.compile(r"(?im)^\s*(?:error|fatal)\b.*$|^.*(?:timestep too small|simulation interrupted).*$")
 
 
@@ -48,7 +32,12 @@ def ngspice_errors(stdout: str, stderr: str) -> list[str]:
 
 def search_fits(folder: str | Path, prefix: str = "code", codes=None) -> dict[int, BandPassFit]:
     """f0 and Q at each code from the search's raw files (by default every code_K.raw there),
-    after checking that each is its own run."""
+    after checking that each is its own run (D7).
+
+    A failed analysis makes ngspice's `write` save the previous plot under the next name, so each
+    file must be whole, carry its own code and hold a response of its own.  code.inc's check that
+    every run made a new plot is the first line of defence, this the second.
+    """
     folder, fits, seen = Path(folder), {}, []
     if codes is None:
         codes = sorted(int(m[1]) for p in folder.glob(f"{prefix}_*.raw") if (m := re.fullmatch(rf"{prefix}_(\d+)\.raw", p.name)))
@@ -72,7 +61,12 @@ def search_fits(folder: str | Path, prefix: str = "code", codes=None) -> dict[in
 def next_code(fits: dict[int, BandPassFit]) -> int | None:
     """The code the search runs next, or None once the codes run bracket the target (or an end
     of the trim falls short of it).  Replays the search from code 0 and 15, so a code run out of
-    its order, or an f0 that doesn't fall with the code, is an error."""
+    its order, or an f0 that doesn't fall with the code, is an error.
+
+    Each code adds the same capacitance to C1 and C2, so the period 1/f0 grows in equal steps
+    and the bracket is narrowed by interpolation on 1/f0: four runs at most corners, where a
+    bisection took six.  The nearest code run is then the nearest of all sixteen.
+    """
     f, wanted = {k: fit.f0 for k, fit in fits.items()}, []
 
     def ask(k):
@@ -88,7 +82,7 @@ def next_code(fits: dict[int, BandPassFit]) -> int | None:
     if f[ends[0]] > TARGET_HZ > f[ends[1]]:
         lo, hi = ends
         while hi - lo > 1:
-            # the period 1/f0 is linear in the code: the code at 1/TARGET_HZ between the ends
+            # code at the target period, 1/f0 being linear in the code
             at = lo + (hi - lo) * (1 / TARGET_HZ - 1 / f[lo]) / (1 / f[hi] - 1 / f[lo])
             mid = min(max(int(np.floor(at + 0.5)), lo + 1), hi - 1)
             if mid not in f:

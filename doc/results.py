@@ -1,13 +1,9 @@
-"""Write the README's table of results from a sign-off run.
+# ==========================================================================
+# results.py -- README results table from a sign-off run
+# ==========================================================================
+"""Usage: python3 doc/results.py "RUN LABEL" [VALUES.csv ...]
 
-    python3 doc/results.py "RUN LABEL" [VALUES.csv ...]
-
-Reads every row of signoff/biquad.limits.toml, signoff/biquad.toml and signoff/core.toml, the
-figures of the run (the values.csv that `signoff run` writes for each configuration; by default
-build/signoff/biquad/spec/values.csv and build/signoff/core/spec/values.csv) and signoff/pending,
-and rewrites the part of README.md between the two 'results' markers.  The view column says for
-each row whether its figures come from the schematic or the extracted layout (the CSV's netlist
-column).  The table it writes is generated: edit this script, not the table.
+Rewrites the table between README.md's results markers.  Edit this script, not the table.
 """
 import csv
 import re
@@ -47,6 +43,7 @@ def extracted_benches(spec):
             and any("extracted by Magic" in cells.read_text(errors="replace") for cells in bench.glob("*/cells.spice"))}
 
 
+# README table between the results markers
 def main(label, values_paths):
     figures, views = defaultdict(lambda: defaultdict(list)), defaultdict(set)
     drawn = set()
@@ -99,6 +96,7 @@ def main(label, values_paths):
     (ROOT / "README.md").write_text(head + BEGIN + "\n" + "\n".join(out) + "\n" + END + tail)
 
 
+# by default the values.csv of each configuration's last run
 if __name__ == "__main__":
     if len(sys.argv) < 2:
         sys.exit(__doc__)

@@ -1,3 +1,6 @@
+# ==========================================================================
+# conftest.py -- ngspice runs shared by the tests
+# ==========================================================================
 import os
 import re
 import shutil
@@ -16,7 +19,7 @@ def rlc_raws(tmp_path_factory):
         pytest.fail("ngspice is not on PATH: the raw-file tests can't run")
     folder = tmp_path_factory.mktemp("rlc")
     shutil.copy(CASES / "rlc_bandpass.sp", folder)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))  # no kit start-up file: plain elements only
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))  # plain elements, no kit start-up file
     done = subprocess.run(["ngspice", "-b", "rlc_bandpass.sp"], cwd=folder, capture_output=True, text=True, env=env, timeout=120)
     if done.returncode != 0:
         pytest.fail(f"ngspice failed on rlc_bandpass.sp:\n{done.stdout}\n{done.stderr}")

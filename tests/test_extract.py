@@ -1,4 +1,6 @@
-"""The f0/Q fit, the THD and the settling extractors against known answers."""
+# ==========================================================================
+# test_extract.py -- fit, THD and settling against known answers
+# ==========================================================================
 import numpy as np
 import pytest
 

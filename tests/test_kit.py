@@ -1,12 +1,12 @@
-"""Two checks of the kit's rppd that the budgets rest on (design review R3, R7).
-
-R3: the filter resistor's unit at -40, 27 and 125 C follows the kit's tc1 = 170 ppm/K and
-tc2 = 0.4 ppm/K^2 (the sheet's; the heads' own coefficient moves it a little, hence 0.3%).
-R7: the unit makes 4kTR thermal noise in .noise (1..3 MHz, above its 1/f corner).
-"""
+# ==========================================================================
+# test_kit.py -- the kit's rppd against its sheet (R3, R7)
+# ==========================================================================
 import pytest
 
 K_B = 1.380649e-23
+
+# rppd's tc1 and tc2 from the kit's sheet
+# The heads' own coefficient moves the unit a little, hence 0.3% on the ratio.
 TC1, TC2 = 170e-6, 0.4e-6
 
 
@@ -19,6 +19,7 @@ def test_rppd_temperature(kit_run):
         assert v[f"r_{t}"] / r27 == pytest.approx(1 + TC1 * dt + TC2 * dt**2, abs=0.003)
 
 
+# 4kTR over 1..3 MHz, above the 1/f corner
 def test_rppd_thermal_noise(kit_run):
     v = kit_run("rppd_kit.sp")
     four_ktr = 4 * K_B * (27 + 273.15) * v["r_27"]

@@ -1,4 +1,6 @@
-"""The ngspice raw-file reader: binary and ASCII agree with the circuit; cut or damaged files raise."""
+# ==========================================================================
+# test_raw.py -- raw-file reader on good, cut and damaged files
+# ==========================================================================
 import numpy as np
 import pytest
 

@@ -1,4 +1,6 @@
-"""The trim code choice and the checks that each search run is an analysis of its own (review D7)."""
+# ==========================================================================
+# test_trim.py -- trim choice and the search's own-run checks (D7)
+# ==========================================================================
 import os
 import shutil
 import subprocess
@@ -18,7 +20,7 @@ def run_search(folder, stale_code=-1):
         pytest.fail("ngspice is not on PATH: the trim-search tests can't run")
     text = (CASES / "trim_search.sp").read_text().replace("set stale_code = -1", f"set stale_code = {stale_code}")
     (folder / "trim_search.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))  # plain elements: no kit start-up file
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))  # plain elements, no kit start-up file
     done = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=folder, capture_output=True, text=True, env=env, timeout=120)
     if done.returncode != 0:
         pytest.fail(f"ngspice failed on trim_search.sp:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
@@ -53,7 +55,7 @@ def test_a_missing_raw_file_fails(tmp_path):
     (tmp_path / "code_15.raw").unlink()
     with pytest.raises(TrimRunError, match="missing"):
         search_fits(tmp_path, codes=range(16))
-    with pytest.raises(TrimRunError, match="order asks"):  # fifteen codes and not 15: out of order
+    with pytest.raises(TrimRunError, match="order asks"):  # codes 0..14 without 15 are out of order
         next_code(search_fits(tmp_path))
 
 
