@@ -379,11 +379,11 @@ C {devices/lab_pin.sym} 100 3280 0 0 {name=l230 lab=p}
 T {CF rdy to p, speeds the edge
 The detector has no static hysteresis, because a Schmitt here folded
 the macro's operating point on ngspice's gmin path.} 150 3200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 3550 0 0 {name=CD model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 3550 0 0 {name=CD model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 3520 0 0 {name=l255 lab=p}
 C {devices/lab_pin.sym} 1000 3580 0 0 {name=l256 lab=vss}
-T {CD delays p's rise by about 0.1 us
-rdy then waits for the vbp side too, at least 0.89 of final at ss_hot.} 1050 3500 0 0 0.15 0.15 {}
+T {CD delays p's rise by about 0.2 us
+rdy then waits for the vbp side too, 0.88 of final at ss, bcs, 2.7 V, 125 C.} 1050 3500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3250 0 0 {name=MAP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3220 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 980 3250 0 1 {name=l232 lab=p}

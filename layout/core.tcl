@@ -397,7 +397,7 @@ pmos b_MAP 0.5 2 b_a b_p vdd
 pmos b_M18 0.5 8 rdy b_a vdd
 pmos b_M28 0.5 4 rdyb rdy vdd
 mim b_CF 3 3 rdy b_p
-mim b_CD 6 6 b_p vss
+mim b_CD 8 8 b_p vss
 
 # vbn booster
 pmos b_MBX 12 2 b_bp vbp vdd
