@@ -8,12 +8,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from biquad import read_raw  # noqa: E402
+from biquad.blocks import core_blocks  # noqa: E402
 
 # block of each device, first match wins
 BLOCKS = (("dvcc", r"\.xcore[._]xdvcc[._]"), ("bias", r"\.xcore[._]xbias[._]"), ("ta", r"\.xcore[._]xta[._]"),
           ("r", r"\.xcore[._]xr\d"), ("buffer", r"\.xbuf[._]"), ("switches", r"\.x(m\d[ab]|mo[ab]|k[12o]|c[12])[._]"))
 
-(plot,) = read_raw(Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise.raw")
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+(plot,) = read_raw(run / "noise.raw")
+
+# The extracted core's devices (X0, X1 ...) take their block from their nets.
+cells = run / "cells.spice"
+extracted = cells.exists() and "extracted by Magic" in cells.read_text(errors="replace")
+drawn = core_blocks(cells.read_text(errors="replace")) if extracted else {}
 prefix = "onoise_total_"
 # The raw writer wraps names in v( ) and leaves the ) off some generators of the kit's resistors.
 bare = {re.sub(r"^v\((.*?)\)?$", r"\1", n.lower()): n for n in plot.names}
@@ -37,7 +44,13 @@ if abs(total + lone - reported) > 0.02 * reported:
 # shares of the macro's noise power (D1)
 shares = dict.fromkeys([b for b, _ in BLOCKS] + ["other"], 0.0)
 for device, p in macro.items():
-    block = next((b for b, pattern in BLOCKS if re.search(pattern, device)), "other")
+    unit = re.search(r"\.xcore[._](x\d+)[._]", device)
+    if unit and extracted:
+        if unit[1] not in drawn:
+            sys.exit(f"noise_post: {device} is not a device of the extracted core in cells.spice")
+        block = drawn[unit[1]]
+    else:
+        block = next((b for b, pattern in BLOCKS if re.search(pattern, device)), "other")
     shares[block] += p
 for block, p in shares.items():
     print(f"share_{block}_pct = {100 * p / total:.2f}")
