@@ -1,14 +1,7 @@
-"""make corners: the trim bench over process, resistor and capacitor corners crossed, and supply and
-temperature beyond CI's, recorded in doc/corners.md (this script writes it; do not edit it by hand).
-
-CI holds the locked corners (tt; ss with res, cap wcs at 2.7 V, -40 and 125 C; ff with bcs at
-3.6 V, 125 C).  This sweeps every process (tt ss ff sf fs) with every resistor and capacitor
-corner (typ bcs wcs; hbt typ), each at -40, 27 and 125 C and 2.7, 3.3 and 3.6 V: 45 corners, 405
-runs of the trim bench (the code chosen at 27 C and 3.3 V on each corner, then f0 and Q at each
-point), on the schematic of the leaf cells as they are in build/netlist.  Every point is
-recorded, a failed run too, and the table marks f0 outside 0.92..1.08 MHz and Q outside
-0.85..1.15 (the specification's limits).  Usage: python3 doc/corners.py [-j CORES]
-"""
+# ==========================================================================
+# corners.py -- trim over every process and passive corner
+# ==========================================================================
+"""Usage: python3 doc/corners.py [-j CORES]"""
 from __future__ import annotations
 
 import argparse
