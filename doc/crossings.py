@@ -15,9 +15,7 @@ from pathlib import Path
 
 from corners import ROOT, commit, corner_entry, run_line, simulate
 
-# ------------------------------------------------------------------------------
-# Crossings, benches and budgets
-# ------------------------------------------------------------------------------
+# -- Crossings, benches and budgets --------------------------------------
 CROSSINGS = (
     # name               process  vdd   temp  res, cap, hbt
     ("ss_wcs_2v7_m40",   "ss",    2.7,  -40,  "wcs"),
@@ -63,9 +61,7 @@ BUDGETS = (
 CORE_BENCHES = ("x_loop", "trim")
 
 
-# ------------------------------------------------------------------------------
-# Rows and configuration
-# ------------------------------------------------------------------------------
+# -- Rows and configuration ----------------------------------------------
 def project_rows() -> list[dict]:
     """Rows of signoff/biquad.toml and the locked limits on the benches run here, without mismatch."""
     rows = []
@@ -97,9 +93,7 @@ def limit_text(row: dict) -> str:
     return f">= {row['min']:g}{unit}" if "min" in row else f"<= {row['max']:g}{unit}"
 
 
-# ------------------------------------------------------------------------------
-# Reading signoff sim
-# ------------------------------------------------------------------------------
+# -- Reading signoff sim -------------------------------------------------
 def row_line(line: str) -> tuple | None:
     """(row, status, on the schematic, value or None, text) from a line 'row NAME, STATUS: TEXT'."""
     if not line.startswith("row "):
@@ -147,9 +141,7 @@ def entries(bench: str, rows: list[dict], runs: dict, verdicts: dict) -> list[di
     return found
 
 
-# ------------------------------------------------------------------------------
-# Record
-# ------------------------------------------------------------------------------
+# -- Record --------------------------------------------------------------
 def cell(entry: dict) -> str:
     if entry["value"] is None:
         return "**none**"
@@ -228,9 +220,7 @@ def record(results: dict, rows: list[dict], stamp: str) -> tuple[str, int]:
     return "\n".join(lines), count
 
 
-# ------------------------------------------------------------------------------
-# Run
-# ------------------------------------------------------------------------------
+# -- Run -----------------------------------------------------------------
 def crossing_run(build: Path, crossing: tuple) -> tuple[dict, dict, list]:
     name, _, vdd, temp, _ = crossing
     done = simulate(build / "crossings.toml", BENCHES, [name], {"temp": [temp], "vdd": [vdd]}, build / name, 1)

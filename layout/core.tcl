@@ -17,9 +17,7 @@ set row    0
 set pins   {}
 set shapes {}
 
-# ---------------------------------------------------------------------------------------------
-# Placement
-# ---------------------------------------------------------------------------------------------
+# -- Placement -----------------------------------------------------------
 
 # Row 2 is placed far above row 1 and moved down once its channel's height is known.
 proc row {} {
@@ -76,9 +74,7 @@ proc space {kind} {
     set ::X [expr {$::X + $g}]
 }
 
-# ---------------------------------------------------------------------------------------------
-# Devices
-# ---------------------------------------------------------------------------------------------
+# -- Devices -------------------------------------------------------------
 
 # MOS finger in guard ring
 # Gate contacts are drawn at both ends, although only the top one is used, because with the top
@@ -200,9 +196,7 @@ proc centroid {args} {
     return [format %.2f [expr {$sum / $n}]]
 }
 
-# ---------------------------------------------------------------------------------------------
-# Row 1: DVCC
-# ---------------------------------------------------------------------------------------------
+# -- Row 1: DVCC ---------------------------------------------------------
 
 # The X loop's chain sits at the row's right end beside the risers, in signal order, to keep
 # fa, fg, a, g and x short in the channel.  Child nets carry the prefix d_, t_ or b_.
@@ -330,9 +324,7 @@ pmos d_M12 4 0.5 x d_vcp d_dx
 nmos d_M13 8 1 x d_vcn d_sx
 nmos d_M17 8 1 zp d_vcn d_szp
 
-# ---------------------------------------------------------------------------------------------
-# Row 2: bias, TA and resistors
-# ---------------------------------------------------------------------------------------------
+# -- Row 2: bias, TA and resistors ---------------------------------------
 
 row
 
@@ -472,9 +464,7 @@ mim d_Cb1 8 8 d_vcp vdd
 mim d_Cb2 8 8 d_vcf vdd
 mim d_Cb3 8 8 d_vcn vss
 
-# ---------------------------------------------------------------------------------------------
-# Matched centroids
-# ---------------------------------------------------------------------------------------------
+# -- Matched centroids ---------------------------------------------------
 
 puts "core.tcl: centroid MP1 [centroid {b_MP1[ab]}] um, TA M1 [centroid {t_M1[ab]}] um,\
  TA M2 [centroid {t_M2[ab]}] um, tail [centroid t_M5 t_M6] um, MP2 [centroid {b_MP2[a-i]}] um,\
@@ -484,9 +474,7 @@ puts "core.tcl: centroid DVCC M1 [centroid {d_M1[ab]}] um, M2 [centroid {d_M2[ab
 puts "core.tcl: centroid R [centroid {R_[1-4]}] um, R_B [centroid {b_RB[1-6]}] um,\
  R_D [centroid {b_RD[1-6]}] um"
 
-# ---------------------------------------------------------------------------------------------
-# Channels
-# ---------------------------------------------------------------------------------------------
+# -- Channels ------------------------------------------------------------
 
 # Under each row every net runs on one Metal3 track (0.3 um wide, 0.6 um pitch), shared by nets
 # whose spans do not overlap.  A net of both rows climbs on its Metal4 riser right of row 1.
@@ -602,9 +590,7 @@ foreach net [array names riser] {
     foreach y [list $y1 $y2] { draw via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
 }
 
-# ---------------------------------------------------------------------------------------------
-# Ports and output
-# ---------------------------------------------------------------------------------------------
+# -- Ports and output ----------------------------------------------------
 
 set i 0
 foreach net $ports {

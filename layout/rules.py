@@ -12,9 +12,7 @@ except ImportError:
     import pya as db
 
 
-# ---------------------------------------------------------------------------------------------
-# Layers and limits
-# ---------------------------------------------------------------------------------------------
+# -- Layers and limits ---------------------------------------------------
 
 # GDS layer and datatype, from the kit's layer table (sg13g2.lyp)
 ACTIV        = (1, 0)
@@ -51,9 +49,7 @@ def fmt(value):
     return f"{value:g}"
 
 
-# ---------------------------------------------------------------------------------------------
-# Reading
-# ---------------------------------------------------------------------------------------------
+# -- Reading -------------------------------------------------------------
 
 def load(path):
     if not Path(path).is_file():
@@ -76,9 +72,7 @@ def region(layout, top, pair):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-# ---------------------------------------------------------------------------------------------
-# LU.b: N+ active outside an n-well against the substrate ties
-# ---------------------------------------------------------------------------------------------
+# -- LU.b: N+ active outside an n-well against the substrate ties --------
 
 def disc(radius):
     # Inscribed polygon: the grown ties fall short of the true circle, so the distance found
@@ -146,9 +140,7 @@ def tie_distance(layout, top):
     return bisect(covered, low, high, max(1, round(RESOLUTION / layout.dbu))) * layout.dbu
 
 
-# ---------------------------------------------------------------------------------------------
-# Mx.e, Mx.f, TM2.bR: space beside a wide line over a parallel run
-# ---------------------------------------------------------------------------------------------
+# -- Mx.e, Mx.f, TM2.bR: space beside a wide line over a parallel run ----
 
 def wide_space(metal, dbu, space, width, run):
     # The opening removes a line exactly as wide as the threshold, so only wider lines remain.
@@ -170,9 +162,7 @@ def wide_space(metal, dbu, space, width, run):
     return min(pair.distance() for pair in pairs.each()) * dbu, True
 
 
-# ---------------------------------------------------------------------------------------------
-# Report
-# ---------------------------------------------------------------------------------------------
+# -- Report --------------------------------------------------------------
 
 def main(argv):
     if len(argv) != 2:

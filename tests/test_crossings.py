@@ -17,9 +17,7 @@ ROWS = [{"name": "x_loop_pm", "figure": "x_loop.pm_deg", "min": 55, "unit": "deg
         {"name": "budget.x_loop.ugf_mhz", "figure": "x_loop.ugf_mhz", "min": 45, "unit": "MHz"}]
 
 
-# ------------------------------------------------------------------------------
-# Lines
-# ------------------------------------------------------------------------------
+# -- Lines ---------------------------------------------------------------
 def test_run_line_gives_every_figure():
     bench, corner, temp, vdd, figures = run_line(RUN, crossings.BENCHES)
     assert (bench, corner, temp, vdd) == ("x_loop", "ss_wcs_2v7_m40", -40.0, 2.7)
@@ -69,9 +67,7 @@ def test_garbled_row_line_fails(line):
         crossings.row_line(line)
 
 
-# ------------------------------------------------------------------------------
-# Verdicts
-# ------------------------------------------------------------------------------
+# -- Verdicts ------------------------------------------------------------
 def test_verdicts_are_signoff_sim_own():
     runs, verdicts, _ = crossings.parse("\n".join([RUN, ROW, MISSED]))
     found = {entry["figure"]: entry for entry in crossings.entries("x_loop", ROWS, runs, verdicts)}

@@ -59,9 +59,7 @@ def lu_case(*patches):
     return [*TIE, *[(ACTIV, *box) for box in patches], SPARE]
 
 
-# ---------------------------------------------------------------------------------------------
-# LU.b
-# ---------------------------------------------------------------------------------------------
+# -- LU.b ----------------------------------------------------------------
 
 @pytest.mark.parametrize("shapes, expected", [
     # right of the tie, its far edge 5 um from the tie
@@ -97,9 +95,7 @@ def test_p_plus_in_a_well_is_no_tie(tmp_path):
     assert tie_distance(figures(tmp_path, shapes)) == pytest.approx(5.0, abs=0.01)
 
 
-# ---------------------------------------------------------------------------------------------
-# Wide-line space
-# ---------------------------------------------------------------------------------------------
+# -- Wide-line space -----------------------------------------------------
 
 WIDE      = (METAL2, 0, 0, 1, 5)
 
@@ -180,9 +176,7 @@ def test_an_unused_metal_is_not_measured(tmp_path):
     assert not re.search(r"TopMetal2.*wide-line space", text)
 
 
-# ---------------------------------------------------------------------------------------------
-# Inputs that must fail
-# ---------------------------------------------------------------------------------------------
+# -- Inputs that must fail -----------------------------------------------
 
 @pytest.mark.parametrize("shapes, message", [
     ([(PSD, 0, 0, 2, 2), SPARE], "Activ"),
