@@ -422,3 +422,35 @@ fallback of code.inc.
    parameters on the .subckt line, which xschem does for a cell netlisted as a child but not as
    the top.  tgate_ron, modes and noise at tt on the extraction gave the same figures to the
    printed digits.
+
+## 4. The crossings, the TA pair beside its gm reference, and the house style
+
+`make crossings` ran each block's shortest bench at eight crossings of process, passives, supply
+and temperature (doc/crossings.md).  The misses it found, and the faults met while mending them,
+are listed here.
+
+### 4.1 bias
+1. **rdy rose with vbp's loads at 0.840 of their final current at ss MOS, bcs passives, 2.7 V,
+   125 C** (startup gave no figure there, `make crossings` at 0e07d68).  Cause: CD, the delay on
+   p, is charged by MCP with a sixteenth of I_U.  With bcs capacitors and the higher I_U of bcs
+   resistors the delay shrinks, while vbp's line still settles at slow-MOS speed.  Fix (93ea57e):
+   CD 8u x 8u (was 6u x 6u): 0.885 of final there, and t_rdy_us 0.94 at ss_cold against the
+   1 us budget (startup, schematic bias).  The 8.5u square gave 0.896 but 0.98 us at ss_cold.
+
+### 4.2 layout
+1. **The TA pair sat 8..10 devices from its gm reference MP1** (review of the drawn core, E5),
+   and MP1 was one 24u finger against the pair's 12u halves.  Fix (d49689d): MP1 as two 12u/2u
+   halves placed M1 M2 MP1 MP1 M2 M1 at the centre of the vbp array, the tail sources mirrored
+   about it, the K = 9 and replica groups ordered onto the same centroid (407.62 um, MP2 at
+   407.66, MR at 407.53).  gmr on the core's extraction 0.998..1.007 (was 1.001..1.010).
+2. **A Tcl error in layout/core.tcl left Magic's exit status at 0**, so the Makefile's check never
+   fired and the failure showed only as a missing GDS further on.  Fix (3bc1c13): `make layout` searches the
+   log for the error and requires a new core.gds.
+
+### 4.3 benches
+1. **The noise bench's block shares were wrong on the extracted core**: dvcc, bias, ta and r read
+   0% and other 87% at tt since the macro's benches moved onto the extraction.  Cause: the
+   shares matched the schematic's instance names (.xcore.xdvcc.), and extraction names devices
+   X0, X1 and so on.  Fix (211a88a): biquad.blocks gives each extracted device the block of its nets,
+   with unnamed nets joining a resistor's units.  At ss MOS, bcs, 2.7 V, 125 C: dvcc 70.5%,
+   ta 10.9%, buffer 11.4%, r 5.4%, switches 1.6%, bias 0.1%, other 0.1%.
