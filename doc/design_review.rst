@@ -192,7 +192,9 @@ and five lesser ones, listed in the following table.
      - zm's standing current from the same vbn reference; rppd
        degeneration on mirrors, copies and sinks.
      - ``benches/noise.sp`` share_BLOCK_pct and vn_uvrms
-     - Met (CI, extracted core; the README has the figures).
+     - Met (CI, extracted core; the README has the figures). The shares
+       on the extraction come from each device's nets (``biquad.blocks``):
+       DVCC 70.5%, bias 0.1% at ss, bcs, 2.7 V, 125 C.
    * - D2 offset mode, zm's error
      - The bench measured low-pass; band-pass sat +14 mV off from zm's
        standing-current error.
