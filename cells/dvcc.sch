@@ -90,14 +90,16 @@ C {devices/lab_pin.sym} 1220 290 0 0 {name=l_M42a lab=fg}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=l_M42g lab=vcf}
 C {devices/lab_pin.sym} 1220 350 0 0 {name=l_M42b lab=g}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l_M42k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 320 0 0 {name=M43 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 320 0 0 {name=M43 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l_M43a lab=a}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l_M43g lab=vcn}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l_M43b lab=ma}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l_M43k lab=vss}
-T {fold mirror, 2u/1u on 39 kohm, cascoded at vcn
-The rppd cuts the mirror's 1/f noise (13% of the output on 5 kohm).} 1640 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fold mirror, 2u/0.7u on 39 kohm, cascoded at vcn
+The rppd cuts the mirror's 1/f noise (13% of the output on 5 kohm).
+At 0.7u the short channel's lower V_th keeps a low enough for M41
+at ss, 125 C with bcs passives (131 mV, 49 mV at 1u).} 1640 370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M44 l=0.7u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 290 0 0 {name=l_M44a lab=ma}
 C {devices/lab_pin.sym} 1980 320 0 0 {name=l_M44g lab=a}
 C {devices/lab_pin.sym} 2020 350 0 0 {name=l_M44b lab=ra}
@@ -105,12 +107,12 @@ C {devices/lab_pin.sym} 2020 320 0 0 {name=l_M44k lab=vss}
 C {sg13g2_pr/rppd.sym} 2400 320 0 0 {name=R44 w=1u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 290 0 0 {name=l_R44a lab=ra}
 C {devices/lab_pin.sym} 2400 350 0 0 {name=l_R44b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 320 0 0 {name=M45 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 320 0 0 {name=M45 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 290 0 0 {name=l_M45a lab=g}
 C {devices/lab_pin.sym} 2780 320 0 0 {name=l_M45g lab=vcn}
 C {devices/lab_pin.sym} 2820 350 0 0 {name=l_M45b lab=mg}
 C {devices/lab_pin.sym} 2820 320 0 0 {name=l_M45k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M46 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=M46 l=0.7u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l_M46a lab=mg}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l_M46g lab=a}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l_M46b lab=rg}
@@ -136,17 +138,17 @@ C {devices/lab_pin.sym} 1620 640 0 0 {name=l_M9k lab=vdd}
 T {nb line, one vbp unit
 Every standing current of x, zp and zm copies nb, so the bias cell's
 noise and V_ds error cancel at zp and zm (D1, D2).} 1640 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=M10 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=M10 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 610 0 0 {name=l_M10a lab=nb}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l_M10g lab=nb}
 C {devices/lab_pin.sym} 2020 670 0 0 {name=l_M10b lab=snb}
 C {devices/lab_pin.sym} 2020 640 0 0 {name=l_M10k lab=vss}
-T {nb diode, 20u/2u on 47 kohm
-20u for V_dsat, so the sinks keep 129 mV at ss_cold.} 2040 690 0 0 0.15 0.15 {}
+T {nb diode, 20u/1u on 47 kohm
+20u/1u for V_dsat, so the sinks keep 137 mV at ss_cold.} 2040 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2400 640 0 0 {name=R10 w=1u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 610 0 0 {name=l_R10a lab=snb}
 C {devices/lab_pin.sym} 2400 670 0 0 {name=l_R10b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=M47 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=M47 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 610 0 0 {name=l_M47a lab=pf}
 C {devices/lab_pin.sym} 2780 640 0 0 {name=l_M47g lab=nb}
 C {devices/lab_pin.sym} 2820 670 0 0 {name=l_M47b lab=rpf}
@@ -178,12 +180,12 @@ C {devices/lab_pin.sym} 2020 930 0 0 {name=l_M12a lab=dx}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l_M12g lab=vcp}
 C {devices/lab_pin.sym} 2020 990 0 0 {name=l_M12b lab=x}
 C {devices/lab_pin.sym} 2020 960 0 0 {name=l_M12k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 960 0 0 {name=M13 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 960 0 0 {name=M13 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l_M13a lab=x}
 C {devices/lab_pin.sym} 2380 960 0 0 {name=l_M13g lab=vcn}
 C {devices/lab_pin.sym} 2420 990 0 0 {name=l_M13b lab=sx}
 C {devices/lab_pin.sym} 2420 960 0 0 {name=l_M13k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 960 0 0 {name=M14 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 960 0 0 {name=M14 l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 930 0 0 {name=l_M14a lab=sx}
 C {devices/lab_pin.sym} 2780 960 0 0 {name=l_M14g lab=nb}
 C {devices/lab_pin.sym} 2820 990 0 0 {name=l_M14b lab=rx}
@@ -207,12 +209,12 @@ C {devices/lab_pin.sym} 1220 1250 0 0 {name=l_M16a lab=dzp}
 C {devices/lab_pin.sym} 1180 1280 0 0 {name=l_M16g lab=vcp}
 C {devices/lab_pin.sym} 1220 1310 0 0 {name=l_M16b lab=zp}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l_M16k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1280 0 0 {name=M17 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1280 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1250 0 0 {name=l_M17a lab=zp}
 C {devices/lab_pin.sym} 1580 1280 0 0 {name=l_M17g lab=vcn}
 C {devices/lab_pin.sym} 1620 1310 0 0 {name=l_M17b lab=szp}
 C {devices/lab_pin.sym} 1620 1280 0 0 {name=l_M17k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M18 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M18 l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1250 0 0 {name=l_M18a lab=szp}
 C {devices/lab_pin.sym} 1980 1280 0 0 {name=l_M18g lab=nb}
 C {devices/lab_pin.sym} 2020 1310 0 0 {name=l_M18b lab=rzp}
@@ -234,13 +236,14 @@ C {devices/lab_pin.sym} 420 1570 0 0 {name=l_M20a lab=dzc}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l_M20g lab=vcp}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l_M20b lab=zmd}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l_M20k lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M21 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1600 0 0 {name=M21 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1570 0 0 {name=l_M21a lab=zmd}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l_M21g lab=vcn}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l_M21b lab=zms}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l_M21k lab=vss}
-T {zm mirror 1:1 on 12 kohm, cascoded at vcn} 840 1650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M22 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {zm mirror 1:1 on 12 kohm, cascoded at vcn
+2.6u wide, so zmd sits low enough for M20 at ss, 125 C with bcs passives.} 840 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M22 l=2u w=2.6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l_M22a lab=zms}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l_M22g lab=zmd}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l_M22b lab=rzi}
@@ -248,12 +251,12 @@ C {devices/lab_pin.sym} 1220 1600 0 0 {name=l_M22k lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=R22 w=1u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 1570 0 0 {name=l_R22a lab=rzi}
 C {devices/lab_pin.sym} 1600 1630 0 0 {name=l_R22b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1600 0 0 {name=M23 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1600 0 0 {name=M23 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1570 0 0 {name=l_M23a lab=zm}
 C {devices/lab_pin.sym} 1980 1600 0 0 {name=l_M23g lab=vcn}
 C {devices/lab_pin.sym} 2020 1630 0 0 {name=l_M23b lab=zmo}
 C {devices/lab_pin.sym} 2020 1600 0 0 {name=l_M23k lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=M24 l=2u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=M24 l=2u w=2.6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1570 0 0 {name=l_M24a lab=zmo}
 C {devices/lab_pin.sym} 2380 1600 0 0 {name=l_M24g lab=zmd}
 C {devices/lab_pin.sym} 2420 1630 0 0 {name=l_M24b lab=rzo}
@@ -261,14 +264,15 @@ C {devices/lab_pin.sym} 2420 1600 0 0 {name=l_M24k lab=vss}
 C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=R24 w=1u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2800 1570 0 0 {name=l_R24a lab=rzo}
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l_R24b lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=M25 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=M25 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 0 {name=l_M25a lab=pzd}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l_M25g lab=vcn}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l_M25b lab=nzr}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l_M25k lab=vss}
 T {zm standing source, two nb units
-zm = I_S - (I_S + i_x) = -i_x (D1).  M25 keeps 125 mV at ss_hot.} 40 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=M26 l=2u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+zm = I_S - (I_S + i_x) = -i_x (D1).
+M25 keeps 128 mV at ss, 125 C with bcs passives.} 40 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1920 0 0 {name=M26 l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1890 0 0 {name=l_M26a lab=nzr}
 C {devices/lab_pin.sym} 380 1920 0 0 {name=l_M26g lab=nb}
 C {devices/lab_pin.sym} 420 1950 0 0 {name=l_M26b lab=rzr}
@@ -276,15 +280,16 @@ C {devices/lab_pin.sym} 420 1920 0 0 {name=l_M26k lab=vss}
 C {sg13g2_pr/rppd.sym} 800 1920 0 0 {name=R26 w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 1890 0 0 {name=l_R26a lab=rzr}
 C {devices/lab_pin.sym} 800 1950 0 0 {name=l_R26b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1920 0 0 {name=M27 l=0.5u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1920 0 0 {name=M27 l=0.5u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1890 0 0 {name=l_M27a lab=dzd}
-C {devices/lab_pin.sym} 1180 1920 0 0 {name=l_M27g lab=vcp}
+C {devices/lab_pin.sym} 1180 1920 0 0 {name=l_M27g lab=vcph}
 C {devices/lab_pin.sym} 1220 1950 0 0 {name=l_M27b lab=pzd}
 C {devices/lab_pin.sym} 1220 1920 0 0 {name=l_M27k lab=vdd}
-T {standing-source diode, cascoded at vcp
-M28, M30 at 13.5u lift pzd for M25 at ss_hot.
-M27, M29 at 6.5u keep 124 mV at ff_hot.} 1240 1970 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=M28 l=1u w=13.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {standing-source diode, cascoded at vcph
+M28, M30 at 20u/0.7u lift pzd for M25 at ss, 125 C with bcs passives.
+M28's V_sg holds the V_ds of both M27 and M28, so M27, M29 are 24u wide
+for a small V_dsat (M27 159 mV at ff_hot, M28 139 mV at ss_cold).} 1240 1970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=M28 l=0.7u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1890 0 0 {name=l_M28a lab=pzs}
 C {devices/lab_pin.sym} 1580 1920 0 0 {name=l_M28g lab=pzd}
 C {devices/lab_pin.sym} 1620 1950 0 0 {name=l_M28b lab=dzd}
@@ -292,12 +297,12 @@ C {devices/lab_pin.sym} 1620 1920 0 0 {name=l_M28k lab=vdd}
 C {sg13g2_pr/rppd.sym} 2000 1920 0 0 {name=R28 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 1890 0 0 {name=l_R28a lab=vdd}
 C {devices/lab_pin.sym} 2000 1950 0 0 {name=l_R28b lab=pzs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1920 0 0 {name=M29 l=0.5u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1920 0 0 {name=M29 l=0.5u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1890 0 0 {name=l_M29a lab=dzo}
-C {devices/lab_pin.sym} 2380 1920 0 0 {name=l_M29g lab=vcp}
+C {devices/lab_pin.sym} 2380 1920 0 0 {name=l_M29g lab=vcph}
 C {devices/lab_pin.sym} 2420 1950 0 0 {name=l_M29b lab=zm}
 C {devices/lab_pin.sym} 2420 1920 0 0 {name=l_M29k lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=M30 l=1u w=13.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1920 0 0 {name=M30 l=0.7u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1890 0 0 {name=l_M30a lab=pzo}
 C {devices/lab_pin.sym} 2780 1920 0 0 {name=l_M30g lab=pzd}
 C {devices/lab_pin.sym} 2820 1950 0 0 {name=l_M30b lab=dzo}
@@ -311,14 +316,17 @@ C {devices/lab_pin.sym} 380 2240 0 0 {name=l_M31g lab=vbp}
 C {devices/lab_pin.sym} 420 2270 0 0 {name=l_M31b lab=vcn}
 C {devices/lab_pin.sym} 420 2240 0 0 {name=l_M31k lab=vdd}
 T {vcn, one vbp unit into R31
-R31 at 355u leaves the cascodes under pzd and zmd 125 mV.} 440 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=M32 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+R31 at 350u parts x's stack between M13, least at ss, 125 C with
+bcs passives (132 mV), and M14, least at ss_cold (137 mV).} 440 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=M32 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2210 0 0 {name=l_M32a lab=vcn}
 C {devices/lab_pin.sym} 780 2240 0 0 {name=l_M32g lab=vcn}
 C {devices/lab_pin.sym} 820 2270 0 0 {name=l_M32b lab=vcnr}
 C {devices/lab_pin.sym} 820 2240 0 0 {name=l_M32k lab=vss}
-T {vcn diode, source on R31 for the cascodes' body effect} 840 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 2240 0 0 {name=R31 w=1u l=355u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vcn diode, source on R31 for the cascodes' body effect
+The vcn cascodes are 0.5u long, because at 1u their V_dsat
+left M13 46 mV at ss, 125 C with bcs passives.} 840 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2240 0 0 {name=R31 w=1u l=350u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 2210 0 0 {name=l_R31a lab=vcnr}
 C {devices/lab_pin.sym} 1200 2270 0 0 {name=l_R31b lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2240 0 0 {name=M33 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -326,88 +334,93 @@ C {devices/lab_pin.sym} 1620 2210 0 0 {name=l_M33a lab=vcp}
 C {devices/lab_pin.sym} 1580 2240 0 0 {name=l_M33g lab=vbn}
 C {devices/lab_pin.sym} 1620 2270 0 0 {name=l_M33b lab=vss}
 C {devices/lab_pin.sym} 1620 2240 0 0 {name=l_M33k lab=vss}
-T {vcp, one vbn unit from a diode and R33} 1640 2290 0 0 0.15 0.15 {}
+T {vcp, one vbn unit from a diode and R33
+R33 at 290u lifts vcp for M20, whose drain zmd sits above x.} 1640 2290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2240 0 0 {name=M34 l=0.5u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2210 0 0 {name=l_M34a lab=vcpr}
 C {devices/lab_pin.sym} 1980 2240 0 0 {name=l_M34g lab=vcp}
-C {devices/lab_pin.sym} 2020 2270 0 0 {name=l_M34b lab=vcp}
+C {devices/lab_pin.sym} 2020 2270 0 0 {name=l_M34b lab=vcph}
 C {devices/lab_pin.sym} 2020 2240 0 0 {name=l_M34k lab=vdd}
 T {vcp diode, source on R33 for the cascodes' body effect
 The copies' denser cascodes sit 60 mV higher (dx).} 2040 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2400 2240 0 0 {name=R33 w=1u l=330u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 2240 0 0 {name=R33 w=1u l=290u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 2210 0 0 {name=l_R33a lab=vdd}
 C {devices/lab_pin.sym} 2400 2270 0 0 {name=l_R33b lab=vcpr}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2240 0 0 {name=M49 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2210 0 0 {name=l_M49a lab=vcf}
-C {devices/lab_pin.sym} 2780 2240 0 0 {name=l_M49g lab=vbn}
-C {devices/lab_pin.sym} 2820 2270 0 0 {name=l_M49b lab=vss}
-C {devices/lab_pin.sym} 2820 2240 0 0 {name=l_M49k lab=vss}
-T {vcf, one vbn unit from a diode and R49} 2840 2290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=M50 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2530 0 0 {name=l_M50a lab=vcfr}
-C {devices/lab_pin.sym} -20 2560 0 0 {name=l_M50g lab=vcf}
-C {devices/lab_pin.sym} 20 2590 0 0 {name=l_M50b lab=vcf}
-C {devices/lab_pin.sym} 20 2560 0 0 {name=l_M50k lab=vdd}
-T {vcf diode, source on R49 at the fold cascodes' density} 40 2610 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 2560 0 0 {name=R49 w=1u l=296u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 2530 0 0 {name=l_R49a lab=vdd}
-C {devices/lab_pin.sym} 400 2590 0 0 {name=l_R49b lab=vcfr}
-C {sg13g2_pr/cap_cmim.sym} 800 2560 0 0 {name=Cb1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 2530 0 0 {name=l_Cb1a lab=vcp}
-C {devices/lab_pin.sym} 800 2590 0 0 {name=l_Cb1b lab=vdd}
+C {sg13g2_pr/rppd.sym} 2800 2240 0 0 {name=R34 w=1u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 2210 0 0 {name=l_R34a lab=vcph}
+C {devices/lab_pin.sym} 2800 2270 0 0 {name=l_R34b lab=vcp}
+T {vcph for M27, M29, I_U R34 above vcp} 2840 2290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2560 0 0 {name=M49 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l_M49a lab=vcf}
+C {devices/lab_pin.sym} -20 2560 0 0 {name=l_M49g lab=vbn}
+C {devices/lab_pin.sym} 20 2590 0 0 {name=l_M49b lab=vss}
+C {devices/lab_pin.sym} 20 2560 0 0 {name=l_M49k lab=vss}
+T {vcf, one vbn unit from a diode and R49} 40 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2560 0 0 {name=M50 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2530 0 0 {name=l_M50a lab=vcfr}
+C {devices/lab_pin.sym} 380 2560 0 0 {name=l_M50g lab=vcf}
+C {devices/lab_pin.sym} 420 2590 0 0 {name=l_M50b lab=vcf}
+C {devices/lab_pin.sym} 420 2560 0 0 {name=l_M50k lab=vdd}
+T {vcf diode, source on R49 at the fold cascodes' density} 440 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 2560 0 0 {name=R49 w=1u l=296u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 2530 0 0 {name=l_R49a lab=vdd}
+C {devices/lab_pin.sym} 800 2590 0 0 {name=l_R49b lab=vcfr}
+C {sg13g2_pr/cap_cmim.sym} 1200 2560 0 0 {name=Cb1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2530 0 0 {name=l_Cb1a lab=vcp}
+C {devices/lab_pin.sym} 1200 2590 0 0 {name=l_Cb1b lab=vdd}
 T {cascode line decoupling
-The copies' Cgs would move the lines with i_x.} 840 2610 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2560 0 0 {name=Cb2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2530 0 0 {name=l_Cb2a lab=vcf}
-C {devices/lab_pin.sym} 1200 2590 0 0 {name=l_Cb2b lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 2560 0 0 {name=Cb3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2530 0 0 {name=l_Cb3a lab=vcn}
-C {devices/lab_pin.sym} 1600 2590 0 0 {name=l_Cb3b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2560 0 0 {name=M35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2530 0 0 {name=l_M35a lab=vdd}
-C {devices/lab_pin.sym} 1980 2560 0 0 {name=l_M35g lab=pdb}
-C {devices/lab_pin.sym} 2020 2590 0 0 {name=l_M35b lab=g}
-C {devices/lab_pin.sym} 2020 2560 0 0 {name=l_M35k lab=vdd}
-T {pd, g to vdd turns off x, zp and the zm copy} 2040 2610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2560 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2530 0 0 {name=l_M36a lab=zmd}
-C {devices/lab_pin.sym} 2380 2560 0 0 {name=l_M36g lab=pd}
-C {devices/lab_pin.sym} 2420 2590 0 0 {name=l_M36b lab=vss}
-C {devices/lab_pin.sym} 2420 2560 0 0 {name=l_M36k lab=vss}
-T {pd, zm mirror off} 2440 2610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2560 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2530 0 0 {name=l_M37a lab=nb}
-C {devices/lab_pin.sym} 2780 2560 0 0 {name=l_M37g lab=pd}
-C {devices/lab_pin.sym} 2820 2590 0 0 {name=l_M37b lab=vss}
-C {devices/lab_pin.sym} 2820 2560 0 0 {name=l_M37k lab=vss}
-T {pd, nb to vss} 2840 2610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=M38 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2850 0 0 {name=l_M38a lab=vdd}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l_M38g lab=pdb}
-C {devices/lab_pin.sym} 20 2910 0 0 {name=l_M38b lab=pzd}
-C {devices/lab_pin.sym} 20 2880 0 0 {name=l_M38k lab=vdd}
-T {pd, zm standing source off} 40 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2880 0 0 {name=M39 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 2850 0 0 {name=l_M39a lab=vdd}
-C {devices/lab_pin.sym} 380 2880 0 0 {name=l_M39g lab=pd}
-C {devices/lab_pin.sym} 420 2910 0 0 {name=l_M39b lab=pdb}
-C {devices/lab_pin.sym} 420 2880 0 0 {name=l_M39k lab=vdd}
+The copies' Cgs would move the lines with i_x.} 1240 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2560 0 0 {name=Cb2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2530 0 0 {name=l_Cb2a lab=vcf}
+C {devices/lab_pin.sym} 1600 2590 0 0 {name=l_Cb2b lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2000 2560 0 0 {name=Cb3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2530 0 0 {name=l_Cb3a lab=vcn}
+C {devices/lab_pin.sym} 2000 2590 0 0 {name=l_Cb3b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2560 0 0 {name=M35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2530 0 0 {name=l_M35a lab=vdd}
+C {devices/lab_pin.sym} 2380 2560 0 0 {name=l_M35g lab=pdb}
+C {devices/lab_pin.sym} 2420 2590 0 0 {name=l_M35b lab=g}
+C {devices/lab_pin.sym} 2420 2560 0 0 {name=l_M35k lab=vdd}
+T {pd, g to vdd turns off x, zp and the zm copy} 2440 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2560 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2530 0 0 {name=l_M36a lab=zmd}
+C {devices/lab_pin.sym} 2780 2560 0 0 {name=l_M36g lab=pd}
+C {devices/lab_pin.sym} 2820 2590 0 0 {name=l_M36b lab=vss}
+C {devices/lab_pin.sym} 2820 2560 0 0 {name=l_M36k lab=vss}
+T {pd, zm mirror off} 2840 2610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2880 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2850 0 0 {name=l_M37a lab=nb}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l_M37g lab=pd}
+C {devices/lab_pin.sym} 20 2910 0 0 {name=l_M37b lab=vss}
+C {devices/lab_pin.sym} 20 2880 0 0 {name=l_M37k lab=vss}
+T {pd, nb to vss} 40 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2880 0 0 {name=M38 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2850 0 0 {name=l_M38a lab=vdd}
+C {devices/lab_pin.sym} 380 2880 0 0 {name=l_M38g lab=pdb}
+C {devices/lab_pin.sym} 420 2910 0 0 {name=l_M38b lab=pzd}
+C {devices/lab_pin.sym} 420 2880 0 0 {name=l_M38k lab=vdd}
+T {pd, zm standing source off} 440 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2880 0 0 {name=M39 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M39a lab=vdd}
+C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M39g lab=pd}
+C {devices/lab_pin.sym} 820 2910 0 0 {name=l_M39b lab=pdb}
+C {devices/lab_pin.sym} 820 2880 0 0 {name=l_M39k lab=vdd}
 T {pd inverter
-nmos 0.5u, the narrowest the kit's Magic generator draws clean} 440 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2880 0 0 {name=M40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2850 0 0 {name=l_M40a lab=pdb}
-C {devices/lab_pin.sym} 780 2880 0 0 {name=l_M40g lab=pd}
-C {devices/lab_pin.sym} 820 2910 0 0 {name=l_M40b lab=vss}
-C {devices/lab_pin.sym} 820 2880 0 0 {name=l_M40k lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2880 0 0 {name=Cl1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2850 0 0 {name=l_Cl1a lab=px}
-C {devices/lab_pin.sym} 1200 2910 0 0 {name=l_Cl1b lab=vdd}
+nmos 0.5u, the narrowest the kit's Magic generator draws clean} 840 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2880 0 0 {name=M40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2850 0 0 {name=l_M40a lab=pdb}
+C {devices/lab_pin.sym} 1180 2880 0 0 {name=l_M40g lab=pd}
+C {devices/lab_pin.sym} 1220 2910 0 0 {name=l_M40b lab=vss}
+C {devices/lab_pin.sym} 1220 2880 0 0 {name=l_M40k lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 2880 0 0 {name=Cl1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2850 0 0 {name=l_Cl1a lab=px}
+C {devices/lab_pin.sym} 1600 2910 0 0 {name=l_Cl1b lab=vdd}
 T {copy lead, 0.49 pF across R11, R15, R19
 A zero near 60 MHz lifts the copies' gm at the X loop's crossing.
-The same on all three, so zp and zm still copy x.} 1240 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2880 0 0 {name=Cl2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2850 0 0 {name=l_Cl2a lab=pzp}
-C {devices/lab_pin.sym} 1600 2910 0 0 {name=l_Cl2b lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2000 2880 0 0 {name=Cl3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2850 0 0 {name=l_Cl3a lab=pzc}
-C {devices/lab_pin.sym} 2000 2910 0 0 {name=l_Cl3b lab=vdd}
+The same on all three, so zp and zm still copy x.} 1640 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2880 0 0 {name=Cl2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2850 0 0 {name=l_Cl2a lab=pzp}
+C {devices/lab_pin.sym} 2000 2910 0 0 {name=l_Cl2b lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2400 2880 0 0 {name=Cl3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 2850 0 0 {name=l_Cl3a lab=pzc}
+C {devices/lab_pin.sym} 2400 2910 0 0 {name=l_Cl3b lab=vdd}

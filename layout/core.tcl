@@ -217,22 +217,22 @@ res d_R22 45 d_rzi vss 2
 res d_R24 45 d_rzo vss 2
 
 # nb mirror about M10
-nmos d_dn3 20 2 vss vss vss
-nmos d_M14a 20 2 d_sx d_nb d_rx
-nmos d_M18a 20 2 d_szp d_nb d_rzp
-nmos d_M26a 20 2 d_nzr d_nb d_rzr
-nmos d_M10 20 2 d_nb d_nb d_snb
-nmos d_M47 20 2 d_pf d_nb d_rpf
-nmos d_M26b 20 2 d_nzr d_nb d_rzr
-nmos d_M18b 20 2 d_szp d_nb d_rzp
-nmos d_M14b 20 2 d_sx d_nb d_rx
-nmos d_dn4 20 2 vss vss vss
+nmos d_dn3 20 1 vss vss vss
+nmos d_M14a 20 1 d_sx d_nb d_rx
+nmos d_M18a 20 1 d_szp d_nb d_rzp
+nmos d_M26a 20 1 d_nzr d_nb d_rzr
+nmos d_M10 20 1 d_nb d_nb d_snb
+nmos d_M47 20 1 d_pf d_nb d_rpf
+nmos d_M26b 20 1 d_nzr d_nb d_rzr
+nmos d_M18b 20 1 d_szp d_nb d_rzp
+nmos d_M14b 20 1 d_sx d_nb d_rx
+nmos d_dn4 20 1 vss vss vss
 
 # zm NMOS mirror, A B B A
-nmos d_M22a 2 2 d_zms d_zmd d_rzi
-nmos d_M24a 2 2 d_zmo d_zmd d_rzo
-nmos d_M24b 2 2 d_zmo d_zmd d_rzo
-nmos d_M22b 2 2 d_zms d_zmd d_rzi
+nmos d_M22a 2.6 2 d_zms d_zmd d_rzi
+nmos d_M24a 2.6 2 d_zmo d_zmd d_rzo
+nmos d_M24b 2.6 2 d_zmo d_zmd d_rzo
+nmos d_M22b 2.6 2 d_zms d_zmd d_rzi
 
 # power-down switches
 nmos d_M36 1 0.45 d_zmd pd vss
@@ -240,17 +240,17 @@ nmos d_M37 1 0.45 d_nb pd vss
 nmos d_M40 0.5 0.45 d_pdb pd vss
 
 # zm NMOS cascodes
-nmos d_M25 8 1 d_pzd d_vcn d_nzr
-nmos d_M21 8 1 d_zmd d_vcn d_zms
-nmos d_M23 8 1 zm d_vcn d_zmo
+nmos d_M25 8 0.5 d_pzd d_vcn d_nzr
+nmos d_M21 8 0.5 d_zmd d_vcn d_zms
+nmos d_M23 8 0.5 zm d_vcn d_zmo
 
 # zm PMOS mirror and cascodes
 res d_R28 60 vdd d_pzs 3
 res d_R30 60 vdd d_pzo 3
-pmos d_M28 13.5 1 d_dzd d_pzd d_pzs
-pmos d_M30 13.5 1 d_dzo d_pzd d_pzo
-pmos d_M27 6.5 0.5 d_pzd d_vcp d_dzd
-pmos d_M29 6.5 0.5 zm d_vcp d_dzo
+pmos d_M28 20 0.7 d_dzd d_pzd d_pzs
+pmos d_M30 20 0.7 d_dzo d_pzd d_pzo
+pmos d_M27 24 0.5 d_pzd d_vcph d_dzd
+pmos d_M29 24 0.5 zm d_vcph d_dzo
 
 # fold source degeneration
 res d_R7 55 vdd d_sfa 2
@@ -290,10 +290,10 @@ pmos d_M41 20 0.5 d_a d_vcf d_fa
 pmos d_M42 20 0.5 d_g d_vcf d_fg
 
 # load mirror and its degeneration
-nmos d_M43 8 1 d_a d_vcn d_ma
-nmos d_M45 8 1 d_g d_vcn d_mg
-nmos d_M44 2 1 d_ma d_a d_ra
-nmos d_M46 2 1 d_mg d_a d_rg
+nmos d_M43 8 0.5 d_a d_vcn d_ma
+nmos d_M45 8 0.5 d_g d_vcn d_mg
+nmos d_M44 2 0.7 d_ma d_a d_ra
+nmos d_M46 2 0.7 d_mg d_a d_rg
 res d_R44 150 d_ra vss 6
 res d_R46 150 d_rg vss 6
 
@@ -321,8 +321,8 @@ mim d_Cl3 18 18 d_pzc vdd
 pmos d_M20 4 0.5 d_zmd d_vcp d_dzc
 pmos d_M16 4 0.5 zp d_vcp d_dzp
 pmos d_M12 4 0.5 x d_vcp d_dx
-nmos d_M13 8 1 x d_vcn d_sx
-nmos d_M17 8 1 zp d_vcn d_szp
+nmos d_M13 8 0.5 x d_vcn d_sx
+nmos d_M17 8 0.5 zp d_vcn d_szp
 
 # -- Row 2: bias, TA and resistors ---------------------------------------
 
@@ -330,12 +330,13 @@ row
 
 # DVCC cascode bias
 # These diodes sit in row 2 beside their resistors so that row 1, and with it x, stays short.
-res d_R33 330 vdd d_vcpr 12
+res d_R33 290 vdd d_vcpr 12
 res d_R49 296 vdd d_vcfr 12
-pmos d_M34 3.5 0.5 d_vcp d_vcp d_vcpr
+pmos d_M34 3.5 0.5 d_vcph d_vcp d_vcpr
+res d_R34 60 d_vcph d_vcp 3
 pmos d_M50 20 0.5 d_vcf d_vcf d_vcfr
-res d_R31 355 d_vcnr vss 14
-nmos d_M32 4 1 d_vcn d_vcn d_vcnr
+res d_R31 350 d_vcnr vss 14
+nmos d_M32 4 0.5 d_vcn d_vcn d_vcnr
 
 # vbn sinks about MN2
 # MDN is weighed against MN1's copy in MP1, so the two sit symmetric about MN2.
