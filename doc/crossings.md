@@ -4,7 +4,7 @@
 
 ## 1. Crossings
 
-Each block's shortest bench was run once, outside CI, where the specification's ranges cross: the slow process cold and the fast process hot, both at low supply, each of them again at high supply and the other end of the temperature range, and each process against the opposite corner of the resistors and capacitors at both ends of the temperature range.  The runs were made by `make crossings` at commit 0e07d68, 2026-12-25, in 5 minutes on 4 cores.  Each bench ran once at each crossing, with no mismatch sample.  The core (x_loop, and the macro of trim) is simulated as the drawn core's extraction (capacitance only), and the other leaf cells (dvcc, ta, bias, buffer, tgate) as their schematics.  No figure comes from the model.  The other whole-macro benches (modes, thd, iq, wake, sample, noise and offset) were not run at the crossings.
+Each block's shortest bench was run once, outside CI, where the specification's ranges cross: the slow process cold and the fast process hot, both at low supply, each of them again at high supply and the other end of the temperature range, and each process against the opposite corner of the resistors and capacitors at both ends of the temperature range.  The runs were made by `make crossings` at commit 8203aa7 with uncommitted changes, 2026-12-25, in 7 minutes on 8 cores.  Each bench ran once at each crossing, with no mismatch sample.  The core (x_loop, and the macro of trim) is simulated as the drawn core's extraction (capacitance only), and the other leaf cells (dvcc, ta, bias, buffer, tgate) as their schematics.  No figure comes from the model.  The other whole-macro benches (modes, thd, iq, wake, sample, noise and offset) were not run at the crossings.
 
 The crossings are listed in the table below.  The resistor, capacitor and HBT corners are set together.
 
@@ -29,11 +29,11 @@ The figures of dvcc_dc at each crossing, from the schematics of its cells, are g
 
 | figure | row or budget | limit | ss_wcs_2v7_m40 | ff_bcs_2v7_125 | ss_wcs_3v6_125 | ff_bcs_3v6_m40 | ss_bcs_2v7_m40 | ss_bcs_2v7_125 | ff_wcs_3v6_m40 | ff_wcs_3v6_125 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| headroom_min_mv | headroom | >= 100 mV | 123 | 116 | 217.7 | 128.6 | 131.1 | **-109.1** | 120.5 | 115.6 |
-| rx_ohm | budget: dvcc, rx (1% of R) | <= 160 ohm | 3.621 | 9.18 | 6.854 | 3.997 | 3.379 | 9.923 | 5.081 | 10.42 |
-| gain_yx | budget: dvcc, y-to-x gain | 0.99 .. 1.01 | 0.9998 | 0.9994 | 0.9996 | 0.9997 | 0.9998 | 0.9993 | 0.9997 | 0.9994 |
-| rzp_mohm | budget: dvcc, zp output resistance | >= 2 Mohm | 216.7 | 38.64 | 209.6 | 206.8 | 150.6 | 23.4 | 279 | 233.4 |
-| rzm_mohm | budget: dvcc, zm output resistance | >= 2 Mohm | 140.2 | 30.14 | 142.2 | 135.7 | 104.9 | 16.91 | 173.5 | 153.7 |
+| headroom_min_mv | headroom | >= 100 mV | 121.6 | 134.1 | 222.7 | 136.3 | 129.9 | 107.7 | 126.4 | 116.5 |
+| rx_ohm | budget: dvcc, rx (1% of R) | <= 160 ohm | 5.594 | 10.84 | 8.99 | 6.112 | 5.211 | 9.808 | 7.529 | 12.42 |
+| gain_yx | budget: dvcc, y-to-x gain | 0.99 .. 1.01 | 0.9997 | 0.9993 | 0.9995 | 0.9996 | 0.9996 | 0.9993 | 0.9996 | 0.9993 |
+| rzp_mohm | budget: dvcc, zp output resistance | >= 2 Mohm | 92.99 | 32.79 | 96.06 | 81.59 | 67.16 | 23.31 | 108.5 | 102.3 |
+| rzm_mohm | budget: dvcc, zm output resistance | >= 2 Mohm | 80.96 | 47.95 | 93.72 | 71.66 | 64.63 | 37.93 | 88.58 | 96.03 |
 
 ### 2.2 X loop of the core (x_loop)
 
@@ -41,9 +41,9 @@ The figures of x_loop at each crossing, from the drawn core's extraction (capaci
 
 | figure | row or budget | limit | ss_wcs_2v7_m40 | ff_bcs_2v7_125 | ss_wcs_3v6_125 | ff_bcs_3v6_m40 | ss_bcs_2v7_m40 | ss_bcs_2v7_125 | ff_wcs_3v6_m40 | ff_wcs_3v6_125 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | x_loop_pm | >= 55 deg | 60.18 | 56.91 | 60.82 | 55.38 | 57.44 | 57.58 | 57.38 | 59.45 |
-| ugf_mhz | budget: dvcc, X-loop unity-gain frequency | >= 45 MHz | 45.76 | 52.23 | 46.51 | 56.91 | 53.23 | 48.36 | 49.44 | 47.83 |
-| lag_deg | budget: dvcc, excess phase at 1 MHz | -1.5 .. 1.5 deg | 1.197 | 0.7724 | 1.202 | 0.6862 | 0.7531 | 0.8226 | 1.107 | 1.163 |
+| pm_deg | x_loop_pm | >= 55 deg | 64.91 | 61.78 | 65.21 | 60.43 | 62.2 | 62.41 | 62.43 | 63.93 |
+| ugf_mhz | budget: dvcc, X-loop unity-gain frequency | >= 45 MHz | 46.28 | 53.42 | 47.4 | 57.43 | 53.47 | 51.22 | 50.24 | 48.83 |
+| lag_deg | budget: dvcc, excess phase at 1 MHz | -1.5 .. 1.5 deg | 1.213 | 0.7823 | 1.211 | 0.7006 | 0.7696 | 0.8167 | 1.121 | 1.173 |
 
 ### 2.3 Output buffer loop (buffer_loop)
 
@@ -68,17 +68,15 @@ The figures of startup at each crossing, from the schematics of its cells, are g
 
 | figure | row or budget | limit | ss_wcs_2v7_m40 | ff_bcs_2v7_125 | ss_wcs_3v6_125 | ff_bcs_3v6_m40 | ss_bcs_2v7_m40 | ss_bcs_2v7_125 | ff_wcs_3v6_m40 | ff_wcs_3v6_125 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ibias_ratio | startup | 0.95 .. 1.05 | 1 | 0.9999 | 1 | 1 | 1 | **none** | 1 | 0.9999 |
-| ibias_ratio_restart | restart | 0.95 .. 1.05 | 1 | 0.9999 | 1 | 1 | 1 | **none** | 1 | 0.9999 |
-| rdy_edges | ready_once | 1 .. 1 | 1 | 1 | 1 | 1 | 1 | **none** | 1 | 1 |
-| rdy_edges_ramp | ready_once_ramp | 1 .. 1 | 1 | 1 | 1 | 1 | 1 | **none** | 1 | 1 |
-| t_rdy_us | budget: wake-up, bias start to rdy | <= 1 us | 0.7801 | 0.4521 | 0.544 | 0.5165 | 0.5902 | **none** | 0.7297 | 0.5367 |
-| rdy_at_ratio | budget: bias, current at rdy's rise over final | >= 0.85 | 0.9582 | 0.9299 | 0.9739 | 0.9905 | 0.9317 | **none** | 0.9987 | 0.9817 |
-| rdy_at_ratio_vbn | budget: bias, vbn's loads at rdy's rise over final | >= 0.85 | 0.9249 | 0.8837 | 0.9557 | 0.9845 | 0.8834 | **none** | 0.9985 | 0.9688 |
-| rdy_at_ratio_vbp | budget: bias, vbp's loads at rdy's rise over final | >= 0.85 | 0.9173 | 0.8664 | 0.9481 | 0.9811 | 0.8708 | **none** | 0.997 | 0.9631 |
-| rdy_at_ratio_ramp | budget: bias, current at rdy's rise on the 1 us ramp | >= 0.85 | 0.9636 | 0.9287 | 0.9708 | 0.9946 | 0.9407 | **none** | 0.9987 | 0.9785 |
-
-At ss_bcs_2v7_125 the run of startup gave no figure: ngspice: ERROR: at rdy's rise the bias carries 0.914807, vbn's loads 0.859532, vbp's 0.840218 of their final currents: no t_rdy_us, ERROR: a measure failed; see build/crossings/ss_bcs_2v7_125/signoff/spec/startup/ss_bcs_2v7_125_temp_125.0_vdd_2.7/run.log.
+| ibias_ratio | startup | 0.95 .. 1.05 | 1 | 0.9999 | 1 | 1 | 1 | 1 | 1 | 0.9999 |
+| ibias_ratio_restart | restart | 0.95 .. 1.05 | 1 | 0.9999 | 1 | 1 | 1 | 1 | 1 | 0.9999 |
+| rdy_edges | ready_once | 1 .. 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| rdy_edges_ramp | ready_once_ramp | 1 .. 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| t_rdy_us | budget: wake-up, bias start to rdy | <= 1 us | 0.9376 | 0.5183 | 0.6633 | 0.6317 | 0.6922 | 0.5655 | 0.9143 | 0.6576 |
+| rdy_at_ratio | budget: bias, current at rdy's rise over final | >= 0.85 | 0.9796 | 0.9499 | 0.9853 | 0.9947 | 0.9608 | 0.9394 | 0.9994 | 0.9896 |
+| rdy_at_ratio_vbn | budget: bias, vbn's loads at rdy's rise over final | >= 0.85 | 0.9646 | 0.9163 | 0.975 | 0.9915 | 0.9315 | 0.8996 | 0.9993 | 0.9823 |
+| rdy_at_ratio_vbp | budget: bias, vbp's loads at rdy's rise over final | >= 0.85 | 0.9591 | 0.9036 | 0.9706 | 0.9895 | 0.924 | 0.8852 | 0.9984 | 0.9789 |
+| rdy_at_ratio_ramp | budget: bias, current at rdy's rise on the 1 us ramp | >= 0.85 | 0.9819 | 0.9484 | 0.9835 | 0.9965 | 0.9653 | 0.9416 | 0.9993 | 0.9878 |
 
 ### 2.6 Transmission gates (tgate_ron)
 
@@ -96,16 +94,11 @@ The figures of trim at each crossing, from the drawn core's extraction (capacita
 
 | figure | row or budget | limit | ss_wcs_2v7_m40 | ff_bcs_2v7_125 | ss_wcs_3v6_125 | ff_bcs_3v6_m40 | ss_bcs_2v7_m40 | ss_bcs_2v7_125 | ff_wcs_3v6_m40 | ff_wcs_3v6_125 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0_mhz | f0_trimmed | 0.92 .. 1.08 MHz | 0.9985 | 0.9919 | 0.9733 | 1.021 | 1.016 | 0.9866 | 1.005 | 0.9786 |
-| q | q | 0.85 .. 1.15 | 1.032 | 1.012 | 1.03 | 1.02 | 1.01 | 1.006 | 1.042 | 1.037 |
-| supply_pct | supply_term | -1 .. 1 % | 0.214 | 0.148 | 0.214 | 0.148 | 0.217 | 0.217 | 0.177 | 0.177 |
-| trim_f0_mhz | budget: f0, trim quantisation or end residual | 0.985 .. 1.015 MHz | 0.9919 | 1.013 | 0.9919 | 1.013 | 1.009 | 1.009 | 0.9971 | 0.9971 |
+| f0_mhz | f0_trimmed | 0.92 .. 1.08 MHz | 0.9973 | 0.9907 | 0.9724 | 1.019 | 1.014 | 0.986 | 1.003 | 0.9774 |
+| q | q | 0.85 .. 1.15 | 1.034 | 1.013 | 1.033 | 1.02 | 1.011 | 1.006 | 1.042 | 1.039 |
+| supply_pct | supply_term | -1 .. 1 % | 0.21 | 0.142 | 0.21 | 0.142 | 0.211 | 0.211 | 0.172 | 0.172 |
+| trim_f0_mhz | budget: f0, trim quantisation or end residual | 0.985 .. 1.015 MHz | 0.9909 | 1.011 | 0.9909 | 1.011 | 1.007 | 1.007 | 0.9956 | 0.9956 |
 
 ## 3. Misses
 
-The 10 figures missed at the crossings are listed in the table below.
-
-| crossing | bench | figure | row or budget | limit | figure or reason |
-|---|---|---|---|---|---|
-| ss_bcs_2v7_125 | dvcc_dc | headroom_min_mv | headroom | >= 100 mV | -109.1 |
-| ss_bcs_2v7_125 | startup | 9 figures | startup, restart, ready_once, ready_once_ramp and 5 budgets |  | no figure: the run failed (section 2.5) |
+No figure was missed at any crossing.

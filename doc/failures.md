@@ -447,7 +447,21 @@ are listed here.
    fired and the failure showed only as a missing GDS further on.  Fix (3bc1c13): `make layout` searches the
    log for the error and requires a new core.gds.
 
-### 4.3 benches
+### 4.3 dvcc
+1. **headroom_min_mv -109.1 at ss MOS with bcs passives, 2.7 V, 125 C** (`make crossings` at
+   0e07d68; every other crossing and corner 116 mV or more).  XM25, the cascode of zm's standing
+   source, was at -109 mV, XM20 at -39, and the vcn cascodes XM13, XM17, XM23 at 46, while the
+   sinks below them had 250..283 mV.  Cause: the cascode biases are V_gs + I_U R, and with the
+   constant-gm bias every I R drop and every overdrive scales as 1/(mu R), which doubles from
+   cold with wcs passives to hot with bcs ones (I_U R31 0.52 V and 1.03 V), while x, zp and zm
+   sit at vdd/2.  The sinks' excess doubled with it and the cascodes lost it.  The macro still
+   met every specification row run there (f0 0.987 MHz, Q 1.006, THD -72 dB, noise 134 uVrms).
+   Fix (8203aa7): cascodes 0.5u long (their V_dsat at 1u took the room), sinks and mirrors
+   shorter, zm's standing-source PMOS cascodes M27, M29 on a line of their own, vcph, I_U R34
+   above vcp, and R31, R33 re-cut: 107.7 mV there (the input tail M6 at vcm - 150 mV the least),
+   core sign-off PASS.  The crossing is kept as the sign-off corner ss_bcs_hot.
+
+### 4.4 benches
 1. **The noise bench's block shares were wrong on the extracted core**: dvcc, bias, ta and r read
    0% and other 87% at tt since the macro's benches moved onto the extraction.  Cause: the
    shares matched the schematic's instance names (.xcore.xdvcc.), and extraction names devices
