@@ -62,11 +62,12 @@ clamped to vcm.  When pd falls, the bias starts and the clamps open once the bia
 The sign-off command judges every row of the locked limits (`signoff/biquad.limits.toml`, a byte
 copy of the lock), the project's own rows (`signoff/biquad.toml`) and the drawn core's row
 (`signoff/core.toml`).  The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C), ss_hot
-(ss, 2.7 V, 125 C) with res, cap and hbt wcs, and ff_hot (ff, 3.6 V, 125 C) with bcs.  The macro's
-benches simulate the drawn core's extraction (capacitance only), with the buffer, the switches
-and a bench's reference bias from their schematics.  No figure here comes from a model.  Only
-SIGNOFF PASS is signed off.  The core is SIGNOFF PASS and the macro SIGNOFF OPEN, with the items
-open in `signoff/pending`.
+(ss, 2.7 V, 125 C) with res, cap and hbt wcs, and ff_hot (ff, 3.6 V, 125 C) with bcs.  The
+project adds ss_bcs_hot (ss, 2.7 V, 125 C with bcs passives), the crossing where the DVCC's
+headroom and the ready level were lost (section 3.2).  The macro's benches simulate the drawn
+core's extraction (capacitance only), with the buffer, the switches and a bench's reference bias
+from their schematics.  No figure here comes from a model.  Only SIGNOFF PASS is signed off.
+The core is SIGNOFF PASS and the macro SIGNOFF OPEN, with the items open in `signoff/pending`.
 
 The table below is generated from the CI run it names.
 
@@ -125,13 +126,41 @@ extracted view's netlist holds the core's extraction.  The two views compare as 
 | f0 at code 0 and 15, tt, 27 C, 3.3 V (MHz) | 1.191 / 0.826 | 1.190 / 0.826 |
 | X loop at tt: margin, ugf, lag at 1 MHz | 58.0 deg, 51.7 MHz, 0.93 deg | 72.5 deg, 68.6 MHz, 0.78 deg |
 
+### 3.1 Corners beyond CI
+
 `make corners` at commit 9b3d9e3 (`doc/corners.md`, schematic, 405 trim runs) crosses every
 process (tt, ss, ff, sf, fs) with every resistor and capacitor corner at -40, 27 and 125 C and
 2.7, 3.3 and 3.6 V.  f0 and Q are within the specification's limits at all 45 corners and every
 point, with no failed run.
 
-The core is 580.6 x 87.3 um (50,691 um2, core.area_um2 of the core's sign-off at 3ed441e,
-SIGNOFF PASS).  `doc/core_layout.png` is written by `doc/core_png.py`.
+### 3.2 Crossings
+
+`make crossings` runs each block's shortest bench (dvcc_dc, x_loop, buffer_loop, gm_track,
+startup, tgate_ron and trim) once at eight crossings of process, passives, supply and temperature,
+on the drawn core's extraction (`doc/crossings.md`).  The first run, at 0e07d68, found two misses
+at ss MOS with bcs passives, 2.7 V, 125 C.  The DVCC's headroom was -109.1 mV, and rdy rose with
+vbp's loads at 0.840 of their final current.  Both were mended (`doc/failures.md`, section 4), and
+the run at 8203aa7 misses no figure (headroom 107.7 mV and vbp's loads at 0.885 there).
+
+### 3.3 Layout
+
+The core's size, its matched centroids and two of the kit's rules are printed by `make layout`
+(`layout/core.tcl` and `layout/rules.py`, run at 8203aa7 on the drawn core).  The kit's own DRC
+deck runs in the core's sign-off, which is SIGNOFF PASS.
+
+| figure | value | limit |
+|---|---|---|
+| core size | 591.9 x 86.6 um | |
+| centroid of MP1, the TA's M1 and M2, and the tail sources | 418.12 um | equal |
+| centroid of the K = 9 group MP2 and of the replica MR | 418.16 um, 418.03 um | near MP1 |
+| centroid of the DVCC's input pairs M1..M4 | 271.78 um each | equal |
+| LU.b, largest distance from N+ outside a well to a substrate tie | 8.55 um | 20 um |
+| Metal5 space beside a line wider than 0.39 um, run above 1 um | 1.200 um | 0.24 um |
+| Metal5 space beside a line wider than 10 um, run above 10 um | 3.900 um | 0.6 um |
+
+Metal1 to Metal4 hold no line wider than their thresholds over a run above 1 um, and the core
+uses no TopMetal2, so those rules have no figure.  `doc/core_layout.png` is written by
+`doc/core_png.py`.
 
 ## 4. Use
 
@@ -144,6 +173,7 @@ The Makefile has the following targets.
 | `make layout` | draws the core (`layout/core.tcl`, Magic) into `build/layout/core.gds` |
 | `make pex` | the core's DRC, LVS, extraction and row, then trim at every point of f0_trimmed and q, and x_loop at tt, on the extracted core beside the schematic's (about 2.5 minutes on 8 cores) |
 | `make corners` | the trim bench over 45 process, resistor and capacitor corners at nine supply and temperature points, into `doc/corners.md` (about 400 runs, not in CI) |
+| `make crossings` | each block's shortest bench at eight crossings of process, passives, supply and temperature, into `doc/crossings.md` (about 7 minutes on 8 cores, not in CI) |
 
 `make netlist` writes the cells' SPICE into `build/netlist/` with xschem.  A bench can be run by
 hand with `cd build && SPICE_USERINIT_DIR=$PWD/spice ngspice -b ../benches/x_loop.sp`.  Its `.lib`
@@ -230,16 +260,17 @@ The benches print the following figures.
 The repository is laid out as follows.
 
     cells/     xschem cells (dvcc, ta, bias, buffer, tgate, core) and the capbank and biquad netlists
-    layout/    core.tcl, the drawn core (Magic Tcl on the kit's device generators)
+    layout/    core.tcl, the drawn core (Magic Tcl on the kit's device generators), and rules.py,
+               which measures LU.b and the wide-line space on its GDS
     benches/   ngspice decks, their includes, the trim command bench and post-processors
-    biquad/    Python product code (raw-file reader, f0 and Q, THD and settling, the trim code choice)
+    biquad/    Python product code (raw-file reader, f0 and Q, THD and settling, the trim code choice,
+               the block of each extracted device)
     signoff/   biquad.limits.toml (copy of the lock), biquad.toml, core.toml, pending
     tests/     pytest, with cases/ (inputs written here) and faults/ (planted bugs)
-    doc/       failures.md, design_review.rst, corners.md and the generators of the generated files
+    doc/       failures.md, design_review.rst, corners.md, crossings.md and the generators of the
+               generated files
 
 ## 8. Open items
 
 `signoff/pending` lists what is not met or not built yet, and CI prints it.  It holds the error
-model and its row model_f0, the model's planted fault, `make model`, `make datasheet`, each
-block's bench at the crossings, the script that measures the kit rules LU.b and the wide-line
-space, and the TA pair in one array with its gm reference (review of the drawn core, E5).
+model and its row model_f0, the model's planted fault, `make model` and `make datasheet`.
