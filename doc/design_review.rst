@@ -93,8 +93,11 @@ following table.
        V_ds - V_dsat of 100 mV.
      - ``benches/dvcc_dc.sp`` headroom_min_mv (row headroom, 100 mV at
        least) at every corner
-     - Met. 122.2..169.4 mV over the four corners (cells of b91e870,
-       schematic).
+     - Met. 107.7..222.7 mV over eight crossings of process, passives,
+       supply and temperature, the least at ss MOS with bcs passives,
+       2.7 V, 125 C, now the corner ss_bcs_hot (``make crossings`` at
+       8203aa7, schematic DVCC; -109.1 mV there before the DVCC's
+       cascodes were re-cut).
    * - R5 clamps open on pd
      - One pd edge opened the n1, n2 clamps while the bias started, and
        copies following vbn kicked a 10 pF node by 0.4..1 V.
