@@ -393,3 +393,27 @@ mending them.
      - Five replica units and the delay capacitor CD.
      - f0_mismatch and q_mismatch runs, each checking ready
      - Met. 60 of 60 runs report ready (dry run).
+
+6. Review of the pin table
+==========================
+
+The review of the landing of cde86ca found one fault in the README's pin
+table, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 7 22 19 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest result
+   * - Pin conditions unstated
+     - A 10 kohm vcm source misses Q; pd at 1.2 V misses power-down
+       current.
+     - high
+     - Pin table states vcm's source impedance and the control levels.
+     - Reading of the README
+     - Done (section 2); not simulated by the project.

@@ -37,12 +37,16 @@ The macro has the following pins.
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 2.7 to 3.6 V |
-| vcm | input | mid-supply reference; sinks R's current |
+| vcm | input | mid-supply reference, driven from 100 ohm or less. It carries R's and the capacitor banks' signal current, so a higher source impedance lowers f0 and raises Q, and a 10 kohm source misses the Q limit. |
 | vin | input | filter input |
 | vout | output | buffered filter output, drives the ADC's 5 pF sampling capacitor |
 | sel1, sel2, sel3, selo | input | mode select |
 | trim0..trim3 | input | f0 trim code (trim3 the MSB) |
 | pd | input | power-down when high |
+
+Every control input (sel1, sel2, sel3, selo, trim0..trim3, pd) takes vss and vdd levels, because
+it drives gates on vdd and the macro has no level shifter.  A pd held at a 1.2 V level leaves the
+macro drawing far more than the power-down limit.
 
 Each mode is set by the select pins as follows.
 
